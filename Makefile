@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all build logic test test-python test-logic signoff hand optable sizing fault-patch clean
+.PHONY: all build logic test test-python test-logic signoff hand optable sizing fault-patch crossings clean
 
 all: build
 
@@ -54,6 +54,9 @@ hand:
 
 fault-patch:
 	tests/faults/make_r1_eq13.sh
+
+crossings: build
+	$(PYTHON) -m orgbal.crossings
 
 # ------------------------------------------------------------------------------
 # Sign-off

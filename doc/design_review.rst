@@ -164,3 +164,130 @@ Each was checked by the shortest run that shows it, where a circuit exists.
        Turn-on, gate bias and detector settling are budgeted as one sum.
      - det bench, which prints the settling time (worst 315 ns of 362 ns at
        ss_cold), and row system_pass at every corner.
+
+3 Review of the first landing
+=============================
+
+The first landing was read as a designer would and measured with independent
+decks, with 30 mismatch samples of the det bench and with probes of the
+whole circuit's comparator inputs. The table below keeps each fault that was
+shown, with the fix carried into this revision and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR-1
+     - The noise figure at ss_hot is 5.76 dB on the schematic, 0.24 dB inside
+       the limit before any layout loss. Of the noise factor above 1 (2.77),
+       M2 gives 1.65, R1 0.53, R2 0.28 and the M1 replica on RFIN 0.21.
+     - high
+     - The unused supply current goes to M2, sized from the full balance
+       condition, and the replica's share of the noise is cut while it still
+       sets M1's current from the sensed pin level.
+     - Row nf at every corner on the extracted core, nf_stretch at tt, and
+       the noise split in the design notes, section 3.
+   * - LR-2
+     - With 30 mismatch samples at tt, one pair 3 dB low returns PASS. The
+       LOW decision has 2.78 mV mean and 1.04 mV sigma from the detectors,
+       and the comparator adds about 1.2 mV sigma. The 8 samples of the
+       first lock were favourable ones.
+     - high
+     - The det mismatch rows hold 30 samples. The comparator's offset sigma
+       is brought near 0.5 mV and the detector conversion raised.
+     - Rows detect_pass_mismatch, detect_high_mismatch and
+       detect_low_mismatch (30 samples each), row offset.
+   * - LR-3
+     - In the whole circuit at -20 dBm the deciding voltage is 3.6 mV at tt
+       but 1.3 mV at ss_hot, where the balun sits at -0.7 dB. About one good
+       part in five would be binned LOW there, and system_pass, without
+       mismatch, can't see it.
+     - high
+     - The balun's imbalance is centred at every corner, the offset sigma is
+       lowered and the detector conversion raised.
+     - The system bench prints both deciding voltages at every corner, and
+       the project row system_pass_mismatch holds the whole circuit under
+       mismatch at tt (8 samples).
+   * - LR-4
+     - The systematic imbalance moves by 1.5 dB over the corners (-0.66 dB
+       at ss_hot, +0.82 dB at ff_cold, +0.99 dB with the parallel choke),
+       most of the window that the self-test must judge.
+     - medium
+     - The cause is found by runs and removed at the cause (design notes,
+       section 3).
+     - Rows imbalance and imbalance_parallel_choke at every corner, and
+       doc/crossings.rst.
+   * - LR-5
+     - The self-test judges another balance than normal mode. The OUTP to
+       OUTN ratio drops by 0.15 to 0.35 dB when test mode starts, and a
+       balun with OUTP 1.8 dB high returns PASS at tt.
+     - medium
+     - The self-test path presents the same input capacitance in normal and
+       test mode.
+     - The system bench prints the tap ratio before test mode and during
+       Decide 1 at every corner.
+
+4 Review of the revised plan
+============================
+
+The revised plan was read against the specification and worked through by
+hand. The table below keeps the five faults that were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RR-1
+     - Halving R2 at gm2 near 70 mS keeps neither balance. ro2 falls to
+       about 405 ohm, so one 57 ohm unit gives R2||ro2 = 50 ohm and the CS
+       gain falls 0.8 dB short, and the wider M2 lowers k to 0.82 for
+       another 0.7 dB. The imbalance at ff_cold reaches about +2.4 dB, the
+       gain at ss_hot 12.2 dB, and the phase error 14 degrees.
+     - high
+     - M2 is sized from the full balance condition at its new size, with Cc
+       raised to hold k and Cbal raised to hold the phase. S11 is rechecked
+       at ff_cold.
+     - Rows imbalance, phase, gain and s11 at every corner, and the hand
+       against simulation table in the README.
+   * - RR-2
+     - The comparator gives 1.22 mV of the 1.33 mV offset sigma, so the
+       3 mV target can't be met by the detectors or by centring.
+     - high
+     - About four times the input pair area and nine times the latch area.
+     - Row offset (30 samples) and the det mismatch rows.
+   * - RR-3
+     - At ss_hot the self-test gives about 1.6 mV per dB of imbalance, so
+       even a centred balun leaves about 2.4 mV, under 3 sigma of the
+       offset.
+     - medium
+     - A smaller bleed raises the detector conversion of a 1.5 dB step
+       towards 0.4, checked against the settle of Decide 2, and the balun is
+       centred.
+     - The system bench's deciding voltages at every corner.
+   * - RR-4
+     - A capacitance-only extraction leaves out the resistance of M2's
+       source straps. One ohm costs 0.64 dB at 78 mS, and a 2 um by 100 um
+       metal1 strap is about 2 ohm, so every extracted row would read better
+       than the drawn core.
+     - medium
+     - The source paths are drawn under 0.1 ohm (M2) and 0.2 ohm (M1), and
+       the figure is computed from the drawn geometry.
+     - The resistance table in the design notes, section 5, and rows gain
+       and imbalance on the extracted core.
+   * - RR-5
+     - A core bench without the self-test taps reads about 1.1 dB above the
+       same core in the circuit, so a core at 11.7 dB would pass core_gain.
+     - medium
+     - The core bench loads each output with the quad fixture and the
+       inputs of cap_div and peak_det as schematic.
+     - Row core_gain in signoff/orgbal_core.toml.
