@@ -12,16 +12,18 @@ XMref  IREF IREF VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 * ------------------------------------------------------------------------------
 * Balun gate bias
 * ------------------------------------------------------------------------------
-* 50 uA into a pfet diode, scaled four times into the M1 replica and 5.6
-* times into the M2 replica; single wide outputs keep the ratios to 1%.
+* 50 uA into a pfet diode of 2 x 10 um, mirrored by 10 um fingers into the
+* M1 replica (7 times) and the M2 replica (6.5 times). The width at L = 1
+* keeps the feeds saturated at 1.62 V with RP's drop in balun_core.
 XMbn  PBAL IREF VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMbp0 PBAL PBAL VDD  VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 200 uA into two fingers of M1 in balun_core gives about 2 mA in M1
-XMbp1 VG1  PBAL VDD  VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4
-+     ad=5.8 as=8.7 pd=41.16 ps=61.74
-* 280 uA into two fingers of M2 gives about 4.4 mA in M2
-XMbp2 VG2  PBAL VDD  VDD sky130_fd_pr__pfet_01v8 w=56 l=1 nf=7
-+     ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMbp0 PBAL PBAL VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2
++     ad=2.9 as=5.8 pd=20.58 ps=41.16
+* 350 uA into the M1 replica gives about 2.1 mA in M1
+XMbp1 VG1  PBAL VDD  VDD sky130_fd_pr__pfet_01v8 w=140 l=1 nf=14
++     ad=20.3 as=23.2 pd=144.1 ps=164.6
+* 325 uA into two fingers of M2 gives about 8.2 mA in M2
+XMbp2 VG2  PBAL VDD  VDD sky130_fd_pr__pfet_01v8 w=130 l=1 nf=13
++     ad=20.3 as=20.3 pd=144.1 ps=144.1
 XM2r  VG2  VG2  VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 +     ad=1.45 as=2.9 pd=10.58 ps=21.16
 
