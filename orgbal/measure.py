@@ -1,5 +1,5 @@
 # ==============================================================================
-# measure.py  figures of the ac, noise and main benches
+# measure.py  figures of the ac, noise, main and stab benches
 # ==============================================================================
 
 import math
@@ -169,6 +169,24 @@ def port_impedance(label, frequency, source, pin, current):
                            f"{100 * deviation[worst]:.2f}% from 50 ohm "
                            f"(limit 1%)")
     return impedance, float(deviation[worst])
+
+
+def port_check(label, frequency, voltage, current, ohm):
+    """A port termination of ohm, within 1%, from its voltage and the
+    current that it takes."""
+    if np.any(current == 0):
+        raise MeasureError(f"{label}: port current is zero")
+    impedance = voltage / current
+    deviation = np.abs(impedance - ohm) / ohm
+    worst = int(np.argmax(deviation))
+    if deviation[worst] > PORT_TOLERANCE:
+        value = impedance[worst]
+        raise MeasureError(f"{label}: termination {value.real:.2f}"
+                           f"{value.imag:+.2f}j ohm at "
+                           f"{frequency[worst] / 1e9:.4g} GHz is "
+                           f"{100 * deviation[worst]:.2f}% from {ohm:g} ohm "
+                           f"(limit 1%)")
+    return float(deviation[worst])
 
 
 def signed_worst(values):
@@ -344,10 +362,16 @@ def measure_main(folder):
 # Command line
 # ------------------------------------------------------------------------------
 
+def measure_stab(folder):
+    from orgbal.stab import measure_stab as stab
+    return stab(folder)
+
+
 BENCHES = {
     "ac":     measure_ac,
     "noise":  measure_noise,
     "main":   measure_main,
+    "stab":   measure_stab,
 }
 
 
@@ -359,7 +383,7 @@ def format_figure(name, value):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if len(argv) not in (1, 2) or argv[0] not in BENCHES:
-        print("error: usage: python3 -m orgbal.measure {ac|noise|main} [DIR]",
+        print("error: usage: python3 -m orgbal.measure {ac|noise|main|stab} [DIR]",
               file=sys.stderr)
         return 2
     folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
@@ -381,4 +405,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the package's copy of this module, so that orgbal.stab raises the
+    # same MeasureError that main catches.
+    from orgbal import measure as package_module
+    sys.exit(package_module.main())

@@ -537,7 +537,7 @@ def test_command_failure_prints_no_figure(tmp_path, capsys):
     assert output.err.startswith("error: ")
 
 
-@pytest.mark.parametrize("argv", [[], ["stab"], ["ac"]])
+@pytest.mark.parametrize("argv", [[], ["model"], ["ac"]])
 def test_command_usage_fails(capsys, monkeypatch, argv):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(argv) != 0

@@ -1,0 +1,178 @@
+# ==============================================================================
+# tracking.py  balun bias tracking and balance over the corners
+# ==============================================================================
+"""Simulate orgbal_afe in normal mode at each corner with plain ngspice and
+print the mirror ratios, the current densities, the output conductance
+beyond the load resistors and the balance at 2.5 GHz.
+
+Run from the project root: python3 -m orgbal.tracking [--crossings]
+"""
+
+import math
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from orgbal.handcheck import CELLS, FIXTURES, PDK, ROOT, SPICE, SPICEINIT
+
+COMBINED = PDK / "libs.tech/combined"
+FREQUENCY = 2.5e9
+
+# name, process, vdd, temperature, passives
+CORNERS = [
+    ("tt",            "tt", 1.80,  27, "typical"),
+    ("ss_hot",        "ss", 1.62,  85, "low"),
+    ("ss_cold",       "ss", 1.62, -40, "high"),
+    ("ff_cold",       "ff", 1.98, -40, "low"),
+]
+CROSSINGS = [
+    ("ss_85_1v62_hi", "ss", 1.62,  85, "high"),
+    ("ss_m40_1v98_hi", "ss", 1.98, -40, "high"),
+    ("ff_85_1v62_lo", "ff", 1.62,  85, "low"),
+    ("ff_85_1v62_hi", "ff", 1.62,  85, "high"),
+    ("ff_85_1v98_hi", "ff", 1.98,  85, "high"),
+    ("sf_27_1v80",    "sf", 1.80,  27, "typical"),
+    ("fs_27_1v80",    "fs", 1.80,  27, "typical"),
+]
+
+DEVICES = {
+    "m1":  "xdut.xcore.xm1",
+    "m1r": "xdut.xcore.xm1r",
+    "m2":  "xdut.xcore.xm2",
+    "m2r": "xdut.xbias.xm2r",
+}
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def models(process, passives):
+    """The model includes of the kit's .lib sections for one corner."""
+    resistor = "nom" if passives == "typical" else passives
+    rescap = "res_typical__cap_typical" if passives == "typical" else f"res_{passives}__cap_{passives}"
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    names = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{resistor}.spice",
+             f"continuous/parameters_cap_{resistor}.spice"]
+    names += [f"continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    names += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    return lines + [f".include {COMBINED / name}" for name in names]
+
+
+def deck(process, vdd, temperature, passives):
+    op = [f"echo OP {name} $&@m.{path}.msky130_fd_pr__nfet_01v8[id] $&@m.{path}.msky130_fd_pr__nfet_01v8[gm] "
+          f"$&@m.{path}.msky130_fd_pr__nfet_01v8[gmbs]" for name, path in DEVICES.items()]
+
+    def echo(tag, name):
+        return [f"let {name}_re = real({name})", f"let {name}_im = imag({name})",
+                f"echo {tag} $&{name}_re $&{name}_im"]
+
+    return "\n".join([
+        "* orgbal bias tracking at one corner",
+        *models(process, passives),
+        f".include {CELLS}",
+        *[f".include {ROOT}/spice/{name}.spice" for name in SPICE],
+        *[f".include {ROOT}/benches/fixtures/{name}.spice" for name in FIXTURES],
+        f".temp {temperature}",
+        f".param vdd = {vdd}",
+        "VDD VDD 0 {vdd}",
+        "VSRC SRC 0 dc 0 ac 1",
+        "XPORT SRC RFIN port50",
+        "XCHOKE RFIN 0 choke_series",
+        "XIREF VDD IREF iref",
+        "XQUADP OUTP 0 quad_load",
+        "XQUADN OUTN 0 quad_load",
+        "ITESTP 0 OUTP dc 0 ac 0",
+        "ITESTN 0 OUTN dc 0 ac 0",
+        "XDUT VDD 0 RFIN OUTP OUTN IREF 0 0 0 0 0 CMP_OUT orgbal_afe",
+        ".control",
+        "op",
+        *op,
+        "let r1 = (v(vdd) - v(outp)) / @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]",
+        "let r2 = (v(vdd) - v(outn)) / @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id]",
+        "echo RES $&r1 $&r2",
+        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+        "let gp = v(outp) / v(rfin)",
+        "let gn = v(outn) / v(rfin)",
+        *echo("GP", "gp"),
+        *echo("GN", "gn"),
+        "alter VSRC ac = 0",
+        "alter ITESTP ac = 1",
+        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+        "let yp = 1 / v(outp)",
+        *echo("YP", "yp"),
+        "alter ITESTP ac = 0",
+        "alter ITESTN ac = 1",
+        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+        "let yn = 1 / v(outn)",
+        *echo("YN", "yn"),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Run and table
+# ------------------------------------------------------------------------------
+
+def simulate(corner):
+    _, process, vdd, temperature, passives = corner
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "tracking.sp"
+        path.write_text(deck(process, vdd, temperature, passives))
+        (Path(folder) / ".spiceinit").write_text(SPICEINIT)
+        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    found = {}
+    for line in done.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("OP", "RES", "GP", "GN", "YP", "YN"):
+            key = fields[0] if fields[0] != "OP" else fields[1]
+            values = fields[1:] if fields[0] != "OP" else fields[2:]
+            try:
+                found[key] = [float(value) for value in values]
+            except ValueError:
+                sys.exit(f"error: {corner[0]}: cannot read '{line}'")
+    missing = {"RES", "GP", "GN", "YP", "YN", *DEVICES} - set(found)
+    if done.returncode != 0 or missing:
+        sys.exit(f"error: {corner[0]}: ngspice printed no {sorted(missing)}\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return found
+
+
+def row(corner):
+    found = simulate(corner)
+    r1, r2 = found["RES"]
+    gp, gn, yp, yn = (complex(*found[name]) for name in ("GP", "GN", "YP", "YN"))
+    m1, m1r, m2, m2r = (found[name] for name in DEVICES)
+    return [
+        corner[0],
+        f"{m1[0] * 1e3:.2f}", f"{m2[0] * 1e3:.2f}",
+        f"{m1[0] / m1r[0]:.2f}", f"{m2[0] / m2r[0]:.2f}",
+        f"{m1[1] / m1[0]:.1f}", f"{m2[1] / m2[0]:.1f}",
+        f"{yp.real * r1 - 1:+.3f}", f"{yn.real * r2 - 1:+.3f}",
+        f"{(m1[1] + m1[2]) * 1e3:.1f}", f"{m2[1] * 1e3:.1f}",
+        f"{20 * math.log10(abs(gp) / abs(gn)):+.2f}",
+        f"{math.degrees(math.atan2((-gp / gn).imag, (-gp / gn).real)):+.2f}",
+    ]
+
+
+HEADER = ["Corner", "I1 (mA)", "I2 (mA)", "I1/I1R", "I2/I2R", "gm1/Id", "gm2/Id",
+          "G(OUTP)R1-1", "G(OUTN)R2-1", "gm1+gmb1 (mS)", "gm2 (mS)", "Imbalance (dB)", "Phase (deg)"]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    corners = CORNERS + (CROSSINGS if "--crossings" in argv else [])
+    rows = [HEADER] + [row(corner) for corner in corners]
+    widths = [max(len(line[index]) for line in rows) for index in range(len(HEADER))]
+    for number, line in enumerate(rows):
+        print("| " + " | ".join(cell.rjust(width) for cell, width in zip(line, widths)) + " |")
+        if number == 0:
+            print("|" + "|".join("-" * (width + 2) for width in widths) + "|")
+
+
+if __name__ == "__main__":
+    main()

@@ -2,7 +2,7 @@
 
 ## 1 Origin
 
-The text files here are ngspice-45 wrdata output, written with `wr_singlescale` and `wr_vecnames` by the two decks beside them. Each deck is run from this folder with `ngspice -b DECK.sp` and needs no PDK models. Controlled sources stand in for the balun because the cases test the measurement code alone. The tests in test_measure.py compare the figures with closed-form answers from the element values in the decks.
+The text files here are ngspice-45 wrdata output, written with `wr_singlescale` and `wr_vecnames` by the three decks beside them. Each deck is run from this folder with `ngspice -b DECK.sp` and needs no PDK models. Controlled sources stand in for the balun because the cases test the measurement code alone. The tests in test_measure.py and test_stab.py compare the figures with closed-form answers from the element values in the decks.
 
 The following table lists the cases.
 
@@ -11,10 +11,14 @@ The following table lists the cases.
 | controlled_balun.sp | controlled_balun_ac.txt (ac, 2.2 to 2.8 GHz, 25 points) | gain 3.4 and −3.4 at the pin, 27 GHz pole on OUTN, 0.2 pF across the 50 ohm input |
 | controlled_balun.sp | controlled_balun_main.txt (transient, 12.3 ns, 20 ps steps) | 20 mV peak 2.5 GHz source behind 50 ohm, same balun |
 | matched_load.sp | matched_load_ac.txt, matched_load_noise.txt | noiseless 50 ohm port into a 50 ohm load at 290 K, so the noise figure is 3.01 dB |
+| stab_twoports.sp | stab_unilateral_1.txt, stab_unilateral_2.txt (ac, 0.1 to 20 GHz, 10 points a decade) | 40 mS transconductor, 75 ohm in, 300 ohm out, so S11 = 0.2, S22 = 0.5 and mu = 2 |
+| stab_twoports.sp | stab_negative_1.txt, stab_negative_2.txt | the same with -100 ohm in, so S11 = 3 and mu = -2 |
+| stab_twoports.sp | stab_shunt_c_1.txt, stab_shunt_c_2.txt | 1 pF across the 300 ohm output, so mu = 1/\|S22\| falls towards 1 at 20 GHz |
+| stab_twoports.sp | stab_series_c_1.txt, stab_series_c_2.txt | 1 pF in series with the 300 ohm output, so mu falls towards 1 at 0.1 GHz |
 
 ## 2 Layout
 
-An ac file has one header line, the scale `frequency`, and two columns (real and imaginary) for each vector. The header repeats each vector name, so five vectors give 11 names and 11 columns. A transient file has the scale `time` and one column for each vector, and a noise file has `frequency`, `inoise_spectrum` and `onoise_spectrum`. Every data line ends in a space.
+An ac file has one header line, the scale `frequency`, and two columns (real and imaginary) for each vector. The header repeats each vector name, so five vectors give 11 names and 11 columns. A stab file pair holds one AC run with port 1 driven (`_1`) and one with port 2 driven (`_2`), each with the pin voltage and current, the differential output voltage and the current into OUTP. A transient file has the scale `time` and one column for each vector, and a noise file has `frequency`, `inoise_spectrum` and `onoise_spectrum`. Every data line ends in a space.
 
 ## 3 Resistor temperature
 
