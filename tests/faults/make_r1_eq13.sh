@@ -18,8 +18,8 @@ XR1F  P5    OUTP sky130_fd_pr__res_generic_po w=8 l=9.35/' \
   echo "R1 is sized from eq. (13) of Common-Gate with Common-Source Active Balun"
   echo "Circuit Small-Signal Analysis in CMOS Technology (Gomez, De Leon, Hizon,"
   echo "2019), section II, which carries a spurious factor of 2, so R1 is twice"
-  echo "the balanced value. With the OUTP pole and the higher input resistance"
-  echo "counted, OUTP gains about 3 dB over OUTN."
+  echo "the balanced value. The cascode keeps the input resistance, and with"
+  echo "the lower OUTP pole counted, OUTP gains 3 to 4 dB over OUTN."
   echo "Written by tests/faults/make_r1_eq13.sh."
   echo
   (cd "$work" && diff -u --label a/spice/balun_core.spice --label b/spice/balun_core.spice \
