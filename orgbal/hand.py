@@ -5,8 +5,10 @@
 
 All quantities are SI. The input is the pin voltage vin at RFIN; the CG
 device M1 takes it at its source and the CS device M2 at its gate through the
-coupling divider k = Cc / (Cc + Cin2). Loads are complex admittances so that
-the output poles follow from the same expressions.
+coupling divider k = Cc / (Cc + Cin2). Each branch may carry a cascode, whose
+input impedance then loads the device's drain in place of the output load.
+Loads are complex admittances so that the output poles follow from the same
+expressions.
 """
 
 import cmath
@@ -39,10 +41,14 @@ class Balun:
     m2: Device
     r1: float
     r2: float
+    m1c: Device = None
+    m2c: Device = None
     cc: float = 2e-12
     rb: float = 10e3
-    load_p: float = 150e-15
+    load_p: float = 150e-15       # load capacitance beyond the top device's drain
     load_n: float = 150e-15
+    load_g_p: float = 0.0
+    load_g_n: float = 0.0
     cbal: float = 0.0
     shunt_g: float = 0.0
     source_r: float = 50.0
@@ -59,14 +65,27 @@ def cg_input_resistance(gm, gmb, gds, load):
     return (1 + gds * load) / (gm + gmb + gds)
 
 
-def cg_gain(gm, gmb, gds, load):
+def cascode_input(cascode, load):
+    """Impedance looking into a cascode's source with its drain load."""
+    if cascode is None:
+        return load
+    return (1 + cascode.gds * load) / (cascode.gm + cascode.gmb + cascode.gds)
+
+
+def branch_factor(gds, cascode, load):
+    """Output voltage per unit of drain drive current, the device's gds
+    acting against the impedance at its drain."""
+    return load / (1 + gds * cascode_input(cascode, load))
+
+
+def cg_gain(gm, gmb, gds, load, cascode=None):
     """OUTP over the pin voltage."""
-    return (gm + gmb + gds) / (1 / load + gds)
+    return (gm + gmb + gds) * branch_factor(gds, cascode, load)
 
 
-def cs_gain(k, gm, gds, load):
+def cs_gain(k, gm, gds, load, cascode=None):
     """OUTN over the pin voltage, negative."""
-    return -k * gm / (1 / load + gds)
+    return -k * gm * branch_factor(gds, cascode, load)
 
 
 def coupling(cc, cin):
@@ -82,10 +101,9 @@ def parallel(*impedances):
     return 1 / sum(1 / value for value in impedances)
 
 
-def load_impedance(resistance, capacitance, frequency):
-    if capacitance == 0:
-        return complex(resistance)
-    return parallel(resistance, 1 / (2j * math.pi * frequency * capacitance))
+def load_impedance(resistance, capacitance, frequency, conductance=0.0):
+    """Resistor with a load capacitance and a load conductance across it."""
+    return 1 / complex(1 / resistance + conductance, 2 * math.pi * frequency * capacitance)
 
 
 def pole_hz(resistance, capacitance):
@@ -93,29 +111,33 @@ def pole_hz(resistance, capacitance):
 
 
 def output_capacitances(balun):
-    return (balun.load_p + balun.m1.cdd,
-            balun.load_n + balun.m2.cdd + balun.cbal)
+    top_p = balun.m1c or balun.m1
+    top_n = balun.m2c or balun.m2
+    return (balun.load_p + top_p.cdd,
+            balun.load_n + top_n.cdd + balun.cbal)
 
 
 def gains(balun, frequency):
     """(OUTP, OUTN, k) over the pin voltage at one frequency."""
     cap_p, cap_n = output_capacitances(balun)
-    zp = load_impedance(balun.r1, cap_p, frequency)
-    zn = load_impedance(balun.r2, cap_n, frequency)
+    zp = load_impedance(balun.r1, cap_p, frequency, balun.load_g_p)
+    zn = load_impedance(balun.r2, cap_n, frequency, balun.load_g_n)
     m1, m2 = balun.m1, balun.m2
-    outp = cg_gain(m1.gm, m1.gmb, m1.gds, zp)
+    outp = cg_gain(m1.gm, m1.gmb, m1.gds, zp, balun.m1c)
     # The Miller gain and k depend on each other; three passes converge.
+    # With a cascode, M2's own drain swings only by its gain into the cascode.
     outn, k = -balun.r2 * m2.gm, 1.0
     for _ in range(3):
-        k = coupling(balun.cc, cs_input_capacitance(m2, outn))
-        outn = cs_gain(k, m2.gm, m2.gds, zn)
+        drain = outn if balun.m2c is None else outn * cascode_input(balun.m2c, zn) / zn
+        k = coupling(balun.cc, cs_input_capacitance(m2, drain))
+        outn = cs_gain(k, m2.gm, m2.gds, zn, balun.m2c)
     return outp, outn, k
 
 
 def input_resistance(balun):
     """Real input resistance at midband: CG, replica and choke loss in parallel."""
     m1 = balun.m1
-    cg = cg_input_resistance(m1.gm, m1.gmb, m1.gds, balun.r1)
+    cg = cg_input_resistance(m1.gm, m1.gmb, m1.gds, cascode_input(balun.m1c, balun.r1).real)
     return 1 / (1 / cg + balun.shunt_g)
 
 
@@ -168,13 +190,24 @@ def balance_cap(r1, cap_p, r2_effective, cap_n):
 # Noise at the outputs
 # ------------------------------------------------------------------------------
 
+def output_conductance(gds, cascode):
+    """Conductance looking into a branch's output node."""
+    if cascode is None:
+        return gds
+    return gds * cascode.gds / (cascode.gm + cascode.gmb + cascode.gds + gds)
+
+
+def parallel_output(load, gds, cascode):
+    return load / (1 + output_conductance(gds, cascode) * load)
+
+
 def noise(balun, frequency):
     """Noise densities (V^2/Hz) at OUTP, OUTN and OUTP-OUTN of each source."""
     kt = BOLTZMANN * balun.temperature
     m1, m2 = balun.m1, balun.m2
     cap_p, cap_n = output_capacitances(balun)
-    zp = load_impedance(balun.r1, cap_p, frequency)
-    zn = load_impedance(balun.r2, cap_n, frequency)
+    zp = load_impedance(balun.r1, cap_p, frequency, balun.load_g_p)
+    zn = load_impedance(balun.r2, cap_n, frequency, balun.load_g_n)
     outp, outn, k = gains(balun, frequency)
     g1 = m1.gm + m1.gmb
     rest = 1 / balun.shunt_g if balun.shunt_g else math.inf
@@ -196,11 +229,12 @@ def noise(balun, frequency):
 
     # M2 channel noise
     current = math.sqrt(4 * kt * m2.gamma * m2.gm)
-    contributions["m2"] = (0.0, -current * zn / (1 + m2.gds * zn))
+    on_n = branch_factor(m2.gds, balun.m2c, zn)
+    contributions["m2"] = (0.0, -current * on_n)
 
-    # Load resistors
-    contributions["r1"] = (math.sqrt(4 * kt / balun.r1) * zp, 0.0)
-    contributions["r2"] = (0.0, math.sqrt(4 * kt / balun.r2) * zn / (1 + m2.gds * zn))
+    # Load resistors, against the output resistance of each branch
+    contributions["r1"] = (math.sqrt(4 * kt / balun.r1) * parallel_output(zp, m1.gds, balun.m1c), 0.0)
+    contributions["r2"] = (0.0, math.sqrt(4 * kt / balun.r2) * parallel_output(zn, m2.gds, balun.m2c))
 
     # Choke loss and replica at the input node
     if balun.shunt_g:
@@ -208,10 +242,13 @@ def noise(balun, frequency):
         contributions["shunt"] = (outp * vx, outn * vx)
 
     # Gate bias resistor against the gate node capacitance
-    cin2 = cs_input_capacitance(m2, outn / max(k, 1e-9))
+    miller = outn / max(k, 1e-9)
+    if balun.m2c is not None:
+        miller *= cascode_input(balun.m2c, zn) / zn
+    cin2 = cs_input_capacitance(m2, miller)
     gate = load_impedance(balun.rb, balun.cc + cin2, frequency)
     vg = math.sqrt(4 * kt / balun.rb) * gate
-    contributions["rb"] = (0.0, -m2.gm * vg * zn / (1 + m2.gds * zn))
+    contributions["rb"] = (0.0, -m2.gm * vg * on_n)
 
     return {name: (abs(p) ** 2, abs(n) ** 2, abs(p - n) ** 2) for name, (p, n) in contributions.items()}
 

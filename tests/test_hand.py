@@ -79,3 +79,40 @@ def test_balance_cap_equalises_time_constants():
     cbal = hand.balance_cap(170.0, 150e-15, 100.0, 150e-15)
     assert cbal == pytest.approx(105e-15)
     assert 170.0 * 150e-15 == pytest.approx(100.0 * (150e-15 + cbal))
+
+
+def test_ideal_cascode_input_is_one_over_g():
+    cascode = hand.Device(gm=18e-3, gmb=2e-3)
+    assert hand.cascode_input(cascode, 170.0) == pytest.approx(50.0)
+
+
+def test_cascode_takes_ro_out_of_cs_gain():
+    # Zc = (1 + 4m * 57) / 84m = 14.619 ohm, so the gain is 80m * 57 / (1 + 4m * Zc)
+    cascode = hand.Device(gm=80e-3, gds=4e-3)
+    assert hand.cs_gain(1.0, 80e-3, 4e-3, 57.0, cascode) == pytest.approx(-4.3081, rel=1e-4)
+    assert hand.cs_gain(1.0, 80e-3, 4e-3, 57.0) == pytest.approx(-80e-3 / (1 / 57.0 + 4e-3))
+
+
+def test_cascoded_cg_input_resistance():
+    # gds1 acts against Zc = 1/(20m) instead of R1
+    m1 = hand.Device(gm=17e-3, gmb=3e-3, gds=1e-3)
+    cascode = hand.Device(gm=17e-3, gmb=3e-3)
+    balun = hand.Balun(m1=m1, m2=hand.Device(gm=1e-3), r1=170.0, r2=57.0, m1c=cascode)
+    assert hand.input_resistance(balun) == pytest.approx((1 + 1e-3 / 20e-3) / 21e-3)
+
+
+def test_cascode_output_conductance():
+    cascode = hand.Device(gm=20e-3, gds=1e-3)
+    assert hand.output_conductance(2e-3, cascode) == pytest.approx(2e-6 / 23e-3)
+    assert hand.output_conductance(2e-3, None) == 2e-3
+
+
+def test_cascoded_balance_cancels_m1_noise():
+    m1 = hand.Device(gm=17e-3, gmb=3e-3)
+    cascode = hand.Device(gm=80e-3, gmb=10e-3)
+    r2 = hand.balance_r2(170.0, 50.0, 1.0, 80e-3, 0.0)
+    balun = hand.Balun(m1=m1, m2=hand.Device(gm=80e-3), r1=170.0, r2=r2, m1c=hand.Device(gm=17e-3, gmb=3e-3),
+                       m2c=cascode, cc=1.0, load_p=0.0, load_n=0.0)
+    assert hand.imbalance_db(balun, 2.5e9) == pytest.approx(0.0, abs=1e-9)
+    single, _, differential = hand.noise(balun, 2.5e9)["m1"]
+    assert differential < 1e-12 * single

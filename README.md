@@ -84,34 +84,50 @@ PDK under `$PDK_ROOT`.
 
 `make hand` runs `python3 -m orgbal.handcheck`, which simulates orgbal_afe at tt
 in normal mode with plain ngspice and evaluates `orgbal/hand.py` with the
-simulated operating point, R1, R2, k and output capacitances. The table below
-is its output (schematic).
+simulated operating point, R1, R2, k and output loads. Both branches are
+cascoded, so the hand model drives each output through the cascode's input
+impedance and the balance is R1/Rin = k*gm2*R2 to within the cascodes' small
+output conductance. The tables below are its output (schematic).
 
-Operating point: gm1 18.77 mS, gmb1 2.75 mS, gds1 0.721 mS, gm2 39.15 mS, gds2 1.680 mS, R1 170.2 ohm, R2 113.5 ohm, k 0.894, C(OUTP) 233 fF, C(OUTN) 375 fF.
+Operating point: gm1 19.70 mS, gmb1 3.00 mS, gds1 1.114 mS, gm2 77.62 mS, gds2 4.219 mS, gm of the cascodes 19.7 and 76.3 mS, R1 170.2 ohm, R2 56.7 ohm, replica path 1.05 mS, k 0.902, C(OUTP) 242 fF, C(OUTN) 719 fF, G(OUTP) 0.20 mS, G(OUTN) 0.39 mS beyond R1, R2 and the cascodes.
 
 | Quantity at 2.5 GHz              | Unit     |     Hand | Simulated |
 |----------------------------------|----------|----------|-----------|
-| OUTP over the pin                | dB       |     9.39 |      8.81 |
-| OUTN over the pin                | dB       |     9.27 |      9.05 |
-| Differential gain                | dB       |    15.35 |     14.95 |
-| Imbalance                        | dB       |     0.12 |     -0.23 |
-| Phase error                      | deg      |     0.28 |      0.64 |
-| Input resistance                 | ohm      |    43.63 |     42.14 |
-| S11                              | dB       |   -23.35 |    -19.10 |
-| M1 channel noise at OUTP         | nV/rtHz  |     1.32 |      1.38 |
-| M1 channel noise at OUTP-OUTN    | nV/rtHz  |     0.07 |      0.22 |
-| M1 noise cancelled at OUTP-OUTN  | dB       |   -25.69 |    -16.13 |
-| Noise figure                     | dB       |     3.59 |      4.67 |
+| OUTP over the pin                | dB       |     9.95 |      9.56 |
+| OUTN over the pin                | dB       |     9.85 |      9.67 |
+| Differential gain                | dB       |    15.92 |     15.63 |
+| Imbalance                        | dB       |     0.09 |     -0.10 |
+| Phase error                      | deg      |    -0.06 |      0.52 |
+| Input resistance                 | ohm      |    41.89 |     40.61 |
+| S11                              | dB       |   -21.08 |    -16.94 |
+| M1 channel noise at OUTP         | nV/rtHz  |     1.22 |      1.44 |
+| M1 channel noise at OUTP-OUTN    | nV/rtHz  |     0.19 |      0.36 |
+| M1 noise cancelled at OUTP-OUTN  | dB       |   -16.24 |    -12.09 |
+| Noise figure                     | dB       |     2.49 |      3.47 |
 
-The gains agree within 0.6 dB, the imbalance and phase within 0.4 dB and
-0.4 degree, and the input resistance within 1.5 ohm. The hand model takes the
+The gains agree within 0.4 dB, the imbalance within 0.2 dB, the phase within
+0.6 degree and the input resistance within 1.3 ohm. The hand model takes the
 input node as real, while the simulated node keeps some reactance (S11 of
--19 dB rather than -23 dB). M1's noise therefore reaches OUTN about ten degrees
-off its path to OUTP, and cancels by 16 dB rather than 26 dB. The hand noise
-figure also leaves out the kit's flicker terms, which ngspice still evaluates at
-2.5 GHz, the replica of M1 on RFIN and the bias devices. The same run prints
-each resistor's noise at the differential output, and every poly resistor
-makes noise (R1 units 0.80 nV/rtHz each, R2 units 0.67 nV/rtHz each).
+-17 dB rather than -21 dB), so M1's noise reaches OUTN a few degrees off its
+path to OUTP and cancels by 12 dB rather than 16 dB. The noise factor above 1
+splits by source as follows.
+
+| Noise factor above 1, 2.5 GHz    |     Hand | Simulated |
+|----------------------------------|----------|-----------|
+| M2 channel                       |    0.351 |     0.559 |
+| M2 flicker                       |    0.000 |     0.082 |
+| R1                               |    0.258 |     0.307 |
+| R2                               |    0.087 |     0.103 |
+| M1                               |    0.005 |     0.024 |
+| Replica path and choke loss      |    0.074 |     0.081 |
+| Everything else                  |    0.000 |     0.066 |
+| Total                            |    0.775 |     1.223 |
+
+The kit's nfet makes about 1.6 times the channel noise of the hand model
+(gamma of 1), and its flicker terms still add at 2.5 GHz (M2 flicker). The hand
+noise figure also leaves out the bias devices and the self-test taps. Every
+poly resistor makes noise in `.noise`, and the same run prints each resistor's
+share at the differential output (R1 units and R2 about 0.79 nV/rtHz each).
 
 ## 4 Layout of the project
 
