@@ -1,10 +1,11 @@
 # ==============================================================================
-# handcheck.py  hand equations against ngspice at tt
+# handcheck.py  hand equations against ngspice
 # ==============================================================================
-"""Simulate orgbal_afe at tt in normal mode and compare gain, match, balance
-and the cancellation of M1's channel noise with orgbal.hand.
+"""Simulate orgbal_afe at tt (or one corner of orgbal.tracking) in normal mode
+and compare gain, match, balance, the cancellation of M1's channel noise and
+the noise factor by source with orgbal.hand.
 
-Run from the project root: python3 -m orgbal.handcheck
+Run from the project root: python3 -m orgbal.handcheck [--corner NAME]
 """
 
 import math
@@ -56,16 +57,16 @@ def replica_resistors():
     return lines
 
 
-def deck():
+def deck(corner=None):
     includes = [f".include {ROOT}/spice/{name}.spice" for name in SPICE]
     includes += [f".include {ROOT}/benches/fixtures/{name}.spice" for name in FIXTURES]
     op = " ".join(f"$&{device}[{name}]" for device in (M1, M1R, M2, M1C, M2C) for name in ("gm", "gmbs", "gds"))
     return "\n".join([
-        "* orgbal hand check at tt",
-        f".lib {KIT} tt",
+        "* orgbal hand check",
+        *header(corner),
         f".include {CELLS}",
         *includes,
-        ".param vdd = 1.8",
+        f".param vdd = {1.8 if corner is None else corner[2]}",
         "VDD VDD 0 {vdd}",
         "VSRC SRC 0 dc 0 ac 1",
         "XPORT SRC RFIN port50",
@@ -121,10 +122,19 @@ def complex_values(text):
     return [complex(real, imaginary) for real, imaginary in zip(numbers[::2], numbers[1::2])]
 
 
-def simulate():
+def header(corner):
+    """The kit's tt section, or the model files of one corner of orgbal.tracking."""
+    if corner is None:
+        return [f".lib {KIT} tt"]
+    from orgbal.tracking import models
+    _, process, _, temperature, passives = corner
+    return [*models(process, passives), f".temp {temperature}"]
+
+
+def simulate(corner=None):
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "handcheck.sp"
-        path.write_text(deck())
+        path.write_text(deck(corner))
         # The kit's models read otherwise without HSPICE compatibility
         (Path(folder) / ".spiceinit").write_text(SPICEINIT)
         done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
@@ -143,8 +153,8 @@ def simulate():
     return found
 
 
-def compare():
-    sim = simulate()
+def compare(corner=None):
+    sim = simulate(corner)
     ops = [float(value) for value in sim["OPS"]]
     m1 = hand.Device(gm=ops[0], gmb=ops[1], gds=ops[2])
     m2 = hand.Device(gm=ops[6], gmb=ops[7], gds=ops[8])
@@ -165,6 +175,7 @@ def compare():
     # k from the gate
     choke_g = CHOKE_R / (CHOKE_R ** 2 + (omega * CHOKE_L) ** 2)
     balun = hand.Balun(m1=m1, m2=m2, r1=r1, r2=r2, m1c=m1c, m2c=m2c, load_p=yp.imag / omega,
+                       temperature=273.15 + (27 if corner is None else corner[3]),
                        load_n=yn.imag / omega, shunt_g=replica + choke_g,
                        load_g_p=yp.real - 1 / r1 - hand.output_conductance(m1.gds, m1c),
                        load_g_n=yn.real - 1 / r2 - hand.output_conductance(m2.gds, m2c))
@@ -260,5 +271,16 @@ def compare():
         for name, value in resistors.items()))
 
 
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if not argv:
+        return compare()
+    from orgbal.tracking import CORNERS, CROSSINGS
+    named = {corner[0]: corner for corner in CORNERS + CROSSINGS}
+    if len(argv) != 2 or argv[0] != "--corner" or argv[1] not in named:
+        sys.exit(f"error: usage: python3 -m orgbal.handcheck [--corner {{{','.join(named)}}}]")
+    return compare(named[argv[1]])
+
+
 if __name__ == "__main__":
-    compare()
+    main()

@@ -3,7 +3,7 @@
 # ==============================================================================
 """Simulate orgbal_afe in normal mode at each corner with plain ngspice and
 print the mirror ratios, the current densities, the output conductance
-beyond the load resistors and the balance at 2.5 GHz.
+beyond the load resistors, the differential gain and the balance at 2.5 GHz.
 
 Run from the project root: python3 -m orgbal.tracking [--crossings]
 """
@@ -154,13 +154,14 @@ def row(corner):
         f"{m1[1] / m1[0]:.1f}", f"{m2[1] / m2[0]:.1f}",
         f"{yp.real * r1 - 1:+.3f}", f"{yn.real * r2 - 1:+.3f}",
         f"{(m1[1] + m1[2]) * 1e3:.1f}", f"{m2[1] * 1e3:.1f}",
+        f"{20 * math.log10(abs(gp - gn)):.2f}",
         f"{20 * math.log10(abs(gp) / abs(gn)):+.2f}",
         f"{math.degrees(math.atan2((-gp / gn).imag, (-gp / gn).real)):+.2f}",
     ]
 
 
 HEADER = ["Corner", "I1 (mA)", "I2 (mA)", "I1/I1R", "I2/I2R", "gm1/Id", "gm2/Id",
-          "G(OUTP)R1-1", "G(OUTN)R2-1", "gm1+gmb1 (mS)", "gm2 (mS)", "Imbalance (dB)", "Phase (deg)"]
+          "G(OUTP)R1-1", "G(OUTN)R2-1", "gm1+gmb1 (mS)", "gm2 (mS)", "Gain (dB)", "Imbalance (dB)", "Phase (deg)"]
 
 
 def main(argv=None):
