@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all build logic test test-python test-logic signoff hand optable sizing fault-patch clean
+.PHONY: all build logic test test-python test-logic signoff hand optable sizing tracking fault-patch clean
 
 all: build
 
@@ -51,6 +51,9 @@ sizing:
 
 hand:
 	$(PYTHON) -m orgbal.handcheck
+
+tracking:
+	$(PYTHON) -m orgbal.tracking --crossings
 
 fault-patch:
 	tests/faults/make_r1_eq13.sh

@@ -202,3 +202,301 @@ CPU time was measured with one ngspice thread per run at tt by ``signoff sim``
 budget of 2 minutes and the system budget of 5 minutes hold. The whole CI run
 (``.ci/run`` on a clean clone, 8 cores) took 8 minutes (481 s), of which the
 specification rows took 476 s.
+
+3 Balun revision
+================
+
+The revision spends the unused supply current on M2, cascodes both branches
+and isolates the M1 replica at RF. Every figure in this section is from the
+schematic with its estimated Cw. ``signoff sim signoff/orgbal.toml BENCH
+--corner C --samples 0`` made the bench figures, ``python3 -m orgbal.tracking
+--crossings`` the tracking tables and ``python3 -m orgbal.handcheck --corner
+C`` the noise splits, unless a paragraph names another run.
+
+3.1 Sizes
+---------
+
+M1 and M2 run at one current density (about 33 uA/um, gm/Id near 9.3 at tt),
+and each has a cascode of its own size with the gate on VDD. The balance is
+then R1/Rin = k*gm2*R2, because the cascodes take ro out of both gains. The
+table gives the sizes of balun_core and of the balun gate bias in bias_mirror.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Device
+     - Size
+     - Reason
+   * - M1, M1C
+     - 13 x 5 um, L = 0.15 um each
+     - gm1 + gmb1 of 22.7 mS at 2.14 mA gives Rin near 42 ohm at tt, so S11
+       stays under -11 dB at ff_cold where gm1 rises by 40%
+   * - M1R
+     - 2 x 5 um, 343 uA
+     - Same finger and density as M1; narrower fingers lose the tracking
+       (section 3.4)
+   * - RP, CP, RF
+     - res_high_po 2 x 3.6 um (785 ohm), MIM 22.4 um square (1 pF),
+       res_high_po 1 x 15.5 um (5.4 kohm)
+     - The replica node floats at RF, so the replica's own gm shunts its
+       channel noise; CP returns the feed pfet's noise to VSS, and RF carries
+       no DC, so M1's gate sits at the replica's level
+   * - CG1
+     - MIM 44.5 um square (4 pF)
+     - M1's gate at RF ground
+   * - R1, R2
+     - 3 units and 1 unit of 56.7 ohm (8 x 9.35 um, 75 um2)
+     - Gain of 3.8 on OUTP, and R2 low enough that M2 at 78 mS balances it
+   * - M2, M2C
+     - 52 x 5 um, L = 0.15 um each
+     - gm2 of 77.6 mS at 8.25 mA balances R1/Rin with k = 0.90
+   * - Cc
+     - MIM 42.4 um square (3.6 pF)
+     - Holds k near 0.9 against the 0.4 pF gate of M2
+   * - Cbal
+     - MIM 13.2 um square (0.35 pF)
+     - Centres the phase error over the corners (section 3.4)
+   * - Mbp0
+     - pfet 2 x 10 um, L = 1 um
+     - Reference diode of the balun feeds, 50 uA
+   * - Mbp1, Mbp2
+     - pfet 14 x 10 um and 13 x 10 um, L = 1 um
+     - 350 uA into M1R and 325 uA into M2R (7 and 6.5 times), saturated at
+       1.62 V with the drop across RP (0.17 V of margin at ss_cold)
+
+The supply current in normal mode is 11.13 mA at tt (``idd``). The estimated
+wiring capacitance now counts the 1800 um2 bottom plate of Cc on RFIN
+(108 fF), the cascode drain buses on OUTP and OUTN (15 fF and 20 fF) and the
+internal drains D1 and D2 (5 fF and 10 fF).
+
+3.2 Cause of the imbalance spread
+---------------------------------
+
+At the first landing the imbalance at 2.5 GHz ran from -0.64 dB at ss_hot to
++0.80 dB at ff_cold and +0.63 dB at ff, 85 C, 1.98 V. The tracking table of
+the first landing's netlist (the same script run on that revision) shows the
+cause. The output conductance of M2 loads R2 by a share that moves with the
+corner (G(OUTN)*R2 - 1 from +0.18 at ss_hot to +0.41 at ff_cold and +0.49 at
+ff, 85 C), which alone moves OUTN by 1.6 dB. M1's drop across R1 is smaller
+and its share moves less (+0.08 to +0.10). M1 also ran at a lower density
+than M2 (gm/Id of 10.8 against 9.5 at tt), so the ratio of the two gm
+moved by a further 0.3 dB between ss_hot and ff_cold. The replica ratios
+I1/I1R and I2/I2R moved together (+34% and +32% at ff_cold), so the bias
+tracking itself was not the cause.
+
+The table gives both revisions at the four corners (2.5 GHz, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - G(OUTN)R2-1, first landing
+     - G(OUTN)R2-1, revision
+     - gm/Id M1 and M2, first landing
+     - gm/Id M1 and M2, revision
+     - Imbalance, first landing (dB)
+     - Imbalance, revision (dB)
+   * - tt
+     - +0.274
+     - +0.038
+     - 10.8, 9.5
+     - 9.2, 9.4
+     - -0.23
+     - -0.10
+   * - ss_hot
+     - +0.176
+     - +0.026
+     - 10.2, 9.0
+     - 8.6, 8.8
+     - -0.64
+     - -0.04
+   * - ss_cold
+     - +0.247
+     - +0.034
+     - 12.5, 10.9
+     - 10.5, 10.8
+     - -0.31
+     - -0.02
+   * - ff_cold
+     - +0.411
+     - +0.068
+     - 13.8, 11.8
+     - 10.9, 11.2
+     - +0.80
+     - +0.13
+
+The cascodes remove the ro term at its cause, and the equal density keeps
+gm1/gm2 fixed. At the seven crossings the revision's imbalance at 2.5 GHz
+lies between -0.12 dB and +0.25 dB (ff, 85 C, 1.62 V, passives low), against
+-0.66 dB to +0.63 dB for the first landing.
+
+3.3 Noise
+---------
+
+At ss_hot the first landing's noise factor above 1 was 2.74 (ngspice
+``.noise`` with one point per summary on the noise bench's deck of that
+revision): M2 1.56 (flicker 0.17), R1 0.57, R2 0.30, the M1 replica 0.19 and
+M1 0.06. The revision gives 1.73 at ss_hot. The table gives the split
+(``python3 -m orgbal.handcheck --corner ss_hot``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - First landing
+     - Revision
+   * - M2 channel and flicker
+     - 1.36 + 0.17
+     - 0.81 + 0.06
+   * - R1
+     - 0.57
+     - 0.45
+   * - R2
+     - 0.30
+     - 0.16
+   * - M1
+     - 0.06
+     - 0.04
+   * - M1 replica, with RP and RF in the revision, and choke loss
+     - 0.22
+     - 0.11
+   * - Everything else
+     - 0.04
+     - 0.10
+   * - Total
+     - 2.74
+     - 1.73
+
+The replica's own share fell from 0.19 to 0.02, with RP and RF adding 0.03.
+The noise figure is 3.47 dB at tt and 4.35 dB at ss_hot (``noise``), so the
+4.5 dB stretch is met at tt. The kit gives no gate-resistance noise, and its
+flicker terms still count at 2.5 GHz.
+
+3.4 Attempts and failures
+-------------------------
+
+The attempts below were run in order, each on the four corners with the ac
+bench (and the noise bench where given). The imbalance is the signed worst
+over the band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Result
+     - Cause and next step
+   * - M2 48 fingers, R2 one unit, Cc 3.6 pF, Cbal 0.5 pF, M1 replica of
+       2 x 2.5 um, M2 feed doubled to 550 uA
+     - M2 drew 13.8 mA at tt; imbalance -1.87 dB (ss_hot) to +2.33 dB
+       (ff_cold)
+     - The feed was doubled on top of the doubled width, so M2 ran at twice
+       the density. Feed set to 310 uA
+   * - The same with a 310 uA feed
+     - Imbalance -0.71 dB to +1.55 dB, gain 13.08 dB at ss_hot
+     - ro2 with one R2 unit; M1 and its narrow replica drifted apart
+       (I1/I1R 19 at tt, 36 at ff_cold)
+   * - Cascodes on M1 and M2, narrow replica kept
+     - Imbalance -0.18 dB to +1.22 dB
+     - I1/I1R still rose by 76% at ff_cold against 23% for M2. Replica back
+       to 2 x 5 um, the finger of M1
+   * - Cascodes with the 2 x 5 um replica
+     - Imbalance -0.28 dB to +0.11 dB; noise figure 5.03 dB at ss_hot, the
+       replica 0.27 of the noise factor
+     - The replica's share grew with its current; next step cuts it
+   * - M1 widened to 20 fingers to lower the replica's share
+     - Imbalance +0.84 dB to +1.71 dB
+     - M1 then ran at half the density of M2, so gm1/gm2 moved over the
+       corners. Reverted
+   * - Replica isolated behind RP (1.2 kohm), CP and RF
+     - Replica share 0.27 to 0.02; noise figure 4.43 dB at ss_hot
+     - The feed pfet sat at its saturation edge (Vds 0.28 V against
+       Vdsat 0.28 V at ss_cold). RP cut to 785 ohm and the pfets widened
+       twice
+   * - Bias currents trimmed (+8%, then 10 um pfet fingers) and Cbal
+       lowered to 0.35 pF
+     - Final sizes of section 3.1
+     - Gain at ss_hot from 13.55 dB to 14.04 dB; phase centred
+
+3.5 Figures at the corners
+--------------------------
+
+The table gives the rows of the balun on the schematic at the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain, least over the band (ac, dB)
+     - 15.42
+     - 14.04
+     - 15.82
+     - 17.08
+   * - Imbalance, signed worst (ac, dB)
+     - -0.12
+     - -0.06
+     - -0.03
+     - +0.14
+   * - Phase error, signed worst (ac, deg)
+     - +0.63
+     - +0.17
+     - +1.85
+     - -0.82
+   * - S11, greatest over the band (ac, dB)
+     - -15.9
+     - -16.8
+     - -15.8
+     - -11.6
+   * - Noise figure at 2.5 GHz (noise, dB)
+     - 3.47
+     - 4.35
+     - 2.88
+     - 2.93
+   * - Whole circuit gain at -30 dBm (main, dB)
+     - 15.63
+     - 14.22
+     - 16.07
+     - 17.22
+   * - Imbalance with the parallel choke (ac_pchoke, dB)
+     - +0.05
+     - +0.10
+     - +0.12
+     - +0.42
+   * - Phase with the parallel choke (ac_pchoke, deg)
+     - +0.67
+     - +0.21
+     - +1.92
+     - -0.79
+   * - Least mu, 0.1 to 20 GHz (stab)
+     - 1.359
+     - 1.400
+     - 1.359
+     - 1.344
+
+The supply current is 11.13 mA at tt (``idd``). Over 30 mismatch samples at tt
+(``ac --samples 30``) the imbalance spans -0.56 dB to +0.56 dB (sigma 0.28 dB)
+and the phase error -0.24 to +1.21 degrees. The mismatch spread is twice that
+of the first landing, because ro no longer damps a change of bias current in
+either branch. The least mu lies at 20 GHz at every corner, where the outputs'
+reflection approaches one, and mu' stays above 1.21. With the parallel choke
+the imbalance moves up by 0.1 to 0.3 dB, because RFIN then sits 45 mV lower
+and M1 gains that much Vds over its replica. At ff, 85 C, 1.62 V with passives
+low the least gain over the band is 13.05 dB, the lowest of all corners and
+crossings (``signoff sim`` with that corner added to a configuration outside
+the project).
+
+The R1 fault (tests/faults/r1_eq13.patch, R1 of six units) applied to a copy
+of this revision gives an imbalance of +3.31, +3.82, +3.17 and +3.74 dB at tt,
+ss_hot, ss_cold and ff_cold, so row imbalance fails at every corner.
+
+3.6 CPU time
+------------
+
+One run of each bench at tt by ``signoff sim`` took, in user time: ac 1.6 s,
+ac_pchoke 1.7 s, noise 2.2 s, idd 6.7 s, main 6.0 s and stab 1.6 s. The 30
+mismatch samples of ac took 19.5 s.
