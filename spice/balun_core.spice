@@ -48,7 +48,7 @@ XM2C  OUTN  VDD  D2    VSS  sky130_fd_pr__nfet_01v8 w=260 l=0.15 nf=52
 +     ad=37.7 as=39.15 pd=275.1 ps=285.7
 * 3.6 pF against about 0.4 pF of gate keeps k near 0.9
 XCC   G2    RFIN sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4
-* 10 kohm is 6 kohm of reactance of Cc at 2.5 GHz, so its noise stays out
+* 10 kohm against 18 ohm of Cc at 2.5 GHz keeps its noise off the gate
 XRB   VG2   G2   VSS  sky130_fd_pr__res_high_po w=1 l=30
 
 * R2: one unit
