@@ -6,11 +6,34 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all build logic test test-python test-logic signoff hand optable sizing fault-patch clean
+.PHONY: all build logic layout layout-pictures test test-python test-logic signoff hand optable sizing fault-patch clean
 
 all: build
 
-build: logic
+build: logic layout
+
+# ------------------------------------------------------------------------------
+# Layout of the drawn blocks (Magic in batch, from the kit's generators)
+# ------------------------------------------------------------------------------
+
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+LAYOUTS  := balun_core bias_mirror
+
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
+	mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1
+	grep -q "^layout: wrote" $(BUILD)/layout/$*/magic.log
+	test -s $@
+
+layout-pictures: layout
+	for cell in $(LAYOUTS); do \
+	  $(PYTHON_EXE) layout/picture.py $(BUILD)/layout/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Sequencer for ngspice d_cosim (ivlng)
@@ -66,4 +89,4 @@ signoff: build
 	done
 
 clean:
-	rm -rf $(BUILD)/tb $(BUILD)/signoff
+	rm -rf $(BUILD)/tb $(BUILD)/signoff $(BUILD)/layout

@@ -1,0 +1,50 @@
+orgbal core: gain of the drawn balun core and bias mirror
+* ==============================================================================
+* core.sp  balun_core and bias_mirror with their application loads
+* ==============================================================================
+
+.include ../spice/balun_core.spice
+.include ../spice/bias_mirror.spice
+.include ../spice/cap_div.spice
+.include ../spice/peak_det.spice
+.include fixtures/port.spice
+.include fixtures/choke.spice
+.include fixtures/quad.spice
+.include fixtures/iref.spice
+
+.param vdd = 1.8
+
+* ------------------------------------------------------------------------------
+* Supply, port and application circuit
+* ------------------------------------------------------------------------------
+VDD    VDD  0    {vdd}
+VSRC   SRC  0    dc 0 ac 1
+XPORT  SRC  RFIN port50
+XCHOKE RFIN 0    choke_series
+XIREF  VDD  IREF iref
+XQUADP OUTP 0    quad_load
+XQUADN OUTN 0    quad_load
+
+* ------------------------------------------------------------------------------
+* Drawn blocks, normal mode
+* ------------------------------------------------------------------------------
+XCORE  VDD 0 RFIN OUTP OUTN VG1 VG2 balun_core
+XBIAS  VDD 0 IREF 0 VG1 VG2 VBD IBLEED bias_mirror
+
+* ------------------------------------------------------------------------------
+* Self-test taps as the next stage, dividers in the through state
+* ------------------------------------------------------------------------------
+XDIVA  VDD 0 OUTP GATE_A 0 VBD cap_div
+XDETA  VDD 0 GATE_A HOLD_A IBLEED peak_det
+XDIVB  VDD 0 OUTN GATE_B 0 VBD cap_div
+XDETB  VDD 0 GATE_B HOLD_B IBLEED peak_det
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac lin 49 2.2g 2.8g
+wrdata ac.txt v(src) v(rfin) i(v.xport.vsense) v(outp) v(outn)
+.endc
+
+.end

@@ -1,0 +1,221 @@
+# ==============================================================================
+# draw.tcl  painting and device helpers for the block scripts
+# ==============================================================================
+# Every coordinate is in um. Devices come from the kit's generators
+# (sky130::*_draw with sky130::*_defaults), each in its own subcell whose
+# origin is the device centre.
+
+units internal
+snap internal
+
+# ------------------------------------------------------------------------------
+# Painting
+# ------------------------------------------------------------------------------
+
+proc q {v} {
+    # 5 nm grid
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+proc label_on {text layer x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    label $text c $layer
+    port make
+}
+
+# Via stacks: each cut area carries both metals, with the directional
+# surround added on the metals
+proc via1 {x1 y1 x2 y2} {
+    rect m1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+    rect m2 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+    rect via1 $x1 $y1 $x2 $y2
+}
+proc via2 {x1 y1 x2 y2} {
+    rect m2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect m3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect via2 $x1 $y1 $x2 $y2
+}
+proc via3 {x1 y1 x2 y2} {
+    rect m3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect m4 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect via3 $x1 $y1 $x2 $y2
+}
+proc via4 {x1 y1 x2 y2} {
+    rect m4 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+    rect m5 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+    rect via4 $x1 $y1 $x2 $y2
+}
+
+# Substrate and well taps, li and metal1 on top
+proc ptap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect li $x1 [expr {$y1 + 0.04}] $x2 [expr {$y2 - 0.04}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect m1 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+proc ntap {x1 y1 x2 y2} {
+    rect nsd $x1 $y1 $x2 $y2
+    rect nsc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect li $x1 [expr {$y1 + 0.04}] $x2 [expr {$y2 - 0.04}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect m1 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+
+# ------------------------------------------------------------------------------
+# Generated devices
+# ------------------------------------------------------------------------------
+
+# Draw one generator device into its own cell and place it centred at x y
+proc place {top cell generator params x y} {
+    load $cell
+    box values 0 0 0 0
+    set p [dict merge [sky130::${generator}_defaults] $params]
+    sky130::${generator}_draw $p
+    load $top
+    box values 0 0 0 0
+    box position [q $x]um [q $y]um
+    getcell $cell child 0 0
+}
+
+# Finger geometry of a generated MOS: stripe k sits at x + (k - nf/2) * pitch.
+# Odd gate fingers of a short-channel device are contacted on top and even
+# fingers at the bottom, because the kit interleaves the poly contacts.
+proc mos_pitch {l nf} {
+    if {$l < 0.26 && $nf > 1} {
+        return 0.48
+    }
+    return [expr {$l + 0.29}]
+}
+proc stripe_x {x l nf k} {
+    return [expr {$x + ($k - $nf / 2.0) * [mos_pitch $l $nf]}]
+}
+proc gate_x {x l nf i} {
+    return [expr {$x + ($i + 0.5 - $nf / 2.0) * [mos_pitch $l $nf]}]
+}
+proc gate_side {l nf i} {
+    if {$l < 0.26 && $nf > 1} {
+        return [expr {$i % 2 ? "top" : "bottom"}]
+    }
+    return top
+}
+
+# Via1 along a stripe between y1 and y2, on metal1 widened for the cut
+proc stripe_via {x l nf k y1 y2} {
+    set sx [stripe_x $x $l $nf $k]
+    via1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
+}
+
+# End finger i of an nf-finger row shorted to the stripe outside it
+proc dummy_tie {x y w l nf i pad} {
+    set side [gate_side $l $nf $i]
+    set gx [gate_x $x $l $nf $i]
+    set k [expr {$i == 0 ? 0 : $nf}]
+    set sx [stripe_x $x $l $nf $k]
+    if {$side eq "top"} {
+        set yp [expr {$y + $w / 2.0 + $pad}]
+        set ya [expr {$y + $w / 2.0 - 0.1}]
+        set yb [expr {$yp + 0.23}]
+    } else {
+        set yp [expr {$y - $w / 2.0 - $pad - 0.23}]
+        set ya $yp
+        set yb [expr {$y - $w / 2.0 + 0.1}]
+    }
+    rect m1 [expr {$sx - 0.115}] $ya [expr {$sx + 0.115}] $yb
+    if {$k == 0} {
+        rect m1 $sx $yp [expr {$gx + 0.145}] [expr {$yp + 0.23}]
+    } else {
+        rect m1 [expr {$gx - 0.145}] $yp $sx [expr {$yp + 0.23}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Strapped MOS row
+# ------------------------------------------------------------------------------
+# roles holds one entry per stripe: S or D (to the source or drain plate),
+# G (drain tied to the gate strap, a diode), XS or XD (outer stripe of an end
+# dummy, tied with the dummy gate to the S or D plate). Source and drain each
+# get a metal2 plate split at y + split, with metal3 bands on top, and the
+# gate straps meet a metal2 column on the given side. Returns the geometry.
+proc mos_row {top cell generator x y w l roles side split} {
+    set nf [expr {[llength $roles] - 1}]
+    set pad [expr {[string match *pfet* $generator] ? 0.205 : 0.16}]
+    place $top $cell $generator [list w $w l $l nf $nf guard 0] $x $y
+
+    set ylo [expr {$y - $w / 2.0}]
+    set yhi [expr {$y + $w / 2.0}]
+    set ys  [expr {$y + $split}]
+    set xa  [expr {[stripe_x $x $l $nf 0] - 0.13}]
+    set xb  [expr {[stripe_x $x $l $nf $nf] + 0.13}]
+
+    # plates and bands
+    rect m2 $xa $ylo $xb [expr {$ys - 0.15}]
+    rect m2 $xa [expr {$ys + 0.15}] $xb $yhi
+    via2 [expr {$xa + 0.1}] [expr {$ylo + 0.1}] [expr {$xb - 0.1}] [expr {$ys - 0.35}]
+    via2 [expr {$xa + 0.1}] [expr {$ys + 0.35}] [expr {$xb - 0.1}] [expr {$yhi - 0.1}]
+
+    # stripes
+    for {set k 0} {$k <= $nf} {incr k} {
+        set role [lindex $roles $k]
+        switch $role {
+            S - XS {stripe_via $x $l $nf $k [expr {$ylo + 0.06}] [expr {$ys - 0.2}]}
+            D - XD {stripe_via $x $l $nf $k [expr {$ys + 0.2}] [expr {$yhi - 0.06}]}
+            G {
+                set sx [stripe_x $x $l $nf $k]
+                rect m1 [expr {$sx - 0.115}] [expr {$yhi - 0.1}] [expr {$sx + 0.115}] [expr {$yhi + $pad + 0.23}]
+            }
+        }
+    }
+
+    # end dummies
+    set first 0
+    set last [expr {$nf - 1}]
+    if {[string match X* [lindex $roles 0]]} {
+        dummy_tie $x $y $w $l $nf 0 $pad
+        incr first
+    }
+    if {[string match X* [lindex $roles end]]} {
+        dummy_tie $x $y $w $l $nf $last $pad
+        incr last -1
+    }
+
+    # gate straps on the real fingers, one per contacted side
+    set sides [expr {$l < 0.26 && $nf > 1 ? {top bottom} : {top}}]
+    if {$side eq "left"} {
+        set cx1 [expr {$xa - 1.0}]
+        set cx2 [expr {$xa - 0.4}]
+    } else {
+        set cx1 [expr {$xb + 0.4}]
+        set cx2 [expr {$xb + 1.0}]
+    }
+    foreach s $sides {
+        set gx {}
+        for {set i $first} {$i <= $last} {incr i} {
+            if {[gate_side $l $nf $i] eq $s} {lappend gx [gate_x $x $l $nf $i]}
+        }
+        if {$s eq "top"} {
+            set p0 [expr {$yhi + $pad}]
+            set b0 [expr {$p0 + 0.39}]
+            set b1 [expr {$p0 + 0.71}]
+        } else {
+            set p0 [expr {$ylo - $pad - 0.23}]
+            set b0 [expr {$p0 - 0.48}]
+            set b1 [expr {$p0 - 0.16}]
+        }
+        set ga [expr {[lindex $gx 0] - 0.145}]
+        set gb [expr {[lindex $gx end] + 0.145}]
+        rect m1 $ga [expr {min($p0, $b0)}] $gb [expr {max($p0 + 0.23, $b1)}]
+        rect m1 [expr {min($ga, $cx1)}] $b0 [expr {max($gb, $cx2)}] $b1
+        via1 [expr {$cx1 + 0.03}] [expr {$b0 + 0.03}] [expr {$cx2 - 0.03}] [expr {$b1 - 0.03}]
+    }
+    set yc0 [expr {$ylo - $pad - 0.71}]
+    set yc1 [expr {$yhi + $pad + 0.71}]
+    rect m2 $cx1 $yc0 $cx2 $yc1
+
+    return [dict create xa $xa xb $xb ylo $ylo yhi $yhi ys $ys cx1 $cx1 cx2 $cx2 yc0 $yc0 yc1 $yc1]
+}
