@@ -29,15 +29,15 @@ proc label_on {text layer x1 y1 x2 y2} {
 }
 
 # Via stacks: each cut area carries both metals, with the directional
-# surround added on the metals
+# surround added on the metals above and below the cut
 proc via1 {x1 y1 x2 y2} {
-    rect m1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
-    rect m2 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+    rect m1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
+    rect m2 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
     rect via1 $x1 $y1 $x2 $y2
 }
 proc via2 {x1 y1 x2 y2} {
-    rect m2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect m3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect m2 $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]
+    rect m3 [expr {$x1 - 0.03}] [expr {$y1 - 0.05}] [expr {$x2 + 0.03}] [expr {$y2 + 0.05}]
     rect via2 $x1 $y1 $x2 $y2
 }
 proc via3 {x1 y1 x2 y2} {
@@ -134,6 +134,46 @@ proc dummy_tie {x y w l nf i pad} {
     }
 }
 
+# Gate straps on the real fingers first..last, one per contacted side, joined
+# by a metal2 column beside the row. Returns the column box.
+proc gate_straps {x y w l nf first last pad xa xb side} {
+    set ylo [expr {$y - $w / 2.0}]
+    set yhi [expr {$y + $w / 2.0}]
+    set sides [expr {$l < 0.26 && $nf > 1 ? {top bottom} : {top}}]
+    if {$side eq "left"} {
+        set cx1 [expr {$xa - 1.0}]
+        set cx2 [expr {$xa - 0.4}]
+    } else {
+        set cx1 [expr {$xb + 0.4}]
+        set cx2 [expr {$xb + 1.0}]
+    }
+    foreach s $sides {
+        set gx {}
+        for {set i $first} {$i <= $last} {incr i} {
+            if {[gate_side $l $nf $i] eq $s} {lappend gx [gate_x $x $l $nf $i]}
+        }
+        if {$s eq "top"} {
+            set p0 [expr {$yhi + $pad}]
+            set b0 [expr {$p0 + 0.39}]
+            set b1 [expr {$p0 + 0.71}]
+        } else {
+            set p0 [expr {$ylo - $pad - 0.23}]
+            set b0 [expr {$p0 - 0.48}]
+            set b1 [expr {$p0 - 0.16}]
+        }
+        set ga [expr {[lindex $gx 0] - 0.145}]
+        set gb [expr {[lindex $gx end] + 0.145}]
+        rect m1 $ga [expr {min($p0, $b0)}] $gb [expr {max($p0 + 0.23, $b1)}]
+        rect m1 [expr {min($ga, $cx1)}] $b0 [expr {max($gb, $cx2)}] $b1
+        via1 [expr {$cx1 + 0.03}] [expr {$b0 + 0.03}] [expr {$cx2 - 0.03}] [expr {$b1 - 0.03}]
+    }
+    set yc0 [expr {$ylo - $pad - 0.71}]
+    set yc1 [expr {$yhi + $pad + 0.71}]
+    rect m2 $cx1 $yc0 $cx2 $yc1
+
+    return [list $cx1 $cx2 $yc0 $yc1]
+}
+
 # ------------------------------------------------------------------------------
 # Strapped MOS row
 # ------------------------------------------------------------------------------
@@ -184,38 +224,93 @@ proc mos_row {top cell generator x y w l roles side split} {
         incr last -1
     }
 
-    # gate straps on the real fingers, one per contacted side
-    set sides [expr {$l < 0.26 && $nf > 1 ? {top bottom} : {top}}]
-    if {$side eq "left"} {
-        set cx1 [expr {$xa - 1.0}]
-        set cx2 [expr {$xa - 0.4}]
-    } else {
-        set cx1 [expr {$xb + 0.4}]
-        set cx2 [expr {$xb + 1.0}]
-    }
-    foreach s $sides {
-        set gx {}
-        for {set i $first} {$i <= $last} {incr i} {
-            if {[gate_side $l $nf $i] eq $s} {lappend gx [gate_x $x $l $nf $i]}
-        }
-        if {$s eq "top"} {
-            set p0 [expr {$yhi + $pad}]
-            set b0 [expr {$p0 + 0.39}]
-            set b1 [expr {$p0 + 0.71}]
-        } else {
-            set p0 [expr {$ylo - $pad - 0.23}]
-            set b0 [expr {$p0 - 0.48}]
-            set b1 [expr {$p0 - 0.16}]
-        }
-        set ga [expr {[lindex $gx 0] - 0.145}]
-        set gb [expr {[lindex $gx end] + 0.145}]
-        rect m1 $ga [expr {min($p0, $b0)}] $gb [expr {max($p0 + 0.23, $b1)}]
-        rect m1 [expr {min($ga, $cx1)}] $b0 [expr {max($gb, $cx2)}] $b1
-        via1 [expr {$cx1 + 0.03}] [expr {$b0 + 0.03}] [expr {$cx2 - 0.03}] [expr {$b1 - 0.03}]
-    }
-    set yc0 [expr {$ylo - $pad - 0.71}]
-    set yc1 [expr {$yhi + $pad + 0.71}]
-    rect m2 $cx1 $yc0 $cx2 $yc1
-
+    lassign [gate_straps $x $y $w $l $nf $first $last $pad $xa $xb $side] cx1 cx2 yc0 yc1
     return [dict create xa $xa xb $xb ylo $ylo yhi $yhi ys $ys cx1 $cx1 cx2 $cx2 yc0 $yc0 yc1 $yc1]
+}
+
+# ------------------------------------------------------------------------------
+# Comb row of a bias device
+# ------------------------------------------------------------------------------
+# Every stripe leaves as a vertical stub: R (and XR, the outer stripe of an end
+# dummy) to the supply rail, a net name to that net's channel track. Stubs to
+# the rail are metal2 and end on the rail at rail_y. Channel stubs are metal2
+# for a row under the channel and metal4 for a row over it, so that the two
+# rows' stubs can cross. tracks maps each net to the y span of its metal3
+# track.
+proc comb_row {top cell generator x y w l roles gate side rail_y tracks} {
+    set nf [expr {[llength $roles] - 1}]
+    set pfet [string match *pfet* $generator]
+    set pad [expr {$pfet ? 0.205 : 0.16}]
+    place $top $cell $generator [list w $w l $l nf $nf guard 0] $x $y
+
+    set ylo [expr {$y - $w / 2.0}]
+    set yhi [expr {$y + $w / 2.0}]
+    set xa  [expr {[stripe_x $x $l $nf 0] - 0.14}]
+    set xb  [expr {[stripe_x $x $l $nf $nf] + 0.14}]
+
+    # end dummies
+    set first 0
+    set last [expr {$nf - 1}]
+    if {[lindex $roles 0] eq "XR"} {
+        dummy_tie $x $y $w $l $nf 0 $pad
+        incr first
+    }
+    if {[lindex $roles end] eq "XR"} {
+        dummy_tie $x $y $w $l $nf $last $pad
+        incr last -1
+    }
+    lassign [gate_straps $x $y $w $l $nf $first $last $pad $xa $xb $side] cx1 cx2 yc0 yc1
+
+    # the unused bottom contact of a single short finger is too small alone
+    if {$nf == 1 && $l < 0.26} {
+        rect m1 [expr {$x - 0.145}] [expr {$ylo - $pad - 0.32}] [expr {$x + 0.145}] [expr {$ylo - $pad}]
+    }
+
+    # stripes
+    for {set k 0} {$k <= $nf} {incr k} {
+        set role [lindex $roles $k]
+        set sx [stripe_x $x $l $nf $k]
+        set x1 [expr {$sx - 0.14}]
+        set x2 [expr {$sx + 0.14}]
+        if {$role in {R XR}} {
+            via1 [expr {$sx - 0.13}] [expr {$ylo + 0.06}] [expr {$sx + 0.13}] [expr {$yhi - 0.06}]
+            if {$pfet} {
+                rect m2 $x1 $ylo $x2 [expr {$rail_y + 0.4}]
+                via2 $x1 [expr {$rail_y + 0.05}] $x2 [expr {$rail_y + 0.35}]
+            } else {
+                rect m2 $x1 [expr {$rail_y - 0.4}] $x2 $yhi
+                via2 $x1 [expr {$rail_y - 0.35}] $x2 [expr {$rail_y - 0.05}]
+            }
+            continue
+        }
+        lassign [dict get $tracks $role] t0 t1
+        if {$pfet} {
+            # stacked to metal4 at the stripe's lower end
+            set v0 [expr {$ylo + 0.06}]
+            via1 [expr {$sx - 0.13}] $v0 [expr {$sx + 0.13}] [expr {$yhi - 0.06}]
+            via2 $x1 $v0 $x2 [expr {$v0 + 0.3}]
+            via3 [expr {$sx - 0.16}] $v0 [expr {$sx + 0.16}] [expr {$v0 + 0.32}]
+            rect m3 [expr {$sx - 0.21}] [expr {$v0 - 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.6}]
+            rect m4 [expr {$sx - 0.21}] [expr {$t0 + 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.37}]
+            via3 [expr {$sx - 0.16}] [expr {$t0 + 0.1}] [expr {$sx + 0.16}] [expr {$t1 - 0.1}]
+        } else {
+            via1 [expr {$sx - 0.13}] [expr {$ylo + 0.06}] [expr {$sx + 0.13}] [expr {$yhi - 0.06}]
+            rect m2 $x1 $ylo $x2 $t1
+            via2 $x1 [expr {$t0 + 0.1}] $x2 [expr {$t1 - 0.1}]
+        }
+    }
+
+    # gate column into the channel
+    lassign [dict get $tracks $gate] t0 t1
+    if {$pfet} {
+        via2 $cx1 [expr {$yc0 + 0.05}] $cx2 [expr {$yc0 + 0.4}]
+        via3 [expr {$cx1 + 0.05}] [expr {$yc0 + 0.05}] [expr {$cx2 - 0.05}] [expr {$yc0 + 0.4}]
+        rect m4 $cx1 [expr {$t0 + 0.05}] $cx2 [expr {$yc0 + 0.45}]
+        via3 [expr {$cx1 + 0.05}] [expr {$t0 + 0.1}] [expr {$cx2 - 0.05}] [expr {$t1 - 0.1}]
+    } else {
+        rect m2 $cx1 $yc1 $cx2 $t1
+        via2 $cx1 [expr {$t0 + 0.1}] $cx2 [expr {$t1 - 0.1}]
+    }
+    return [dict create xa $xa xb $xb x0 [expr {$side eq "left" ? $cx1 : $xa}] \
+        x1 [expr {$side eq "left" ? $xb : $cx2}] ylo $ylo yhi $yhi yc0 $yc0 yc1 $yc1]
 }
