@@ -9,27 +9,26 @@ source [file join [file dirname [info script]] draw.tcl]
 # ------------------------------------------------------------------------------
 # name  generator  finger width  length  stripes  gate
 # Stripes give each source/drain stripe's net from left to right: R is the
-# supply rail, XR the outer stripe of an end dummy. Where the schematic's
-# finger width can't be kept in a symmetric row, the fingers are re-cut at the
-# same total width: the balun mirror is split as M2 half, M1 half, diode,
-# M1 half, M2 half around its diode.
+# supply rail, XR and X:net the outer stripe of an end dummy. Each device
+# keeps the schematic's finger width. The balun mirror sits as M2 part, M1
+# half, diode, M1 half, M2 part, so that the ratios share one centroid.
 set pfets {
-    Mbp2a pfet 7    1    {XR R VG2 R VG2 R XR}                 PBAL
+    Mbp2a pfet 8    1    {XR R VG2 R VG2 R XR}                 PBAL
     Mbp1a pfet 10   1    {XR R VG1 R XR}                       PBAL
-    Mbp0  pfet 5    1    {XR R PBAL R XR}                      PBAL
+    Mbp0  pfet 10   1    {XR R PBAL X:PBAL}                    PBAL
     Mbp1b pfet 10   1    {XR R VG1 R XR}                       PBAL
-    Mbp2b pfet 7    1    {XR R VG2 R VG2 R XR}                 PBAL
+    Mbp2b pfet 8    1    {X:VG2 VG2 R VG2 R XR}                PBAL
     Menp  pfet 1    0.15 {R DETB}                              DET_EN
     Mtoff pfet 1    0.15 {R PTEST}                             DET_EN
     Mboff pfet 1    0.15 {R IBLEED}                            DET_EN
-    Mtd   pfet 5    1    {XR R PTEST R XR}                     PTEST
-    Mvp   pfet 5    1    {XR R VBD R VBD R VBD R VBD R XR}     PTEST
-    Mbp   pfet 8    1    {XR R BLDRN R XR}                     PTEST
+    Mtd   pfet 10   1    {XR R PTEST X:PTEST}                  PTEST
+    Mvp   pfet 10   1    {XR R VBD R VBD R XR}                 PTEST
+    Mbp   pfet 16   1    {XR R BLDRN X:BLDRN}                  PTEST
 }
 set nfets {
-    Mbn   nfet 5    1    {XR R PBAL R XR}                      IREF
-    Mref  nfet 5    1    {XR R IREF R XR}                      IREF
-    Mtm   nfet 1    1    {XR R NTEST R XR}                     IREF
+    Mbn   nfet 10   1    {XR R PBAL X:PBAL}                    IREF
+    Mref  nfet 10   1    {X:IREF IREF R XR}                    IREF
+    Mtm   nfet 2    1    {XR R NTEST X:NTEST}                  IREF
     M2r   nfet 5    0.15 {XR R VG2 R XR}                       VG2
     Menn  nfet 0.5  0.15 {R DETB}                              DET_EN
     Mtsw  nfet 2    0.15 {NTEST PTEST}                         DET_EN
@@ -122,17 +121,30 @@ dict for {net span} $tracks {
 rect m3 -0.5 $y_vdd $x_end [expr {$y_vdd + 1.2}]
 set nt0 [expr {$y_vdd + 1.5}]
 set nt1 [expr {$nt0 + 0.5}]
-ntap 0.0 $nt0 [expr {$xp - 0.5}] $nt1
+ntap -1.2 $nt0 [expr {$xp - 0.5}] $nt1
 via1 0.3 [expr {$nt0 + 0.12}] [expr {$xp - 0.8}] [expr {$nt1 - 0.12}]
 rect m2 0.3 [expr {$y_vdd + 0.75}] [expr {$xp - 0.8}] [expr {$nt1 - 0.09}]
 via2 0.3 [expr {$y_vdd + 0.8}] [expr {$xp - 0.8}] [expr {$y_vdd + 1.1}]
-rect nwell -0.5 [expr {$y_p - $wp / 2.0 - 1.2}] [expr {$xp + 0.3}] [expr {$nt1 + 0.4}]
+
+# A second n-tap under the pfets, tied up the left edge
+set nd1 [expr {$y_p - $wp / 2.0 - 1.2}]
+set nd0 [expr {$nd1 - 0.5}]
+ntap -1.2 $nd0 $xp $nd1
+rect m1 -1.14 $nd0 -0.64 $nt1
+rect nwell -1.6 [expr {$nd0 - 0.4}] [expr {$xp + 0.3}] [expr {$nt1 + 0.4}]
 
 # VSS rail under the nfets, p-tap below it
 rect m3 -0.5 [expr {$y_vss - 1.2}] $x_end $y_vss
 set pt1 [expr {$y_vss - 1.5}]
 set pt0 [expr {$pt1 - 0.5}]
-ptap 0.0 $pt0 [expr {$x_end - 0.5}] $pt1
+ptap -1.2 $pt0 [expr {$x_end - 0.5}] $pt1
+
+# A second p-tap over the nfets keeps every n-diffusion within the latch-up
+# distance, tied down the left edge
+set pu0 [expr {$y_n + $wn / 2.0 + 1.2}]
+set pu1 [expr {$pu0 + 0.5}]
+ptap -1.2 $pu0 $xn $pu1
+rect m1 -1.14 $pt0 -0.64 $pu1
 via1 0.3 [expr {$pt0 + 0.12}] [expr {$x_end - 0.8}] [expr {$pt1 - 0.12}]
 rect m2 0.3 [expr {$pt0 + 0.09}] [expr {$x_end - 0.8}] [expr {$y_vss - 0.75}]
 via2 0.3 [expr {$y_vss - 1.1}] [expr {$x_end - 0.8}] [expr {$y_vss - 0.8}]

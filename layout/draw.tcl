@@ -231,8 +231,9 @@ proc mos_row {top cell generator x y w l roles side split} {
 # ------------------------------------------------------------------------------
 # Comb row of a bias device
 # ------------------------------------------------------------------------------
-# Every stripe leaves as a vertical stub: R (and XR, the outer stripe of an end
-# dummy) to the supply rail, a net name to that net's channel track. Stubs to
+# Every stripe leaves as a vertical stub: R to the supply rail, a net name to
+# that net's channel track. XR and X:net mark the outer stripe of an end
+# dummy, whose gate is tied to it, on the rail or on the net. Stubs to
 # the rail are metal2 and end on the rail at rail_y. Channel stubs are metal2
 # for a row under the channel and metal4 for a row over it, so that the two
 # rows' stubs can cross. tracks maps each net to the y span of its metal3
@@ -251,14 +252,15 @@ proc comb_row {top cell generator x y w l roles gate side rail_y tracks} {
     # end dummies
     set first 0
     set last [expr {$nf - 1}]
-    if {[lindex $roles 0] eq "XR"} {
+    if {[string match X* [lindex $roles 0]]} {
         dummy_tie $x $y $w $l $nf 0 $pad
         incr first
     }
-    if {[lindex $roles end] eq "XR"} {
+    if {[string match X* [lindex $roles end]]} {
         dummy_tie $x $y $w $l $nf $last $pad
         incr last -1
     }
+    set roles [lmap role $roles {regsub {^X:} $role ""}]
     lassign [gate_straps $x $y $w $l $nf $first $last $pad $xa $xb $side] cx1 cx2 yc0 yc1
 
     # the unused bottom contact of a single short finger is too small alone
