@@ -77,6 +77,7 @@ hand:
 
 fault-patch:
 	tests/faults/make_r1_eq13.sh
+	tests/faults/make_replica_outp.sh
 
 # ------------------------------------------------------------------------------
 # Sign-off
