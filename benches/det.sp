@@ -16,7 +16,7 @@ orgbal det: dividers, detectors, comparator, bias and sequencer
 * divider presents the same load in the through and attenuated states.
 .param delta_db = 0
 .param tone_b   = 63m
-.param c_tap    = 224f
+.param c_tap    = 200f
 .param loss_a   = {sqrt(1 + pow(2*3.14159265*2.5g*170*c_tap, 2))}
 .param loss_b   = {sqrt(1 + pow(2*3.14159265*2.5g*95*c_tap, 2))}
 

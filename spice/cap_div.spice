@@ -7,10 +7,12 @@
 * ------------------------------------------------------------------------------
 * Series and shunt capacitors
 * ------------------------------------------------------------------------------
-* Ca about 5.7 times the detector gate for a through ratio of 0.85
-XCa    OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+* Ca about 3.7 times the gate side (detector, its load trim, wiring) for a
+* through ratio near 0.77. A larger Ca raises the ratio but puts the tap over
+* its 150 fF budget once the load trim holds it equal in both modes.
+XCa    OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 * Cb sets 0.841 against the through state
-XCb    OUT  SW   sky130_fd_pr__cap_mim_m3_1 w=8.1  l=8.1
+XCb    OUT  SW   sky130_fd_pr__cap_mim_m3_1 w=6.9  l=6.9
 
 * ------------------------------------------------------------------------------
 * Shunt switch
@@ -22,13 +24,13 @@ XRsw   SW   VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=42
 * ------------------------------------------------------------------------------
 * Constant tap load
 * ------------------------------------------------------------------------------
-* Cb raises the divider's input capacitance by about 80 fF, which behind the
-* 170 ohm OUTP source would add 0.8 dB to A's attenuation and 0.3 dB to B's.
-* Ccomp puts the same 80 fF on IN in the through state, so the tap sees one
+* Cb raises the divider's input capacitance by about 40 fF, which behind the
+* 170 ohm OUTP source would add 0.4 dB to A's attenuation and 0.15 dB to B's.
+* Ccomp puts the same load on IN in the through state, so the tap sees one
 * load in both states and the step stays at 0.841.
 XMinp  ATTB ATT  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinn  ATTB ATT  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCcomp SWC  IN   sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+XCcomp SWC  IN   sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
 XMswc  SWC  ATTB VSS  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRswc  SWC  VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=42
 

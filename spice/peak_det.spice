@@ -30,6 +30,15 @@ XRlp   HOLD OUT    VSS  sky130_fd_pr__res_high_po w=0.35 l=4.65
 XCout  OUT  VSS    sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * ------------------------------------------------------------------------------
+* Load trim
+* ------------------------------------------------------------------------------
+* Biased for test, the rectifier gate takes about 37 fF more than at rest. This
+* pfet inverts in normal mode (IN at VSS, IBLEED at VDD) and is depleted in test
+* mode (IN above IBLEED), so it adds that 37 fF only at rest and the tap load
+* stays the same in both modes.
+XMtrim IBLEED IN IBLEED VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ------------------------------------------------------------------------------
 * Wiring
 * ------------------------------------------------------------------------------
 CwIn   IN   VSS    2f
