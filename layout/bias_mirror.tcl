@@ -12,12 +12,13 @@ source [file join [file dirname [info script]] draw.tcl]
 # supply rail, XR and X:net the outer stripe of an end dummy. Each device
 # keeps the schematic's finger width. The balun mirror sits as M2 part, M1
 # half, diode, M1 half, M2 part, so that the ratios share one centroid.
+# The M2 feed has 13 fingers, split 7 and 6.
 set pfets {
-    Mbp2a pfet 8    1    {XR R VG2 R VG2 R XR}                 PBAL
-    Mbp1a pfet 10   1    {XR R VG1 R XR}                       PBAL
-    Mbp0  pfet 10   1    {XR R PBAL X:PBAL}                    PBAL
-    Mbp1b pfet 10   1    {XR R VG1 R XR}                       PBAL
-    Mbp2b pfet 8    1    {X:VG2 VG2 R VG2 R XR}                PBAL
+    Mbp2a pfet 10   1    {XR R VG2 R VG2 R VG2 R VG2 X:VG2}    PBAL
+    Mbp1a pfet 10   1    {XR R VG1 R VG1 R VG1 R VG1 X:VG1}    PBAL
+    Mbp0  pfet 10   1    {XR R PBAL R XR}                      PBAL
+    Mbp1b pfet 10   1    {X:VG1 VG1 R VG1 R VG1 R VG1 R XR}    PBAL
+    Mbp2b pfet 10   1    {XR R VG2 R VG2 R VG2 R XR}           PBAL
     Menp  pfet 1    0.15 {R DETB}                              DET_EN
     Mtoff pfet 1    0.15 {R PTEST}                             DET_EN
     Mboff pfet 1    0.15 {R IBLEED}                            DET_EN

@@ -68,12 +68,4 @@ XMbsw  IBLEED DET_EN BLDRN VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29  as=0
 * because the detector gates are at VSS too.
 XMboff IBLEED DET_EN VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* ------------------------------------------------------------------------------
-* Wiring
-* ------------------------------------------------------------------------------
-CwVbd  VBD    VSS 10f
-CwBld  IBLEED VSS 10f
-CwBldr BLDRN  VSS 5f
-CwTest PTEST  VSS 5f
-
 .ends bias_mirror
