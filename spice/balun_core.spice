@@ -57,20 +57,4 @@ XR2A  VDD   OUTN sky130_fd_pr__res_generic_po w=8 l=9.35
 * Cbal sets the phase of OUTN against OUTP (about 0.35 pF)
 XCBAL OUTN  VSS  sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 
-* ------------------------------------------------------------------------------
-* Estimated wiring and substrate capacitance
-* ------------------------------------------------------------------------------
-* Poly to substrate about 0.1 fF/um2 per unit, half at each end
-CW1   P1    VSS  8f
-CW2   P2    VSS  8f
-CW3   OUTP  VSS  15f
-* Cascode drain bus of 52 fingers
-CW5   OUTN  VSS  20f
-CW9   D1    VSS  5f
-CW10  D2    VSS  10f
-* Cc bottom plate on RFIN (1800 um2 of met3) and input routing
-CW6   RFIN  VSS  108f
-CW7   G2    VSS  5f
-CW8   X1R   VSS  5f
-
 .ends balun_core
