@@ -77,7 +77,7 @@ hand:
 
 fault-patch:
 	tests/faults/make_r1_eq13.sh
-	tests/faults/make_replica_outp.sh
+	tests/faults/make_replica_source.sh
 
 # ------------------------------------------------------------------------------
 # Sign-off
