@@ -34,8 +34,9 @@ set rp_l      3.6
 set top       balun_core
 set split     0.5
 set res_pitch [expr {$res_w + 1.0}]
-set lane_w    1.0
-set lane_step 1.6
+set lane_w    1.4
+set lane_step 2.0
+set stub      1.5
 
 load $top
 
@@ -322,19 +323,19 @@ dict for {pos unit} $units {
     # top head to its lane
     set i [lsearch $lanes_top $net_top]
     lassign [lane_y $y_top0 $i] a b
-    rect m2 [expr {$xu - 1.0}] [expr {$y_res + $head_out - 0.5}] [expr {$xu + 1.0}] $b
-    via2 [expr {$xu - 0.95}] [expr {$a + 0.05}] [expr {$xu + 0.95}] [expr {$b - 0.05}]
+    rect m2 [expr {$xu - $stub}] [expr {$y_res + $head_out - 0.5}] [expr {$xu + $stub}] $b
+    via2 [expr {$xu - $stub + 0.05}] [expr {$a + 0.05}] [expr {$xu + $stub - 0.05}] [expr {$b - 0.05}]
 
     # bottom head to its lane, or down to the cascode drain band
     if {$net_bot in {OUTP OUTN}} {
-        rect m2 [expr {$xu - 1.0}] [expr {$y_band - 1.5}] [expr {$xu + 1.0}] [expr {$y_res - $head_out + 0.5}]
-        via2 [expr {$xu - 0.95}] [expr {$y_band - 1.45}] [expr {$xu + 0.95}] [expr {$y_band - 0.35}]
-        label_on $net_bot m3 [expr {$xu - 0.95}] [expr {$y_band - 1.45}] [expr {$xu + 0.95}] [expr {$y_band - 0.35}]
+        rect m2 [expr {$xu - $stub}] [expr {$y_band - 1.5}] [expr {$xu + $stub}] [expr {$y_res - $head_out + 0.5}]
+        via2 [expr {$xu - $stub + 0.05}] [expr {$y_band - 1.45}] [expr {$xu + $stub - 0.05}] [expr {$y_band - 0.35}]
+        label_on $net_bot m3 [expr {$xu - $stub + 0.05}] [expr {$y_band - 1.45}] [expr {$xu + $stub - 0.05}] [expr {$y_band - 0.35}]
     } else {
         set i [lsearch $lanes_bot $net_bot]
         lassign [lane_y $y_lane0 $i] a b
-        rect m2 [expr {$xu - 1.0}] $a [expr {$xu + 1.0}] [expr {$y_res - $head_out + 0.5}]
-        via2 [expr {$xu - 0.95}] [expr {$a + 0.05}] [expr {$xu + 0.95}] [expr {$b - 0.05}]
+        rect m2 [expr {$xu - $stub}] $a [expr {$xu + $stub}] [expr {$y_res - $head_out + 0.5}]
+        via2 [expr {$xu - $stub + 0.05}] [expr {$a + 0.05}] [expr {$xu + $stub - 0.05}] [expr {$b - 0.05}]
     }
 }
 
@@ -350,7 +351,11 @@ lassign [lane_y $y_top0 [lsearch $lanes_top VDD]] c d
 via3 [expr {$x_row1 - 0.9}] [expr {$a + 0.1}] [expr {$x_row1 - 0.1}] [expr {$b - 0.1}]
 via3 [expr {$x_row1 - 0.9}] [expr {$c + 0.1}] [expr {$x_row1 - 0.1}] [expr {$d - 0.1}]
 rect m4 [expr {$x_row1 - 1.0}] $a $x_row1 $d
-label_on VDD m3 $x_row0 $c [expr {$x_row0 + 2.0}] $d
+
+# Metal4 doubles the top VDD lane, with the port at the middle of the row
+via3 [expr {$x_row0 + 0.1}] [expr {$c + 0.1}] [expr {$x_row1 - 0.1}] [expr {$d - 0.1}]
+set x_mid [expr {($x_row0 + $x_row1) / 2.0}]
+label_on VDD m4 [expr {$x_mid - 1.0}] [expr {$c + 0.1}] [expr {$x_mid + 1.0}] [expr {$d - 0.1}]
 
 # ------------------------------------------------------------------------------
 # Ports
