@@ -202,3 +202,306 @@ CPU time was measured with one ngspice thread per run at tt by ``signoff sim``
 budget of 2 minutes and the system budget of 5 minutes hold. The whole CI run
 (``.ci/run`` on a clean clone, 8 cores) took 8 minutes (481 s), of which the
 specification rows took 476 s.
+
+5 Layout
+========
+
+balun_core and bias_mirror are drawn by ``layout/balun_core.tcl`` and
+``layout/bias_mirror.tcl``, which place the kit's Magic device generators
+(``sky130::*_draw`` with their defaults) and wire them with the painting
+helpers in ``layout/draw.tcl``. ``make layout`` runs both in Magic batch mode
+and writes ``build/layout/balun_core.gds`` and ``build/layout/bias_mirror.gds``.
+``make layout-pictures`` writes ``doc/balun_core.png`` and
+``doc/bias_mirror.png`` from them. The sizes sit in named variables at the top
+of each script and equal the schematics, so no device size of either
+schematic was changed for the layout. The schematics lost their Cw wiring
+estimates once drawn, because the extraction now gives that capacitance.
+
+5.1 balun_core
+--------------
+
+Every MOS is a row of 5 um fingers from one generator call, with one dummy
+finger at each end shorted to the stripe beside it. Source and drain stripes
+each carry a row of via1 onto a metal2 plate, the source plate over the lower
+2.85 um of each 5 um finger and the drain plate over the rest, and each plate
+has a full via2 field into a metal3 band. The gate contacts, interleaved top and
+bottom by the kit's rule for short channels, are strapped on metal1 on both
+sides and meet on a metal2 column beside the row.
+
+M1 and M2 lie side by side with their cascodes directly over them, so the
+drain band of each device is the source band of its cascode. The source band
+of M2 runs straight down into the VSS bus, which is doubled on metal4 and
+carries the VSS port. The source band of M1 and of its replica runs down into
+the RFIN band, which merges into the bottom plate of Cc. CG1 and CP hang under
+the VSS bus with their bottom plates merged into it, and their top plates are
+tapped on metal5 (G1 to M1's gate column, VG1 to RP). Cbal sits beside M2C,
+bottom plate on the VSS bus and top plate on the OUTN band. Rb hangs under the
+G2 column, and RF and RP stand beside the replica.
+
+R1 and R2 are four equal res_generic_po units of 8 x 9.35 um in one row, in
+the order R1, R1, R2, R1. The units that end on OUTP and OUTN drop straight
+onto the cascode drain bands on metal2 stubs of the same shape, and the other
+heads meet on metal3 lanes above and below the row. The lowest lane is VDD,
+which also takes the cascode gates. Every port is labelled on metal in the top
+cell.
+
+5.2 bias_mirror
+---------------
+
+The pfets form one row under the VDD rail and the nfets one row over the VSS
+rail, with a channel of metal3 tracks between them, one per net. Each source
+or drain stripe leaves as a vertical stub, to its rail or to its net's track.
+The nfet stubs are metal2, and the pfet stubs are stacked to metal4, so that
+the two rows' stubs cross the channel without meeting. Every device keeps the
+schematic's finger width. The balun mirror (2, 14 and 13 fingers of 10 um)
+is placed as M2 feed part, M1 feed half, diode, M1 feed half, M2 feed part
+(7, 7, 2, 7 and 6 fingers), so that the three share one centroid. Each matched
+device ends in dummy fingers. Taps run above and below each row, because the
+16 um and 10 um fingers would otherwise sit more than 15 um from a tap.
+
+5.3 Area
+--------
+
+The areas are the bounding boxes reported by
+``signoff run signoff/orgbal_core.toml`` (extracted layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Largest parts
+   * - balun_core
+     - 10640
+     - CG1 (44.5 um), Cc (42.4 um), CP (22.4 um)
+   * - bias_mirror
+     - 5253
+     - balun mirror row, Mbd (16 x 10 um), Cvbd (15.8 um)
+
+5.4 Drawn resistance
+--------------------
+
+The extraction is capacitance only, so the resistance of the straps is not
+simulated. The table gives the figure computed from the drawn geometry with
+the kit's Magic extraction values (metal1 and metal2 0.125 ohm/sq, metal3 and
+metal4 0.047 ohm/sq, via1 4.5 ohm, via2 and via3 3.41 ohm per cut) and the
+cut counts of ``build/layout/balun_core.gds``. Each source stripe carries 8
+via1 cuts. An inner stripe feeds two fingers and an end stripe one, so N
+stripes in parallel count as Sum(n)^2/Sum(n^2) of them (26.5 for M2, 6.8 for
+M1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Part
+     - Resistance (ohm)
+   * - M2 source to the VSS port
+     - metal1 stripe above the vias (2.2 um of 0.23 um, 0.077 ohm each)
+     - 0.003
+   * -
+     - via1, 8 per stripe
+     - 0.021
+   * -
+     - via2 field, 390 cuts
+     - 0.009
+   * -
+     - metal3 band to the bus (0.16 sq) beside via3 (663 cuts) and metal4
+     - 0.006
+   * -
+     - total (limit 0.1)
+     - 0.040
+   * - M1 source to the RFIN port
+     - metal1 stripe above the vias
+     - 0.011
+   * -
+     - via1, 8 per stripe
+     - 0.083
+   * -
+     - via2 field, 108 cuts
+     - 0.032
+   * -
+     - metal3 band to the port, 5.2 um of 7.5 um (0.70 sq)
+     - 0.033
+   * -
+     - total (limit 0.2)
+     - 0.160
+   * - R1 straps, VDD port to OUTP
+     - five head-to-lane joins, each via2 (21 cuts), a 3 um metal2 stub and via1 (92 cuts), 0.27 each
+     - 1.35
+   * -
+     - P1 lane (18 um of 1.4 um) and P2 lane (9 um)
+     - 0.90
+   * -
+     - OUTP drop (via1, 8 um stub, 21 via2 cuts)
+     - 0.54
+   * -
+     - VDD lane from the port, metal3 and metal4
+     - 0.24
+   * -
+     - total, against R1 = 170 ohm
+     - 3.0 (1.8%)
+   * - R2 straps, VDD port to OUTN
+     - VDD lane, one join and the OUTN drop
+     - 0.89
+   * -
+     - total, against R2 = 57 ohm
+     - 0.9 (1.6%)
+
+The strap resistance raises R1 by 1.8% and R2 by 1.6%, which moves the
+imbalance by about +0.02 dB and the gain by about +0.15 dB. The top VDD lane
+is doubled on metal4 and the VDD port sits at its middle. Apart from the straps, each generated finger carries
+its own diffusion contacts, 14 licon (185 ohm each in the kit's extraction
+table) and 14 mcon (9.3 ohm) per 5 um stripe. These add 0.50 ohm in M2's
+source and 1.95 ohm in M1's, and no drawing can lower them short of more
+fingers. They are not counted in the budgets above. Whether the kit's models
+already hold this contact resistance was not checked. If they do not, the
+OUTN gain reads about 0.3 dB high in every simulation.
+
+5.5 Extracted figures
+---------------------
+
+The table gives the figures of the extracted balun_core and bias_mirror in
+the whole circuit, from ``signoff sim signoff/orgbal.toml ac --corner C
+--samples 0`` and the same for the noise bench, against the schematic as it
+stood before drawing (with its Cw estimates), from the same runs with
+``--schematic``. signoff reports that it simulated the extracted netlists of
+both blocks, with the other blocks as schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain, least in band (dB), extracted
+     - 15.24
+     - 13.82
+     - 15.59
+     - 16.96
+   * - Gain, schematic
+     - 15.49
+     - 14.11
+     - 15.93
+     - 17.12
+   * - Imbalance, signed worst (dB), extracted
+     - -0.15
+     - -0.12
+     - -0.07
+     - +0.15
+   * - Imbalance, schematic
+     - -0.04
+     - +0.03
+     - +0.08
+     - +0.18
+   * - Phase error, signed worst (deg), extracted
+     - -0.25
+     - -1.01
+     - +0.87
+     - -1.17
+   * - Phase error, schematic
+     - +0.39
+     - -0.22
+     - +1.66
+     - -0.97
+   * - S11, greatest in band (dB), extracted
+     - -15.7
+     - -16.4
+     - -15.5
+     - -11.5
+   * - S11, schematic
+     - -15.9
+     - -16.8
+     - -15.8
+     - -11.6
+   * - Noise figure at 2.5 GHz (dB), extracted
+     - 3.46
+     - 4.39
+     - 2.88
+     - 2.89
+   * - Noise figure, schematic
+     - 3.45
+     - 4.33
+     - 2.86
+     - 2.92
+
+The extraction costs 0.15 to 0.34 dB of gain (0.29 dB at ss_hot) and at most
+0.05 dB of noise figure, inside the budgets of 0.5 dB and 0.3 dB. At ss_hot
+the extracted core gives 13.82 dB and 4.39 dB against the targets of 12.5 dB
+and 5.3 dB. The row core_gain of ``signoff run signoff/orgbal_core.toml``,
+on the two drawn blocks with the quad loads and the self-test taps as
+schematic, reads the same gains (least 13.82 dB at ss_hot, 16.96 dB at
+ff_cold) and the run ends ``SIGNOFF PASS``. At tt the supply current with the
+extracted blocks is 11.1 mA (``signoff sim signoff/orgbal.toml idd --corner
+tt``).
+
+The core bench takes about 4.5 s of CPU per corner, extraction included, and
+the whole ``signoff run signoff/orgbal_core.toml`` about 14 s on 8 cores
+(26 s of CPU).
+
+5.6 Layout fault
+----------------
+
+``tests/faults/replica_source.patch`` draws the RFIN band from M1's left edge
+instead of the replica's, a slip in one coordinate, so the replica's source
+plate is left off RFIN. LVS catches it (the replica's source becomes a
+13th net). It is written by ``tests/faults/make_replica_source.sh`` and
+planted with ``build = "make layout"``. Because the benches now simulate the
+extracted core, the R1 fault of ``signoff/orgbal.toml`` patches the layout
+script as well (six R1 units in the row) and rebuilds the layout. Patched in a
+copy, the extracted whole circuit then reads +2.69 dB imbalance at tt, against
+-0.13 dB with the schematic patch alone.
+
+5.7 Failures met while drawing
+------------------------------
+
+Each DRC, LVS or extraction failure met while drawing is listed with its cause
+and its fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - met2.3b between the source and drain plates
+     - Plates wider than 3 um need 0.28 um, and they were 0.14 um apart
+     - Plates 0.3 um apart, via regions 0.4 um apart
+   * - li.5 on the substrate taps
+     - The local interconnect was inset from the tap on every side
+     - Local interconnect over the full length of each tap
+   * - met4.2 and met4.5b at the VSS bus
+     - The bus's metal4 came within 0.3 um of the generated bottom plate straps
+     - Metal4 of the bus kept 1.3 um below the capacitors and joined to the straps
+   * - Contact overlap between cells at CG1's top plate
+     - A via4 landed on the generated plate contacts (via3)
+     - Each top plate is tapped on metal4 just above the capacitor
+   * - met5.3 and met5.1 at the via4 taps
+     - Metal5 enclosed via4 by 0.1 um, and a 0.05 um step made a narrow notch
+     - Metal5 0.15 um around via4, edges aligned
+   * - First LVS of balun_core: R1 chain shorted to VSS
+     - The lowest lane overlapped the bottom plate of Cbal
+     - Lanes start 1.6 um above Cbal, which also clears capm.11
+   * - met3.6, met3.4 and met1.6 in bias_mirror
+     - Small metal3 pads of the pfet stubs, via2 without metal3 margin, and the unused bottom gate contact of single short fingers
+     - Larger pads, 0.03 um of metal3 beside each via2, the unused contact enlarged
+   * - LU.2 and LU.3 in bias_mirror
+     - Mbd (16 um) and the 16 um pfet lay more than 15 um from a tap
+     - A second tap row over the nfets and under the pfets
+   * - m1.2 in bias_mirror (KLayout)
+     - Two abutting n-tap pieces left 0.12 um between their metal1
+     - One tap over the whole length
+   * - LVS of bias_mirror: Mbp2 W = 72 um against 56 um
+     - The stripe list of one M2 feed part had two fingers too many
+     - Stripe list corrected
+   * - Extracted supply current 4% low at ss_hot (5.38 mA against 5.62 mA)
+     - The first mirror recut 10 um fingers to 5 um for symmetry, and the narrower fingers fall in another model bin
+     - Every device keeps the schematic's finger width
+   * - LVS refuses the schematics
+     - The Cw capacitors are ideal elements
+     - Removed once the sizes were final
+   * - R1 fault no longer moves the imbalance
+     - The benches simulate the drawn core, which the schematic patch leaves alone
+     - The patch changes the layout script too, and the fault rebuilds the layout
