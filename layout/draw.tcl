@@ -29,7 +29,7 @@ proc label_on {text layer x1 y1 x2 y2} {
 }
 
 # Via stacks: each cut area carries both metals, with the directional
-# surround added on the metals above and below the cut
+# surround added along y
 proc via1 {x1 y1 x2 y2} {
     rect m1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
     rect m2 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
