@@ -16,14 +16,15 @@ build: logic layout
 # Layout of the drawn blocks (Magic in batch, from the kit's generators)
 # ------------------------------------------------------------------------------
 
-MAGIC    ?= magic
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC      ?= magic
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-LAYOUTS  := balun_core bias_mirror
+LAYOUTS    := balun_core bias_mirror
 
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -f $@
 	mkdir -p $(BUILD)/layout/$*
 	cd $(BUILD)/layout/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/layout/$*.tcl < /dev/null > magic.log 2>&1
