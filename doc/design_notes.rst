@@ -435,7 +435,10 @@ on the two drawn blocks with the quad loads and the self-test taps as
 schematic, reads the same gains (least 13.82 dB at ss_hot, 16.96 dB at
 ff_cold) and the run ends ``SIGNOFF PASS``. At tt the supply current with the
 extracted blocks is 11.1 mA (``signoff sim signoff/orgbal.toml idd --corner
-tt``).
+tt``). The other whole-circuit benches were run once on the extracted blocks
+without mismatch: det at tt returns codes 1, 2 and 3 for the 0, +3 and -3 dB
+pairs, system at tt returns 1 (PASS) with done at 926 ns, and main at ss_hot
+gives 14.01 dB. The mismatch rows were not rerun on the extracted blocks.
 
 The core bench takes about 4.5 s of CPU per corner, extraction included, and
 the whole ``signoff run signoff/orgbal_core.toml`` about 14 s on 8 cores
