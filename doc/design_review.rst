@@ -291,3 +291,42 @@ hand. The table below keeps the five faults that were shown.
      - The core bench loads each output with the quad fixture and the
        inputs of cap_div and peak_det as schematic.
      - Row core_gain in signoff/orgbal_core.toml.
+
+5 Changes made during this revision
+===================================
+
+Two changes go beyond the revised plan. Neither has had a review by readers
+outside the design. The table below gives each with the runs that were made
+against the plan's failing cases instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Change and the case it answers
+     - Severity
+     - What was checked
+     - Test or run
+   * - CR-1
+     - M1 and M2 each carry a cascode of their own size with the gate on
+       VDD, and run at one current density. The spread of LR-4 was traced
+       to ro2 loading R2 (+0.18 of its conductance at ss_hot, +0.41 at
+       ff_cold) and to unequal densities, which a resized M2 alone would
+       have made worse (RR-1).
+     - high
+     - Headroom at ss_cold (1.62 V), where both cascodes stay saturated;
+       stability of the two-port from 0.1 to 20 GHz; balance over the four
+       corners and seven crossings.
+     - Rows imbalance, gain and stability at every corner, the tracking
+       table (``make tracking``) and doc/crossings.rst.
+   * - CR-2
+     - The M1 replica sets M1's gate through RP and RF, with CP to VSS, so
+       its node floats at RF and its channel noise no longer reaches RFIN
+       (LR-1). M1's gate is now an inner node held by the 4 pF, and the VG1
+       port is the feed node.
+     - medium
+     - The replica's share of the noise factor at ss_hot, and M1's current
+       with the choke's loss in series and in parallel.
+     - Row nf at every corner, rows imbalance_parallel_choke and
+       phase_parallel_choke, and the noise split in the design notes.
