@@ -7,36 +7,45 @@
 * ------------------------------------------------------------------------------
 * Clock inverter
 * ------------------------------------------------------------------------------
-XMckp  CLKB CLK  VDD  VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMckn  CLKB CLK  VSS  VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMckp  CLKB CLK  VDD  VDD sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMckn  CLKB CLK  VSS  VSS sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------------------
 * Tail and input pair
 * ------------------------------------------------------------------------------
-XMtail TAIL CLKB VDD  VDD sky130_fd_pr__pfet_01v8 w=32  l=0.15 nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9
-* 150 um2 each: 0.48 mV sigma per device at 5.86 mV.um
-XMinp  XP   INP  TAIL VDD sky130_fd_pr__pfet_01v8 w=120 l=1.25 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-XMinn  XN   INN  TAIL VDD sky130_fd_pr__pfet_01v8 w=120 l=1.25 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+XMtail TAIL CLKB VDD  VDD sky130_fd_pr__pfet_01v8 w=64  l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+* 600 um2 each, about 0.44 mV sigma of pair offset (standard pfet; the low
+* threshold pfet gives 0.66 mV at this area). At L = 0.5 um the wide pair
+* still draws enough current at ss_cold, where the detector outputs sit near
+* 0.37 V and leave about 0.13 V of overdrive.
+XMinp  XP   INP  TAIL VDD sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=120
++      ad=174 as=176.9 pd=1234.8 ps=1255.4
+XMinn  XN   INN  TAIL VDD sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=120
++      ad=174 as=176.9 pd=1234.8 ps=1255.4
 
 * ------------------------------------------------------------------------------
 * Regenerative latch
 * ------------------------------------------------------------------------------
 * OUTN rises on the INP side, so it goes high when INP is the lower input.
-* Twice the first width at L = 0.25 um (2 and 1 um2 per device): with minimum
-* devices the latch gave more offset than the input pair, and these took the
-* comparator from 1.39 to 1.22 mV sigma.
-XMlpp  OUTN OUTP XP   VDD sky130_fd_pr__pfet_01v8 w=8   l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMlpn  OUTP OUTN XN   VDD sky130_fd_pr__pfet_01v8 w=8   l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMlnp  OUTN OUTP VSS  VSS sky130_fd_pr__nfet_01v8 w=4   l=0.25 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMlnn  OUTP OUTN VSS  VSS sky130_fd_pr__nfet_01v8 w=4   l=0.25 ad=1.16 as=1.16 pd=8.58  ps=8.58
+* The pfets, whose sources are the X nodes, set most of the latch offset: a
+* 10 mV threshold step in one of them moves the input by 0.93 mV. They are
+* 36 um2 each and low threshold, because standard pfet and nfet thresholds at
+* L = 0.5 um add up to more than 1.62 V at ss_cold and the latch then never
+* regenerates. The nfets (9 um2) move the input by only 0.11 mV per 10 mV.
+XMlpp  OUTN OUTP XP   VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 nf=8
++      ad=10.44 as=13.05 pd=74.32 ps=92.9
+XMlpn  OUTP OUTN XN   VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 nf=8
++      ad=10.44 as=13.05 pd=74.32 ps=92.9
+XMlnp  OUTN OUTP VSS  VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+XMlnn  OUTP OUTN VSS  VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 
 * ------------------------------------------------------------------------------
 * Reset to VSS while CLK is low
 * ------------------------------------------------------------------------------
-XMrxp  XP   CLKB VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMrxn  XN   CLKB VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMrop  OUTP CLKB VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMron  OUTN CLKB VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMrxp  XP   CLKB VSS  VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMrxn  XN   CLKB VSS  VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMrop  OUTP CLKB VSS  VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMron  OUTN CLKB VSS  VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------------------
 * NOR set-reset latch
@@ -59,12 +68,12 @@ XMon   OUT  QB   VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 p
 * ------------------------------------------------------------------------------
 * Wiring
 * ------------------------------------------------------------------------------
-CwTail TAIL VSS 5f
-CwXp   XP   VSS 3f
-CwXn   XN   VSS 3f
-CwOutp OUTP VSS 2f
-CwOutn OUTN VSS 2f
-CwInp  INP  VSS 5f
-CwInn  INN  VSS 5f
+CwTail TAIL VSS 10f
+CwXp   XP   VSS 6f
+CwXn   XN   VSS 6f
+CwOutp OUTP VSS 3f
+CwOutn OUTN VSS 3f
+CwInp  INP  VSS 10f
+CwInn  INN  VSS 10f
 
 .ends sa_comp
