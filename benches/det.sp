@@ -12,8 +12,8 @@ orgbal det: dividers, detectors, comparator, bias and sequencer
 * Tones
 * ------------------------------------------------------------------------------
 * Source amplitudes allow for the divider that each source impedance forms
-* with the tap load at 2.5 GHz. 224 fF gives 63 mV at both taps at tt; the
-* divider presents the same load in the through and attenuated states.
+* with the tap load at 2.5 GHz. 200 fF puts both taps within 0.5 mV of 63 mV
+* at tt; the self-test path presents the same load in every state.
 .param delta_db = 0
 .param tone_b   = 63m
 .param c_tap    = 200f

@@ -202,3 +202,465 @@ CPU time was measured with one ngspice thread per run at tt by ``signoff sim``
 budget of 2 minutes and the system budget of 5 minutes hold. The whole CI run
 (``.ci/run`` on a clean clone, 8 cores) took 8 minutes (481 s), of which the
 specification rows took 476 s.
+
+4 Self-test margin
+==================
+
+The self-test decides on a few millivolts at the comparator inputs, so its
+margin is set by three things: the offset of the detector pair and the
+comparator, the conversion of the detectors, and the load that the self-test
+path puts on the balun outputs. Every figure in this section comes from the
+schematic. Figures named after a ``signoff sim`` command come from that
+command. Figures called hand-run come from short ngspice decks that were run
+outside the project with the kit's models, ``ngbehavior=hsa`` and fixed seeds,
+and are not kept.
+
+4.1 Comparator
+--------------
+
+The comparator keeps its StrongARM topology. Its offset was first split by
+device with a hand-run deck that puts a 10 mV source in series with one gate
+and bisects the input offset. The table gives the input shift per 10 mV for
+each device of the final design at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Input shift for 10 mV (mV)
+   * - Latch pfet (source on the X node)
+     - 0.93
+   * - Latch nfet
+     - 0.11
+   * - Reset switches and SR latch devices
+     - under 0.01
+
+The latch pfets set the latch share, and their share falls as the input pair's
+gm/Id rises, because the X nodes then integrate more difference before the
+pfets turn on. The final sizes are in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - Input pair
+     - pfet_01v8, W = 1200 um, L = 0.5 um, 600 um2 each
+     - 0.44 mV sigma of the pair (hand-run, 30 seeds of a diode pair). A
+       standard pfet at 0.13 V overdrive (ss_cold) keeps gm/Id high.
+   * - Latch pfets
+     - pfet_01v8_lvt, W = 72 um, L = 0.5 um
+     - Standard thresholds add up to more than 1.62 V at ss_cold
+   * - Latch nfets
+     - nfet_01v8, W = 18 um, L = 0.5 um
+     - Nine times the first area
+   * - Tail
+     - pfet_01v8, W = 64 um, L = 0.15 um
+     - Twice the first width for the larger X nodes
+   * - Reset switches
+     - nfet_01v8, W = 2 um
+     - Twice the first width
+
+The attempts at the offset target (0.5 mV sigma for the comparator alone) are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Comparator offset sigma
+     - Note
+   * - First landing
+     - 1.22 mV
+     - 150 um2 pfet pair, latch of 2 and 1 um2
+   * - 1: low threshold pair of 600 um2 (W = 480 um, L = 1.25 um), latch of
+       18 and 9 um2 with low threshold pfets
+     - 0.89 mV (``signoff sim signoff/orgbal.toml offset --corner tt
+       --samples 30``, compos_mv)
+     - The low threshold pfet mismatches more (0.66 mV for the 600 um2 pair
+       against 0.44 mV for the standard pfet, hand-run), and at 0.9 V
+       overdrive the pair divides the latch pfet offset by only 4.2.
+   * - 2: as 1 with a current-limited tail (W = 16 um, L = 0.5 um) and
+       latch pfets of 36 um2
+     - 0.63 mV (hand-run, 20 seeds)
+     - Decision in 4.6 ns at ss_hot, and 5.7 ns with latch pfets of 72 um2
+   * - 3: standard pfet pair of 600 um2 at L = 0.5 um, full tail, latch
+       pfets of 36 um2 (final)
+     - 0.47 mV (hand-run, 20 seeds), 0.37 mV (``signoff sim
+       signoff/orgbal.toml offset --corner tt --samples 30``, compos_mv)
+     - Target met
+
+A standard pfet pair at L = 1.25 um and a latch with standard pfets both
+failed to decide at ss_cold in the hand-run deck (section 4.6).
+With the detector output network as source (10 kohm into 1 pF, 5 kohm, 2 pF)
+and the input common mode that the detectors give at each corner, the final
+comparator separates its outputs by 1.2 V in the time below after the clock
+edge, well inside the 6.25 ns high phase. The common-mode kick at its inputs
+is larger than before, because the pair's gate capacitance is four times
+larger, but its difference between firings stays near 50 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input common mode (V)
+     - Decision (ns)
+     - Common-mode kick (mV)
+   * - tt
+     - 0.44
+     - 1.5
+     - 276
+   * - ss_hot
+     - 0.49
+     - 2.6
+     - 202
+   * - ss_cold
+     - 0.37
+     - 4.0
+     - 146
+   * - ff_cold
+     - 0.38
+     - 0.9
+     - 358
+
+4.2 Detector conversion
+-----------------------
+
+The conversion is taken here as the change of the comparator input difference
+over the change of the gate amplitude difference when A and B swap their
+attenuators, with equal 63 mV tones at the taps (hand-run, DET_EN at 20 ns,
+the swap at 420 ns, read 300 ns later). The first landing measured 0.425 at
+tt by this definition. The 0.3 of the budget is the same deciding voltage
+(3.5 mV) referred to the 11.8 mV step of a 1.5 dB change at 63 mV, while the
+gate sees only the through ratio of the divider (0.85 then), so its step was
+8.7 mV. The target of 0.4 in the budget's terms means about 0.55 at the gate,
+which is the weak-inversion limit I1/I0 at 50 mV for this device. The three
+attempts below were made on the first landing's divider at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Conversion at the gate
+     - Settling after the swap (ns, 0.2 mV)
+   * - First landing (bleed 4 uA per detector, 3.3 uA measured)
+     - 0.425
+     - 185
+   * - 1: bleed halved (2 uA)
+     - 0.420
+     - 248
+   * - 2: detector W/L four times (W = 80 um, L = 0.25 um, same area)
+     - 0.429
+     - 175
+   * - 3: hold capacitor 2 pF, on the final divider
+     - 0.402 (0.389 with 1 pF)
+     - 225 at tt and 241 at ss_cold, over the 212 ns of Settle B
+
+The conversion does not follow the bleed, because the device already runs in
+weak inversion at 3.3 uA. The settling of the detector output is set by the
+bleed current and the capacitance on the hold node and the low-pass (about
+3 pF), so a smaller bleed only slows Decide 2. The bleed stays at 4 uA and
+bias_mirror is unchanged. The target is missed. On the final divider the
+conversion is 0.39 at tt, 0.34 at ss_hot, 0.46 at ss_cold and 0.44 at
+ff_cold (hand-run), and 0.24 at tt in the budget's terms.
+
+4.3 Tap load in both modes
+--------------------------
+
+Biased for the test, the rectifier gate takes 77 fF against 40 fF at rest
+(operating point at tt), which loaded each tap 25 fF more once DET_EN rose and
+moved the OUTP to OUTN ratio. Each peak_det now carries a load trim, a pfet of
+6 um2 with its gate on the detector gate and its source and drain on IBLEED.
+At rest IBLEED is at VDD and the gate at VSS, so the pfet is inverted and adds
+the missing capacitance. In test mode the gate (VBD, 0.96 V) sits above
+IBLEED (0.8 V), so the pfet is depleted and adds only about 10 fF. IBLEED is
+already switched by DET_EN, so bias_mirror needs no change.
+
+The trim raises the load in both modes to that of the test mode. To bring the
+tap back near its budget, Ca was lowered from 571 to 370 fF, Cb from 131 to
+95 fF and Ccomp from 77 to 50 fF. The through ratio falls from 0.85 to 0.77,
+which costs about 15% of every deciding voltage. The table gives the load of
+the self-test path on one tap at 2.5 GHz (AC run of the dividers, detectors,
+bias and comparator with a source on each tap, hand-run), without the mixer
+quad, and the through ratio in test mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Normal mode (fF)
+     - Test, through (fF)
+     - Test, attenuated (fF)
+     - Through ratio
+     - Attenuated over through
+   * - tt
+     - 151.9
+     - 152.9
+     - 152.5
+     - 0.767
+     - 0.848
+   * - ss_hot
+     - 141.0
+     - 141.5
+     - 140.3
+     - 0.745
+     - 0.857
+   * - ss_cold
+     - 163.2
+     - 166.1
+     - 166.3
+     - 0.782
+     - 0.843
+   * - ff_cold
+     - 142.2
+     - 143.7
+     - 141.9
+     - 0.740
+     - 0.852
+
+The first landing gave 155.5, 180.8 and 184.4 fF at tt in the same run. In
+the whole circuit the OUTP to OUTN ratio now moves by 0.04 dB at most when
+test mode starts (section 4.4), against 0.15 to 0.35 dB before. The det bench
+sets its tones for a 200 fF tap load (mixer quad included), which puts both
+taps within 0.5 mV of 63 mV at tt.
+
+4.4 Deciding voltages
+---------------------
+
+The det bench prints the comparator input difference just before the first
+firing of each decision (decide1_mv for A·0.841 against B, decide2_mv for A
+against B·0.841). The table gives them at each corner from ``signoff sim
+signoff/orgbal.toml det --corner CORNER --samples 0``, for the three tone
+pairs. The margin of each pair is the decision that sits nearest to zero:
+decide2_mv at 0 dB and -3 dB, decide1_mv at 0 dB and +3 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 dB (mV)
+     - +3 dB (mV)
+     - -3 dB (mV)
+     - Ripple, worst (mV)
+     - Change between firings, worst (mV)
+     - Settling after DET_EN, attenuator (ns)
+   * - tt
+     - -2.79, 2.92
+     - 4.47, 12.75
+     - -6.61, -2.35
+     - 0.05
+     - 0.34
+     - 280, 182
+   * - ss_hot
+     - -2.06, 2.41
+     - 4.25, 10.83
+     - -5.35, -2.03
+     - 0.07
+     - 0.27
+     - 249, 186
+   * - ss_cold
+     - -3.54, 3.33
+     - 4.80, 14.71
+     - -8.01, -2.91
+     - 0.05
+     - 0.51
+     - 306, 192
+   * - ff_cold
+     - -2.77, 3.35
+     - 5.29, 14.02
+     - -7.07, -2.45
+     - 0.07
+     - 0.36
+     - 255, 161
+
+The settling stays inside the 362 ns and 212 ns that the sequence allows. The
+change between firings exceeds the 0.3 mV target in the decisions far from
+zero (Decide 2 of the +3 dB pair, 10 to 15 mV), where it is mostly the last
+part of a large step. In the decisions that set the margin it is 0.27 mV at
+most, and it always moves the difference towards zero over the three firings
+of Decide 2 (the -3 dB pair reads -2.03, -1.83 and -1.76 mV at ss_hot).
+
+The system bench prints the same two differences and the OUTP to OUTN ratio at
+the taps, from the fundamental over 20 to 40 ns (before test mode) and over
+the first to third firing of Decide 1. The table gives them at each corner
+from ``signoff sim signoff/orgbal.toml system --corner CORNER --samples 0``,
+with the balun of this revision (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - decide1_mv
+     - decide2_mv
+     - Ratio before test (dB)
+     - Ratio in Decide 1 (dB)
+     - Change (dB)
+   * - tt
+     - 1
+     - -5.49
+     - 3.41
+     - -0.316
+     - -0.330
+     - -0.014
+   * - ss_hot
+     - 1
+     - -4.50
+     - 1.13
+     - -0.758
+     - -0.764
+     - -0.006
+   * - ss_cold
+     - 1
+     - -7.37
+     - 3.91
+     - -0.420
+     - -0.461
+     - -0.041
+   * - ff_cold
+     - 1
+     - -2.35
+     - 7.67
+     - 0.720
+     - 0.733
+     - 0.013
+
+The deciding voltage of the whole circuit follows the balun's imbalance. At
+ss_hot the balun sits at -0.76 dB, so decide2_mv is 1.13 mV, under three
+times the offset sigma. It rises as the balun is centred.
+
+Under mismatch the deciding voltages spread with the offset of the detector
+pair and comparator. The table gives their mean and sigma over the samples at
+tt, from ``signoff sim signoff/orgbal.toml det --corner tt --samples 30`` and
+``signoff sim signoff/orgbal.toml system --corner tt --samples 8``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and pair
+     - decide1_mv, mean and sigma
+     - decide2_mv, mean and sigma
+     - Nearest to zero
+   * - det, 0 dB
+     - -2.84, 1.12
+     - 2.86, 1.12
+     - -0.06 and 0.47
+   * - det, +3 dB
+     - 4.42, 1.12
+     - 12.69, 1.13
+     - 2.01
+   * - det, -3 dB
+     - -6.67, 1.12
+     - -2.41, 1.12
+     - 0.38 (sample 15, returns PASS)
+   * - system, -20 dBm
+     - -6.18, 1.12
+     - 2.72, 1.15
+     - 1.12 (sample 8)
+
+4.5 Rows
+--------
+
+The rows of the self-test were run one bench at a time with ``signoff sim``
+on the schematic. The table gives the result of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Result
+   * - offset (30 samples)
+     - 3.98 mV at 3 sigma, met (limit 6 mV, target 2.4 mV missed)
+   * - offset_corners
+     - 0.005, 0.003, 0.035 and -0.005 mV at tt, ss_hot, ss_cold and
+       ff_cold, met
+   * - detect_pass, detect_high, detect_low
+     - codes 1, 2 and 3 at every corner, met
+   * - detect_pass_mismatch, detect_high_mismatch (30 samples)
+     - every sample returns its code, met
+   * - detect_low_mismatch (30 samples)
+     - missed: sample 15 returns PASS with decide2_mv of 0.38 mV
+   * - system_pass
+     - code 1 at every corner, met
+   * - system_pass_mismatch (8 samples)
+     - every sample returns PASS, met
+
+Over the 30 samples of the offset bench the detector pair gives 1.25 mV sigma
+and the comparator 0.37 mV, so the detector pair now sets the offset. Its
+share comes from the threshold mismatch of the two 20 um2 followers (a diode
+pair of that size gives 1.3 to 1.5 mV in a hand-run with 40 seeds, for L from
+0.25 to 2 um). Twice the area would cut it by 1.4, but the gate load would
+then force a through ratio near 0.6 at the same tap load, which loses more
+deciding voltage than the offset gains. The -3 dB pair is the weak case: its
+deciding voltage (-2.41 mV mean) is only 2.2 sigma from zero, so about one
+sample in 60 returns PASS.
+
+4.6 Design failures
+-------------------
+
+The following failures were met while the self-test margin was reworked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - Comparator with a 600 um2 standard pfet pair at L = 1.25 um gave no
+       decision at ss_cold (hand-run)
+     - Threshold 1.15 V at ss_cold against 1.25 V of source-gate voltage
+       with the detector outputs at 0.37 V
+     - Pair at L = 0.5 um and W = 1200 um
+   * - Comparator latch stuck with both outputs near 0.58 V at ss_cold
+       (hand-run)
+     - Standard pfet (1.12 V) and nfet thresholds at L = 0.5 um add up to
+       more than 1.62 V
+     - Low threshold latch pfets
+   * - Comparator offset 0.89 mV with four times the pair area
+     - Low threshold pair mismatch and low gm/Id at 0.9 V overdrive
+     - Standard pfet pair (section 4.1)
+   * - Tap load 187 fF in both modes after the load trim was added
+     - The trim raises the rest load to the test-mode load
+     - Smaller Ca, Cb and Ccomp (section 4.3)
+
+4.7 CPU time
+------------
+
+CPU time was taken as the user time of ``signoff sim`` runs with one ngspice
+thread per run, divided by the number of runs, while the machine was shared.
+The det bench takes 52 s for its 1 us run (``signoff sim signoff/orgbal.toml
+det --corner tt --samples 30``, 93 runs in 81 min) and the system bench 56 s
+(``signoff sim signoff/orgbal.toml system --corner tt --samples 8``, 9 runs in
+8.4 min). The larger comparator adds about 4 s to a det run. The offset bench
+takes 33 s per run (31 runs in 17 min).
+
+4.8 Open findings
+-----------------
+
+The following points are open after this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Finding
+     - Note
+   * - detect_low_mismatch misses at 1 of 30 samples
+     - The detector pair's offset (1.1 to 1.25 mV sigma) against 2.4 mV of
+       deciding voltage at -3 dB. Attenuating by 0.854 in place of 0.841
+       would balance the -3 dB and 0 dB margins at about 2.6 mV (a PASS
+       window of +-1.37 dB), which still leaves sample 15 at about 0.16 mV.
+   * - Offset target 2.4 mV at 3 sigma missed (3.98 mV)
+     - Set by the detector pair, see section 4.5
+   * - Detector conversion target missed (0.39 at the gate, tt)
+     - Section 4.2
+   * - Whole-circuit deciding voltage at ss_hot 1.13 mV
+     - Follows the balun's -0.76 dB at ss_hot, and rises as the balun is
+       centred
+   * - Change between firings over 0.3 mV
+     - Only in decisions more than 10 mV from zero (section 4.4)
+   * - The tap load falls to 141 fF at ss_hot and rises to 166 fF at ss_cold
+     - It follows the MIM and gate capacitance over the corners, equally in
+       both modes
