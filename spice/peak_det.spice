@@ -7,8 +7,9 @@
 * ------------------------------------------------------------------------------
 * Rectifier
 * ------------------------------------------------------------------------------
-* 20 um2 keeps the tap load near 60 fF at 0.75 mV sigma. Body on its source in
-* an isolated p-well; W/L 80 keeps 4 uA in weak inversion.
+* 20 um2, about 1.4 mV sigma for the pair. A larger device costs more through
+* ratio at the same tap load than it gains in offset. Body on its source in an
+* isolated p-well; W/L 80 keeps 4 uA in weak inversion.
 XMdet  VDD  IN     HOLD HOLD sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * ------------------------------------------------------------------------------
@@ -26,7 +27,7 @@ XMblp  HOLD IBLEED VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=10      ad=1.16 as=1
 XRlp   HOLD OUT    VSS  sky130_fd_pr__res_high_po w=0.35 l=4.65
 * The comparator gate alone can't hold its input when the tail switches on,
 * because most of its capacitance then goes to the rising source. 2 pF keeps
-* the common-mode kick near 0.2 V.
+* the common-mode kick between 0.15 and 0.36 V over the corners.
 XCout  OUT  VSS    sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * ------------------------------------------------------------------------------
