@@ -191,7 +191,7 @@ shown, with the fix carried into this revision and the run that covers it.
        condition, and the replica's share of the noise is cut while it still
        sets M1's current from the sensed pin level.
      - Row nf at every corner on the extracted core, nf_stretch at tt, and
-       the noise split in the design notes, section 3.
+       the noise split in the design notes, section 4.3.
    * - LR-2
      - With 30 mismatch samples at tt, one pair 3 dB low returns PASS. The
        LOW decision has 2.78 mV mean and 1.04 mV sigma from the detectors,
@@ -219,7 +219,7 @@ shown, with the fix carried into this revision and the run that covers it.
        most of the window that the self-test must judge.
      - medium
      - The cause is found by runs and removed at the cause (design notes,
-       section 3).
+       section 4.2).
      - Rows imbalance and imbalance_parallel_choke at every corner, and
        doc/crossings.rst.
    * - LR-5
@@ -282,7 +282,7 @@ hand. The table below keeps the five faults that were shown.
      - medium
      - The source paths are drawn under 0.1 ohm (M2) and 0.2 ohm (M1), and
        the figure is computed from the drawn geometry.
-     - The resistance table in the design notes, section 5, and rows gain
+     - The resistance table in the design notes, section 6.4, and rows gain
        and imbalance on the extracted core.
    * - RR-5
      - A core bench without the self-test taps reads about 1.1 dB above the
