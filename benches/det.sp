@@ -18,7 +18,7 @@ orgbal det: dividers, detectors, comparator, bias and sequencer
 .param tone_b   = 63m
 .param c_tap    = 200f
 .param loss_a   = {sqrt(1 + pow(2*3.14159265*2.5g*170*c_tap, 2))}
-.param loss_b   = {sqrt(1 + pow(2*3.14159265*2.5g*95*c_tap, 2))}
+.param loss_b   = {sqrt(1 + pow(2*3.14159265*2.5g*57*c_tap, 2))}
 
 * ------------------------------------------------------------------------------
 * Supply and bias
@@ -44,12 +44,12 @@ Rtest   TEST_SRC TEST_IN  50
 XbufTst TEST_IN  0 0 VDD VDD TEST_EN sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* Taps: balun output impedance, mixer quad load, antiphase
+* Taps: balun output impedance (R1, and R2 behind the OUTN cascode), mixer quad load, antiphase
 * ------------------------------------------------------------------------------
 Vtapa   SRC_A    0        sin(1.0 {tone_b*pow(10, delta_db/20)*loss_a} 2.5g 0 0 0)
 Rtapa   SRC_A    TAPA     170
 Vtapb   SRC_B    0        sin(1.0 {tone_b*loss_b} 2.5g 0 0 180)
-Rtapb   SRC_B    TAPB     95
+Rtapb   SRC_B    TAPB     57
 XquadA  TAPA     0        quad_load
 XquadB  TAPB     0        quad_load
 

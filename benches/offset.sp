@@ -42,13 +42,13 @@ Rclk    CLK_SRC  CLK_IN   50
 XbufClk CLK_IN   0 0 VDD VDD CLK sky130_fd_sc_hd__clkbuf_2
 
 * ------------------------------------------------------------------------------
-* Taps: balun output impedance, mixer quad load
+* Taps: balun output impedance (R1, and R2 behind the OUTN cascode), mixer quad load
 * ------------------------------------------------------------------------------
 * Amplitudes are set for 63 mV at each tap from the AC ratios
 Vtapa   SRC_A    0        dc 1.0 ac 1   sin(1.0 {tone_on*tone/ratio_a} 2.5g 0 0 0)
 Rtapa   SRC_A    TAPA     170
 Vtapb   SRC_B    0        dc 1.0 ac -1  sin(1.0 {tone_on*tone/ratio_b} 2.5g 0 0 180)
-Rtapb   SRC_B    TAPB     95
+Rtapb   SRC_B    TAPB     57
 XquadA  TAPA     0        quad_load
 XquadB  TAPB     0        quad_load
 
