@@ -1269,3 +1269,157 @@ and its fix.
    * - R1 fault no longer moves the imbalance
      - The benches simulate the drawn core, which the schematic patch leaves alone
      - The patch changes the layout script too, and the fault rebuilds the layout
+
+7 Joined revision
+=================
+
+The balun revision, the self-test changes and the drawn core were joined and
+run whole with ``signoff run signoff/orgbal.toml`` (8 cores). balun_core and
+bias_mirror are simulated from their extracted netlists in every bench, and
+the other blocks from their schematics with their Cw estimates. Every corner
+row is met. The two rows below fail under mismatch and stand in
+``signoff/pending``.
+
+7.1 Tap source of the self-test benches
+---------------------------------------
+
+The det and offset benches drive each tap through the balun's output
+resistance. With OUTN cascoded, that output is R2 alone (56.7 ohm) rather
+than R2 with ro2 of the first landing, so the B source was changed from
+95 ohm to 57 ohm. The det bench then reads 63.4 mV and 62.6 mV at the taps
+at tt (``signoff sim signoff/orgbal.toml det --corner tt --samples 0``).
+
+7.2 Detector rows under mismatch
+--------------------------------
+
+With the drawn bias_mirror in the netlist, the 30 samples are other draws
+than those of the schematic runs in section 5, and three of them fall
+outside the window. The table gives the failing samples of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Sample
+     - Code
+     - Deciding voltage (mV)
+   * - detect_pass_mismatch
+     - 9
+     - 2 (HIGH)
+     - -0.39 at Decide 1
+   * - detect_low_mismatch
+     - 9, 24, 30
+     - 1 (PASS)
+     - -0.02, +0.27, -0.18 at Decide 2
+
+Over the 30 samples the 1.5 dB steps sit at -2.9 mV (Decide 1, 0 dB pair),
++2.8 mV (Decide 2, 0 dB pair) and -2.5 mV (Decide 2, -3 dB pair), and every
+deciding voltage of a sample moves with one shift of 1.2 mV sigma, which the
+detector pair's threshold mismatch sets. That is a margin of 2.1 to
+2.4 sigma, so about one sample in 50 fails each decision. Sample 9 carries
+the largest shift (+2.5 mV) and fails both rows. The comparator's own share
+(0.37 mV sigma) is inside its target, and the attempts on the detector
+conversion are in section 5.2. A larger detector would need a larger Ca to
+hold the through ratio, which adds about 85 fF to each tap and moves the
+OUTP pole and the drawn Cbal, so it was not tried in this revision.
+
+7.3 Whole circuit in test mode
+------------------------------
+
+The table gives the system bench at -20 dBm on the extracted core (sign-off
+run). The deciding voltage is the smaller magnitude of the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Decide 1 (mV)
+     - Decide 2 (mV)
+     - Tap ratio in normal mode (dB)
+     - Shift when test mode starts (dB)
+   * - tt
+     - 1
+     - -5.28
+     - 4.17
+     - -0.17
+     - 0.016
+   * - ss_hot
+     - 1
+     - -3.34
+     - 2.73
+     - -0.13
+     - 0.018
+   * - ss_cold
+     - 1
+     - -6.49
+     - 5.57
+     - -0.11
+     - -0.008
+   * - ff_cold
+     - 1
+     - -4.62
+     - 5.48
+     - 0.09
+     - 0.035
+
+The least deciding voltage is 2.73 mV at ss_hot, against 1.3 mV on the first
+landing and the target of 2.4 mV. Over the 8 samples of system_pass_mismatch
+at tt every sample returns PASS, and the least deciding voltage is 2.45 mV
+(sample 1, Decide 1).
+
+7.4 Settling and kickback
+-------------------------
+
+The det bench on the joined revision settles within 312 ns of the 362 ns
+after DET_EN (ss_cold, -3 dB pair) and within 192 ns of the 212 ns after
+the attenuator change (ss_cold, +3 dB pair). The ripple stays under 0.07 mV.
+The change between firings reaches 0.50 mV at ss_cold with the +3 dB pair
+and 0.34 mV at tt, over the 0.3 mV target, in decisions that lie 5 to 15 mV
+from zero. The decisions within 3 mV of zero change by 0.27 mV at most.
+
+7.5 Crossings
+-------------
+
+``make crossings`` ran the ac, noise, offset, det (0 and +-3 dB) and system
+benches at the seven crossings on the drawn revision and wrote
+doc/crossings.rst. Every figure held to a row is met. The least gain is
+12.91 dB (ff, 85 C, 1.62 V, passives low), the imbalance lies within -0.16 to
++0.27 dB, the noise figure is at most 4.29 dB, and the least whole-circuit
+deciding voltage is 2.31 mV (the same crossing). The run took 47 minutes of
+CPU (14 minutes on 6 cores).
+
+7.6 Design targets missed
+-------------------------
+
+The targets below were missed after the recorded attempts, and each stands
+in ``signoff/pending`` with its best figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Best figure
+     - Attempts
+   * - Offset at most 2.4 mV at 3 sigma
+     - 4.28 mV (sign-off run, extracted bias_mirror), 3.98 mV on the
+       schematic
+     - Three comparator sizings (section 5.1); the detector pair dominates
+   * - Detector conversion of a 1.5 dB step at least 0.4
+     - 0.39 at the gate, 0.24 from the tap
+     - Three (section 5.2)
+   * - Kickback and drift under 0.3 mV
+     - 0.50 mV at ss_cold, +3 dB pair
+     - Output capacitance and comparator sizing (section 5.1)
+   * - Imbalance within +-0.3 dB with the parallel choke
+     - +0.43 dB at ff_cold
+     - Replica at the density of M1, cascodes (section 4.4)
+
+7.7 CPU time
+------------
+
+The sign-off run of signoff/orgbal.toml took 23.6 minutes on 8 cores (176
+minutes of CPU). One det run at tt takes 73 s of CPU and one system run 129 s
+(``signoff sim ... --corner tt --samples 0 -j 1``, on the extracted core), so
+the det bench's 102 runs take about 124 minutes of the total and the system
+bench's 12 runs about 26. ``signoff run signoff/orgbal_core.toml`` took 12 s.

@@ -141,10 +141,12 @@ Each was checked by the shortest run that shows it, where a circuit exists.
        configuration of kind analog holds balun_core and bias_mirror. Layout
        capacitance or a DRC or LVS error would go unseen.
      - high
-     - A configuration of kind analog for the two drawn blocks, with every
-       binding balun row on the extracted netlists at every corner, and the
-       whole-circuit benches on those netlists.
-     - Not built yet: listed in signoff/pending with the layouts.
+     - balun_core and bias_mirror are drawn and carry their layout in
+       signoff/orgbal.toml, so every bench, the whole-circuit ones included,
+       simulates their extracted netlists. signoff/orgbal_core.toml, of kind
+       analog, checks their DRC and LVS and holds row core_gain.
+     - ``signoff run signoff/orgbal.toml`` and ``signoff run
+       signoff/orgbal_core.toml``, with the layout fault.
    * - SR-3
      - In ngspice the port resistor takes the circuit temperature, so a noise
        figure taken against it reads 0.7 dB low at 85 C.
