@@ -36,6 +36,22 @@ SPICE = ["balun_core", "bias_mirror", "cap_div", "peak_det", "sa_comp", "orgbal_
 FIXTURES = ["port", "choke", "quad", "iref"]
 
 
+def application():
+    """orgbal_afe in normal mode with its application circuit and AC drive."""
+    return [
+        "VDD VDD 0 {vdd}",
+        "VSRC SRC 0 dc 0 ac 1",
+        "XPORT SRC RFIN port50",
+        "XCHOKE RFIN 0 choke_series",
+        "XIREF VDD IREF iref",
+        "XQUADP OUTP 0 quad_load",
+        "XQUADN OUTN 0 quad_load",
+        "ITESTP 0 OUTP dc 0 ac 0",
+        "ITESTN 0 OUTN dc 0 ac 0",
+        "XDUT VDD 0 RFIN OUTP OUTN IREF 0 0 0 0 0 CMP_OUT orgbal_afe",
+    ]
+
+
 def echo_complex(tag, *names):
     """Control lines that echo each complex vector as its real and imaginary part."""
     lines = []
@@ -67,16 +83,7 @@ def deck(corner=None):
         f".include {CELLS}",
         *includes,
         f".param vdd = {1.8 if corner is None else corner[2]}",
-        "VDD VDD 0 {vdd}",
-        "VSRC SRC 0 dc 0 ac 1",
-        "XPORT SRC RFIN port50",
-        "XCHOKE RFIN 0 choke_series",
-        "XIREF VDD IREF iref",
-        "XQUADP OUTP 0 quad_load",
-        "XQUADN OUTN 0 quad_load",
-        "ITESTP 0 OUTP dc 0 ac 0",
-        "ITESTN 0 OUTN dc 0 ac 0",
-        "XDUT VDD 0 RFIN OUTP OUTN IREF 0 0 0 0 0 CMP_OUT orgbal_afe",
+        *application(),
         "* RP and RF alone at 1 V, for their resistance",
         *replica_resistors(),
         ".control",

@@ -14,7 +14,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from orgbal.handcheck import CELLS, FIXTURES, PDK, ROOT, SPICE, SPICEINIT
+from orgbal import crossings
+from orgbal.handcheck import CELLS, FIXTURES, PDK, ROOT, SPICE, SPICEINIT, application
 
 COMBINED = PDK / "libs.tech/combined"
 FREQUENCY = 2.5e9
@@ -26,15 +27,9 @@ CORNERS = [
     ("ss_cold",       "ss", 1.62, -40, "high"),
     ("ff_cold",       "ff", 1.98, -40, "low"),
 ]
-CROSSINGS = [
-    ("ss_85_1v62_hi", "ss", 1.62,  85, "high"),
-    ("ss_m40_1v98_hi", "ss", 1.98, -40, "high"),
-    ("ff_85_1v62_lo", "ff", 1.62,  85, "low"),
-    ("ff_85_1v62_hi", "ff", 1.62,  85, "high"),
-    ("ff_85_1v98_hi", "ff", 1.98,  85, "high"),
-    ("sf_27_1v80",    "sf", 1.80,  27, "typical"),
-    ("fs_27_1v80",    "fs", 1.80,  27, "typical"),
-]
+# The crossings of the corners, with typical passives named as here
+CROSSINGS = [(name, process, vdd, temperature, passives or "typical")
+             for name, process, vdd, temperature, passives in crossings.CROSSINGS]
 
 DEVICES = {
     "m1":  "xdut.xcore.xm1",
@@ -79,16 +74,7 @@ def deck(process, vdd, temperature, passives):
         *[f".include {ROOT}/benches/fixtures/{name}.spice" for name in FIXTURES],
         f".temp {temperature}",
         f".param vdd = {vdd}",
-        "VDD VDD 0 {vdd}",
-        "VSRC SRC 0 dc 0 ac 1",
-        "XPORT SRC RFIN port50",
-        "XCHOKE RFIN 0 choke_series",
-        "XIREF VDD IREF iref",
-        "XQUADP OUTP 0 quad_load",
-        "XQUADN OUTN 0 quad_load",
-        "ITESTP 0 OUTP dc 0 ac 0",
-        "ITESTN 0 OUTN dc 0 ac 0",
-        "XDUT VDD 0 RFIN OUTP OUTN IREF 0 0 0 0 0 CMP_OUT orgbal_afe",
+        *application(),
         ".control",
         "op",
         *op,
