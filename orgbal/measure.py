@@ -156,37 +156,33 @@ def port_impedance(label, frequency, source, pin, current):
     Fails beyond 1% of 50 ohm, which also catches a sense source placed
     the wrong way round (-50 ohm).
     """
-    if np.any(current == 0):
-        raise MeasureError(f"{label}: pin current is zero")
-    impedance = (source - pin) / current
-    deviation = np.abs(impedance - PORT_OHM) / PORT_OHM
-    worst = int(np.argmax(deviation))
-    if deviation[worst] > PORT_TOLERANCE:
-        value = impedance[worst]
-        raise MeasureError(f"{label}: port impedance {value.real:.2f}"
-                           f"{value.imag:+.2f}j ohm at "
-                           f"{frequency[worst] / 1e9:.4g} GHz is "
-                           f"{100 * deviation[worst]:.2f}% from 50 ohm "
-                           f"(limit 1%)")
-    return impedance, float(deviation[worst])
+    return termination(label, frequency, source - pin, current, PORT_OHM,
+                       "port impedance")
 
 
 def port_check(label, frequency, voltage, current, ohm):
     """A port termination of ohm, within 1%, from its voltage and the
     current that it takes."""
+    return termination(label, frequency, voltage, current, ohm,
+                       "termination")[1]
+
+
+def termination(label, frequency, voltage, current, ohm, what):
+    """Impedance voltage/current and its worst deviation from ohm, failing
+    beyond 1%."""
     if np.any(current == 0):
-        raise MeasureError(f"{label}: port current is zero")
+        raise MeasureError(f"{label}: zero current at the {what}")
     impedance = voltage / current
     deviation = np.abs(impedance - ohm) / ohm
     worst = int(np.argmax(deviation))
     if deviation[worst] > PORT_TOLERANCE:
         value = impedance[worst]
-        raise MeasureError(f"{label}: termination {value.real:.2f}"
+        raise MeasureError(f"{label}: {what} {value.real:.2f}"
                            f"{value.imag:+.2f}j ohm at "
                            f"{frequency[worst] / 1e9:.4g} GHz is "
                            f"{100 * deviation[worst]:.2f}% from {ohm:g} ohm "
                            f"(limit 1%)")
-    return float(deviation[worst])
+    return impedance, float(deviation[worst])
 
 
 def signed_worst(values):
