@@ -60,6 +60,23 @@ def echo_complex(tag, *names):
     return lines + [f"echo {tag} " + " ".join(f"$&{name}_re $&{name}_im" for name in names)]
 
 
+def output_admittances():
+    """Control lines that drive each output alone and echo its admittance."""
+    return [
+        "alter VSRC ac = 0",
+        "alter ITESTP ac = 1",
+        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+        "let yp = 1 / v(outp)",
+        *echo_complex("YP", "yp"),
+        "alter ITESTP ac = 0",
+        "alter ITESTN ac = 1",
+        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+        "let yn = 1 / v(outn)",
+        *echo_complex("YN", "yn"),
+        "alter ITESTN ac = 0",
+    ]
+
+
 def replica_resistors():
     """Instance lines of RP and RF from balun_core, renamed onto test nodes."""
     text = (ROOT / "spice/balun_core.spice").read_text()
@@ -102,17 +119,7 @@ def deck(corner=None):
         "let gn = v(outn) / v(rfin)",
         "let k = v(xdut.xcore.g2) / v(rfin)",
         *echo_complex("AC", "zin", "gp", "gn", "k"),
-        "alter VSRC ac = 0",
-        "alter ITESTP ac = 1",
-        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
-        "let yp = 1 / v(outp)",
-        *echo_complex("YP", "yp"),
-        "alter ITESTP ac = 0",
-        "alter ITESTN ac = 1",
-        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
-        "let yn = 1 / v(outn)",
-        *echo_complex("YN", "yn"),
-        "alter ITESTN ac = 0",
+        *output_admittances(),
         "alter VSRC ac = 1",
         f"noise v(outp) vsrc lin 1 {FREQUENCY} {FREQUENCY} 1",
         "print all",

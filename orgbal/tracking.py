@@ -15,7 +15,8 @@ import tempfile
 from pathlib import Path
 
 from orgbal import crossings
-from orgbal.handcheck import CELLS, FIXTURES, PDK, ROOT, SPICE, SPICEINIT, application
+from orgbal.handcheck import (CELLS, FIXTURES, PDK, ROOT, SPICE, SPICEINIT, application,
+                              echo_complex, output_admittances)
 
 COMBINED = PDK / "libs.tech/combined"
 FREQUENCY = 2.5e9
@@ -62,10 +63,6 @@ def deck(process, vdd, temperature, passives):
     op = [f"echo OP {name} $&@m.{path}.msky130_fd_pr__nfet_01v8[id] $&@m.{path}.msky130_fd_pr__nfet_01v8[gm] "
           f"$&@m.{path}.msky130_fd_pr__nfet_01v8[gmbs]" for name, path in DEVICES.items()]
 
-    def echo(tag, name):
-        return [f"let {name}_re = real({name})", f"let {name}_im = imag({name})",
-                f"echo {tag} $&{name}_re $&{name}_im"]
-
     return "\n".join([
         "* orgbal bias tracking at one corner",
         *models(process, passives),
@@ -84,18 +81,9 @@ def deck(process, vdd, temperature, passives):
         f"ac lin 1 {FREQUENCY} {FREQUENCY}",
         "let gp = v(outp) / v(rfin)",
         "let gn = v(outn) / v(rfin)",
-        *echo("GP", "gp"),
-        *echo("GN", "gn"),
-        "alter VSRC ac = 0",
-        "alter ITESTP ac = 1",
-        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
-        "let yp = 1 / v(outp)",
-        *echo("YP", "yp"),
-        "alter ITESTP ac = 0",
-        "alter ITESTN ac = 1",
-        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
-        "let yn = 1 / v(outn)",
-        *echo("YN", "yn"),
+        *echo_complex("GP", "gp"),
+        *echo_complex("GN", "gn"),
+        *output_admittances(),
         ".endc",
         ".end",
     ]) + "\n"
