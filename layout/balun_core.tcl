@@ -366,9 +366,4 @@ label_on VSS m4 [expr {$cg1_top_x0 + 4.5}] [expr {$y_bus + 0.8}] [expr {$cp_top_
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
-select top cell
-set out [file normalize [file join [file dirname [info script]] .. build layout $top.gds]]
-file mkdir [file dirname $out]
-gds write $out
-puts "layout: wrote $out"
-if {![info exists keep_open]} {quit -noprompt}
+write_layout $top [info script]

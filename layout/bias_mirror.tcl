@@ -163,9 +163,4 @@ label_on VSS m3 -0.5 [expr {$y_vss - 1.2}] 1.5 $y_vss
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
-select top cell
-set out [file normalize [file join [file dirname [info script]] .. build layout $top.gds]]
-file mkdir [file dirname $out]
-gds write $out
-puts "layout: wrote $out"
-if {![info exists keep_open]} {quit -noprompt}
+write_layout $top [info script]

@@ -134,6 +134,22 @@ proc dummy_tie {x y w l nf i pad} {
     }
 }
 
+# Tie the outer gates of a row whose end stripes are marked X, and return the
+# first and last gates that stay live.
+proc end_dummies {x y w l nf roles pad} {
+    set first 0
+    set last [expr {$nf - 1}]
+    if {[string match X* [lindex $roles 0]]} {
+        dummy_tie $x $y $w $l $nf 0 $pad
+        incr first
+    }
+    if {[string match X* [lindex $roles end]]} {
+        dummy_tie $x $y $w $l $nf $last $pad
+        incr last -1
+    }
+    return [list $first $last]
+}
+
 # Gate straps on the real fingers first..last, one per contacted side, joined
 # by a metal2 column beside the row. Returns the column box.
 proc gate_straps {x y w l nf first last pad xa xb side} {
@@ -213,16 +229,7 @@ proc mos_row {top cell generator x y w l roles side split} {
     }
 
     # end dummies
-    set first 0
-    set last [expr {$nf - 1}]
-    if {[string match X* [lindex $roles 0]]} {
-        dummy_tie $x $y $w $l $nf 0 $pad
-        incr first
-    }
-    if {[string match X* [lindex $roles end]]} {
-        dummy_tie $x $y $w $l $nf $last $pad
-        incr last -1
-    }
+    lassign [end_dummies $x $y $w $l $nf $roles $pad] first last
 
     lassign [gate_straps $x $y $w $l $nf $first $last $pad $xa $xb $side] cx1 cx2 yc0 yc1
     return [dict create xa $xa xb $xb ylo $ylo yhi $yhi ys $ys cx1 $cx1 cx2 $cx2 yc0 $yc0 yc1 $yc1]
@@ -250,16 +257,7 @@ proc comb_row {top cell generator x y w l roles gate side rail_y tracks} {
     set xb  [expr {[stripe_x $x $l $nf $nf] + 0.14}]
 
     # end dummies
-    set first 0
-    set last [expr {$nf - 1}]
-    if {[string match X* [lindex $roles 0]]} {
-        dummy_tie $x $y $w $l $nf 0 $pad
-        incr first
-    }
-    if {[string match X* [lindex $roles end]]} {
-        dummy_tie $x $y $w $l $nf $last $pad
-        incr last -1
-    }
+    lassign [end_dummies $x $y $w $l $nf $roles $pad] first last
     set roles [lmap role $roles {regsub {^X:} $role ""}]
     lassign [gate_straps $x $y $w $l $nf $first $last $pad $xa $xb $side] cx1 cx2 yc0 yc1
 
@@ -315,4 +313,18 @@ proc comb_row {top cell generator x y w l roles gate side rail_y tracks} {
     }
     return [dict create xa $xa xb $xb x0 [expr {$side eq "left" ? $cx1 : $xa}] \
         x1 [expr {$side eq "left" ? $xb : $cx2}] ylo $ylo yhi $yhi yc0 $yc0 yc1 $yc1]
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+# Writes build/layout/TOP.gds beside the project and leaves Magic unless
+# keep_open is set.
+proc write_layout {top script} {
+    select top cell
+    set out [file normalize [file join [file dirname $script] .. build layout $top.gds]]
+    file mkdir [file dirname $out]
+    gds write $out
+    puts "layout: wrote $out"
+    if {![info exists ::keep_open]} {quit -noprompt}
 }
