@@ -1425,6 +1425,6 @@ the det bench's 102 runs take about 124 minutes of the total and the system
 bench's 12 runs about 26. ``signoff run signoff/orgbal_core.toml`` took 12 s.
 
 The whole CI run (``.ci/run`` on a clean clone of main, empty HOME, 8 cores)
-took 22.9 minutes (171 minutes of CPU), of which the specification rows of
-signoff/orgbal.toml took 1351 s. It ended SIGNOFF OPEN for orgbal and SIGNOFF
+took 23.7 minutes (176 minutes of CPU), of which the specification rows of
+signoff/orgbal.toml took 1393 s. It ended SIGNOFF OPEN for orgbal and SIGNOFF
 PASS for orgbal_core.
