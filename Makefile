@@ -6,11 +6,11 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all build logic layout layout-pictures test test-python test-logic signoff hand optable sizing tracking fault-patch crossings clean
+.PHONY: all build logic model layout layout-pictures test test-python test-logic signoff hand optable sizing tracking fault-patch crossings clean
 
 all: build
 
-build: logic layout
+build: logic layout model
 
 # ------------------------------------------------------------------------------
 # Layout of the drawn blocks (Magic in batch, from the kit's generators)
@@ -35,6 +35,18 @@ layout-pictures: layout
 	for cell in $(LAYOUTS); do \
 	  $(PYTHON_EXE) layout/picture.py $(BUILD)/layout/$$cell.gds doc/$$cell.png || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Verilog-A model of the balun
+# ------------------------------------------------------------------------------
+
+OPENVAF ?= openvaf
+
+model: $(BUILD)/model/orgbal_balun.osdi
+
+$(BUILD)/model/orgbal_balun.osdi: model/orgbal_balun.va
+	mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
 
 # ------------------------------------------------------------------------------
 # Sequencer for ngspice d_cosim (ivlng)
@@ -82,6 +94,7 @@ tracking:
 fault-patch:
 	tests/faults/make_r1_eq13.sh
 	tests/faults/make_replica_source.sh
+	tests/faults/make_coutn_sign.sh
 
 crossings: build
 	$(PYTHON) -m orgbal.crossings

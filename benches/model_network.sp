@@ -1,0 +1,38 @@
+orgbal model: the Verilog-A balun in its application
+* ==============================================================================
+* model_network.sp  fitted orgbal_balun with port, choke and mixer quads
+* ==============================================================================
+
+* orgbal.model fills in the kit header (for the quad), the compiled model, the
+* fixture folder and the fitted parameters
+.include @HEADER@
+.include @FIXTURES@/port.spice
+.include @FIXTURES@/choke.spice
+.include @FIXTURES@/quad.spice
+
+.model balun orgbal_balun
++ gin   = @gin@    cin   = @cin@
++ gm1   = @gm1@    tau1  = @tau1@
++ k     = @k@      gm2   = @gm2@    tau2  = @tau2@
++ goutp = @goutp@  coutp = @coutp@  voutp = @voutp@
++ goutn = @goutn@  coutn = @coutn@  voutn = @voutn@
+
+.param vdd = 1.8
+
+VSRC   SRC   0 dc 0 ac 1
+XPORT  SRC   RFIN port50
+XCHOKE RFIN  0 choke_series
+XQUADP OUTP  0 quad_load
+XQUADN OUTN  0 quad_load
+NBALUN RFIN  OUTP OUTN 0 balun
+
+.control
+pre_osdi @OSDI@
+set wr_singlescale
+set wr_vecnames
+op
+ac lin 41 2.3g 2.7g
+wrdata model_app.txt v(rfin) v(outp) v(outn)
+.endc
+
+.end

@@ -2,7 +2,7 @@
 
 ## 1 Origin
 
-The text files here are ngspice-45 wrdata output, written with `wr_singlescale` and `wr_vecnames` by the three decks beside them. Each deck is run from this folder with `ngspice -b DECK.sp` and needs no PDK models. Controlled sources stand in for the balun because the cases test the measurement code alone. The tests in test_measure.py and test_stab.py compare the figures with closed-form answers from the element values in the decks.
+The text files here are ngspice-45 wrdata output, written with `wr_singlescale` and `wr_vecnames` by the four decks beside them. Each deck is run from this folder with `ngspice -b DECK.sp` and needs no PDK models. Controlled sources stand in for the balun because the cases test the measurement code alone. The tests in test_measure.py, test_stab.py and test_model.py compare the figures with closed-form answers from the element values in the decks.
 
 The following table lists the cases.
 
@@ -15,10 +15,11 @@ The following table lists the cases.
 | stab_twoports.sp | stab_negative_1.txt, stab_negative_2.txt | the same with -100 ohm in, so S11 = 3 and mu = -2 |
 | stab_twoports.sp | stab_shunt_c_1.txt, stab_shunt_c_2.txt | 1 pF across the 300 ohm output, so mu = 1/\|S22\| falls towards 1 at 20 GHz |
 | stab_twoports.sp | stab_series_c_1.txt, stab_series_c_2.txt | 1 pF in series with the 300 ohm output, so mu falls towards 1 at 0.1 GHz |
+| model_network.sp | model_network/drive_in.txt, drive_p.txt, drive_n.txt, app.txt (ac, 2.3 to 2.7 GHz, 41 points) and op.txt | linear network with the model's parameters in closed form: gin 25 mS, gm1 21 mS with an 8 ps pole, k 0.9, gm2 70 mS with a 10 ps pole, OUTP 160 ohm and 0.25 pF, OUTN 55 ohm and 0.7 pF |
 
 ## 2 Layout
 
-An ac file has one header line, the scale `frequency`, and two columns (real and imaginary) for each vector. The header repeats each vector name, so five vectors give 11 names and 11 columns. A stab file pair holds one AC run with port 1 driven (`_1`) and one with port 2 driven (`_2`), each with the pin voltage and current, the differential output voltage and the current into OUTP. A transient file has the scale `time` and one column for each vector, and a noise file has `frequency`, `inoise_spectrum` and `onoise_spectrum`. Every data line ends in a space.
+An ac file has one header line, the scale `frequency`, and two columns (real and imaginary) for each vector. The header repeats each vector name, so five vectors give 11 names and 11 columns. A stab file pair holds one AC run with port 1 driven (`_1`) and one with port 2 driven (`_2`), each with the pin voltage and current, the differential output voltage and the current into OUTP. The model_network folder holds one file for each drive of the model bench (the pin, OUTP or OUTN at 1 V AC with the other two pins at AC ground), each with the currents into the three pins, and op.txt with the output levels of the application copy. A transient file has the scale `time` and one column for each vector, and a noise file has `frequency`, `inoise_spectrum` and `onoise_spectrum`. Every data line ends in a space.
 
 ## 3 Resistor temperature
 
