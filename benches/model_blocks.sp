@@ -65,12 +65,13 @@ set wr_singlescale
 set wr_vecnames
 op
 wrdata op.txt v(outp4) v(outn4)
-ac lin 41 2.3g 2.7g
+ac lin 49 2.2g 2.8g
 * currents into the die: each sense source runs from the outer node to the pin
 wrdata drive_in.txt i(v.xy1.vin) i(v.xy1.vp) i(v.xy1.vn) v(xy1.xdie.xcore.g2) v(xy1.pin_in)
 wrdata drive_p.txt  i(v.xy2.vin) i(v.xy2.vp) i(v.xy2.vn) v(xy2.pin_p)
 wrdata drive_n.txt  i(v.xy3.vin) i(v.xy3.vp) i(v.xy3.vn) v(xy3.pin_n)
-wrdata app.txt      v(rfin4) v(outp4) v(outn4)
+* the application run in the layout of the ac bench
+wrdata app/ac.txt   v(src) v(rfin4) i(v.xport.vsense) v(outp4) v(outn4)
 .endc
 
 .end

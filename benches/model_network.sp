@@ -31,8 +31,8 @@ pre_osdi @OSDI@
 set wr_singlescale
 set wr_vecnames
 op
-ac lin 41 2.3g 2.7g
-wrdata model_app.txt v(rfin) v(outp) v(outn)
+ac lin 49 2.2g 2.8g
+wrdata model/ac.txt v(src) v(rfin) i(v.xport.vsense) v(outp) v(outn)
 .endc
 
 .end

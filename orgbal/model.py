@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orgbal.measure import MeasureError, format_figure, read_wrdata
+from orgbal.measure import MeasureError, format_figure, measure_ac, read_wrdata
 
 # ------------------------------------------------------------------------------
 # Constants
@@ -155,21 +155,6 @@ def balance_db(parameters):
 
 
 # ------------------------------------------------------------------------------
-# Gain of an application run
-# ------------------------------------------------------------------------------
-
-def differential_gain_db(path, names):
-    frequency, (pin, outp, outn) = read_wrdata(path, "frequency", 2, names=names)
-    index = np.flatnonzero(np.abs(frequency - CENTRE_HZ) < 1.0)
-    if index.size != 1:
-        raise MeasureError(f"{Path(path).name}: no point at 2.5 GHz")
-    i = index[0]
-    if abs(pin[i]) < 1e-6:
-        raise MeasureError(f"{Path(path).name}: no signal at the pin")
-    return 20 * math.log10(abs(outp[i] - outn[i]) / abs(pin[i]))
-
-
-# ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
@@ -209,6 +194,8 @@ def bench(folder, header, netlist):
     if not OSDI.is_file():
         raise MeasureError(f"{OSDI.relative_to(ROOT)} is missing (make model)")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
+    for name in ("app", "model"):
+        (folder / name).mkdir(exist_ok=True)
 
     places = dict(HEADER=str(header), NETLIST=str(netlist), FIXTURES=str(FIXTURES))
     run(folder, fill(BLOCKS_DECK, places), "blocks.sp")
@@ -218,14 +205,17 @@ def bench(folder, header, netlist):
     places.update({name: spice_number(value) for name, value in parameters.items()})
     run(folder, fill(NETWORK_DECK, places), "network.sp")
 
-    transistors = differential_gain_db(folder / "app.txt",
-                                       ["v(rfin4)", "v(outp4)", "v(outn4)"])
-    model = differential_gain_db(folder / "model_app.txt",
-                                 ["v(rfin)", "v(outp)", "v(outn)"])
+    # Both application runs are judged as the ac bench judges its own
+    transistors = measure_ac(folder / "app")
+    model = measure_ac(folder / "model")
 
-    figures = dict(gain_transistors_db=transistors, gain_model_db=model,
-                   err_db=model - transistors, balance_db=balance_db(parameters))
+    figures = dict(gain_transistors_db=transistors["gain_2g5_db"],
+                   gain_model_db=model["gain_2g5_db"],
+                   err_db=model["gain_2g5_db"] - transistors["gain_2g5_db"],
+                   balance_db=balance_db(parameters))
     figures.update(quality)
+    for name in ("gain_min_db", "imb_worst_db", "phase_worst_deg", "s11_max_db"):
+        figures["model_" + name] = model[name]
     return figures, parameters
 
 

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from orgbal import model
-from orgbal.measure import MeasureError
+from orgbal.measure import MeasureError, measure_ac
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_network"
 
@@ -64,8 +64,8 @@ def test_application_gain_closed_form():
     outp = p["gm1"] / (1 + 1j * omega * p["tau1"]) / (p["goutp"] + 1j * omega * p["coutp"])
     outn = -p["k"] * p["gm2"] / (1 + 1j * omega * p["tau2"]) / (p["goutn"] + 1j * omega * p["coutn"])
     expected = 20 * math.log10(abs(outp - outn))
-    gain = model.differential_gain_db(CASE / "app.txt", ["v(rfin4)", "v(outp4)", "v(outn4)"])
-    assert gain == pytest.approx(expected, abs=0.01)
+    figures = measure_ac(CASE / "app")
+    assert figures["gain_2g5_db"] == pytest.approx(expected, abs=0.01)
 
 
 # ------------------------------------------------------------------------------
@@ -101,15 +101,6 @@ def test_truncated_file_fails(case):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="columns"):
         model.fit(case)
-
-
-def test_no_point_at_centre_fails(case):
-    path = case / "app.txt"
-    lines = path.read_text().splitlines()
-    del lines[21]
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasureError, match="2.5 GHz"):
-        model.differential_gain_db(path, ["v(rfin4)", "v(outp4)", "v(outn4)"])
 
 
 def test_unfilled_placeholder_fails(tmp_path):

@@ -58,7 +58,8 @@ XY3    VDD RFIN3 OUTP3 OUTN3 driven_die drive_n=1
 
 * Application copy: 50 ohm port, outputs unloaded
 VSRC   SRC    0 dc 0 ac 1
-RPORT  SRC    RFIN4 50
+RPORT  SRC    SENSE 50
+VSENSE SENSE  RFIN4 0
 XAPP   VDD RFIN4 OUTP4 OUTN4 die
 
 .control
@@ -68,11 +69,11 @@ set wr_vecnames
 cd model_network
 op
 wrdata op.txt v(outp4) v(outn4)
-ac lin 41 2.3g 2.7g
+ac lin 49 2.2g 2.8g
 wrdata drive_in.txt i(v.xy1.vin) i(v.xy1.vp) i(v.xy1.vn) v(xy1.xdie.xcore.g2) v(xy1.pin_in)
 wrdata drive_p.txt  i(v.xy2.vin) i(v.xy2.vp) i(v.xy2.vn) v(xy2.pin_p)
 wrdata drive_n.txt  i(v.xy3.vin) i(v.xy3.vp) i(v.xy3.vn) v(xy3.pin_n)
-wrdata app.txt      v(rfin4) v(outp4) v(outn4)
+wrdata app/ac.txt   v(src) v(rfin4) i(vsense) v(outp4) v(outn4)
 .endc
 
 .end

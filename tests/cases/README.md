@@ -15,7 +15,7 @@ The following table lists the cases.
 | stab_twoports.sp | stab_negative_1.txt, stab_negative_2.txt | the same with -100 ohm in, so S11 = 3 and mu = -2 |
 | stab_twoports.sp | stab_shunt_c_1.txt, stab_shunt_c_2.txt | 1 pF across the 300 ohm output, so mu = 1/\|S22\| falls towards 1 at 20 GHz |
 | stab_twoports.sp | stab_series_c_1.txt, stab_series_c_2.txt | 1 pF in series with the 300 ohm output, so mu falls towards 1 at 0.1 GHz |
-| model_network.sp | model_network/drive_in.txt, drive_p.txt, drive_n.txt, app.txt (ac, 2.3 to 2.7 GHz, 41 points) and op.txt | linear network with the model's parameters in closed form: gin 25 mS, gm1 21 mS with an 8 ps pole, k 0.9, gm2 70 mS with a 10 ps pole, OUTP 160 ohm and 0.25 pF, OUTN 55 ohm and 0.7 pF |
+| model_network.sp | model_network/drive_in.txt, drive_p.txt, drive_n.txt, app/ac.txt (ac, 2.2 to 2.8 GHz, 49 points) and op.txt | linear network with the model's parameters in closed form: gin 25 mS, gm1 21 mS with an 8 ps pole, k 0.9, gm2 70 mS with a 10 ps pole, OUTP 160 ohm and 0.25 pF, OUTN 55 ohm and 0.7 pF |
 
 ## 2 Layout
 
