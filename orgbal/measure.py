@@ -199,11 +199,15 @@ def at_centre(label, frequency, values):
 # ac bench
 # ------------------------------------------------------------------------------
 
-def measure_ac(folder):
+def ac_curves(folder, whole_sweep=False):
+    """Gain, balance and match against frequency, in the band or over the
+    whole sweep, after the port and output phase checks."""
     label = "ac.txt"
     frequency, vectors = read_wrdata(Path(folder) / label, "frequency", 2,
                                      count=5)
     inside = band_points(label, frequency)
+    if whole_sweep:
+        inside = np.ones_like(frequency, dtype=bool)
     frequency = frequency[inside]
     source, pin, current, outp, outn = (vector[inside] for vector in vectors)
 
@@ -239,24 +243,39 @@ def measure_ac(folder):
                            f"outside 90 to 270 deg (outputs swapped?)")
 
     # Gain and balance
-    gain_db = 20 * np.log10(np.abs(gain_p - gain_n))
-    imbalance_db = 20 * np.log10(np.abs(gain_p) / np.abs(gain_n))
-    phase_error = np.angle(-gain_p / gain_n, deg=True)
-
     return {
-        "gain_min_db":      float(np.min(gain_db)),
-        "imb_worst_db":     signed_worst(imbalance_db),
-        "phase_worst_deg":  signed_worst(phase_error),
-        "s11_max_db":       float(np.max(s11_db)),
-        "gain_2g5_db":      at_centre(label, frequency, gain_db),
-        "s11_2g5_db":       at_centre(label, frequency, s11_db),
-        "port_dev_max_pct": 100 * port_deviation,
+        "frequency":      frequency,
+        "gain_db":        20 * np.log10(np.abs(gain_p - gain_n)),
+        "imbalance_db":   20 * np.log10(np.abs(gain_p) / np.abs(gain_n)),
+        "phase_error":    np.angle(-gain_p / gain_n, deg=True),
+        "s11_db":         s11_db,
+        "port_deviation": port_deviation,
+    }
+
+
+def measure_ac(folder):
+    label = "ac.txt"
+    curves = ac_curves(folder)
+    frequency = curves["frequency"]
+    return {
+        "gain_min_db":      float(np.min(curves["gain_db"])),
+        "imb_worst_db":     signed_worst(curves["imbalance_db"]),
+        "phase_worst_deg":  signed_worst(curves["phase_error"]),
+        "s11_max_db":       float(np.max(curves["s11_db"])),
+        "gain_2g5_db":      at_centre(label, frequency, curves["gain_db"]),
+        "s11_2g5_db":       at_centre(label, frequency, curves["s11_db"]),
+        "port_dev_max_pct": 100 * curves["port_deviation"],
     }
 
 
 # ------------------------------------------------------------------------------
 # noise bench
 # ------------------------------------------------------------------------------
+
+def noise_figure_db(density, port_ohm):
+    """Noise figure from the circuit's own input noise density (V^2/Hz)."""
+    return 10 * np.log10(1 + density / (4 * BOLTZMANN * T_REFERENCE * port_ohm))
+
 
 def measure_noise(folder):
     folder = Path(folder)
@@ -282,11 +301,10 @@ def measure_noise(folder):
     # The port resistor is noiseless in the benches, so inoise holds the
     # circuit's own noise, and the source's is taken at 290 K here.
     density = at_centre(label, frequency, inoise ** 2)
-    figure_db = 10 * math.log10(1 + density
-                                / (4 * BOLTZMANN * T_REFERENCE * port_ohm))
+    figure_db = noise_figure_db(density, port_ohm)
 
     return {
-        "nf_db":            figure_db,
+        "nf_db":            float(figure_db),
         "inoise_nv":        1e9 * math.sqrt(density),
         "port_ohm":         port_ohm,
         "port_dev_max_pct": 100 * port_deviation,
