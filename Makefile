@@ -64,6 +64,23 @@ test-logic: $(BUILD)/tb/orgbal_seq_tb.vvp
 	grep -q "^SEQ TB PASS" $(BUILD)/tb/orgbal_seq_tb.log
 
 # ------------------------------------------------------------------------------
+# Reset test of the sequencer and its fault patch
+# ------------------------------------------------------------------------------
+
+.PHONY: test-reset fault-patch-seq
+
+$(BUILD)/tb/orgbal_seq_reset_tb.vvp: rtl/orgbal_seq.sv tb/orgbal_seq_reset_tb.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $^
+
+test-reset: $(BUILD)/tb/orgbal_seq_reset_tb.vvp
+	vvp -n $< | tee $(BUILD)/tb/orgbal_seq_reset_tb.log
+	grep -q "^unknown_outputs = 0$$" $(BUILD)/tb/orgbal_seq_reset_tb.log
+
+fault-patch-seq:
+	tests/faults/make_seq_majority.sh
+
+# ------------------------------------------------------------------------------
 # Design aids, outside CI
 # ------------------------------------------------------------------------------
 

@@ -30,9 +30,31 @@ module orgbal_seq_tb;
   localparam logic [1:0] CODE_HIGH = 2'b10;
   localparam logic [1:0] CODE_LOW  = 2'b11;
 
-  // Detector level at the tap and the -1.5 dB divider ratio
-  localparam real AMPLITUDE_B_MV = 53.0;
-  localparam real ATTENUATION    = 0.841;
+  // ---------------------------------------------------------------------------
+  // Model values
+  // ---------------------------------------------------------------------------
+
+  // Tone at the B detector gate, divider step, and the detector pair at tt
+  localparam real TAP_MV          = 53.0;
+  localparam real ATTENUATION     = 0.841;
+  localparam real PEDESTAL_MV     = 440.0;
+  localparam real CONVERSION      = 0.39;
+
+  // Seeded draws in uV. Each detector takes the pair's 1.25 mV over sqrt(2).
+  // The firing noise stands for kickback and drift, at the 0.3 mV target.
+  localparam int  THRESHOLD_UV    = 884;
+  localparam int  OFFSET_UV       = 370;
+  localparam int  NOISE_UV        = 300;
+  localparam int  SEED            = 2025;
+
+  // Regeneration of the StrongARM and SR latch
+  localparam real REGEN_BASE_NS   = 1.0;
+  localparam real REGEN_TAU_NS    = 0.3;
+  localparam real REGEN_SWING_MV  = 900.0;
+  localparam real REGEN_FLOOR_MV  = 1e-6;
+
+  localparam int  RANDOM_PARTS    = 240;
+  localparam int  WATCHDOG_CYCLES = 200_000;
 
   // ---------------------------------------------------------------------------
   // Device under test
@@ -41,8 +63,7 @@ module orgbal_seq_tb;
   logic       clk = 1'b0;
   logic       rst_n;
   logic       test_en;
-  logic       cmp_model;
-  wire        cmp = cmp_model;
+  logic       cmp;
   logic       det_en;
   logic       att_a;
   logic       att_b;
@@ -68,6 +89,61 @@ module orgbal_seq_tb;
   wire [6:0] outputs = {verdict, done, cmp_en, att_b, att_a, det_en};
 
   // ---------------------------------------------------------------------------
+  // Part under test
+  // ---------------------------------------------------------------------------
+
+  int   seed = SEED;
+  real  amplitude_a_mv;
+  real  amplitude_b_mv;
+  real  threshold_a_mv;
+  real  threshold_b_mv;
+  real  offset_mv;
+  real  droop_a_mv;
+  real  noise_mv [2*FIRINGS];
+  logic [2*FIRINGS-1:0] upset_mask;
+  real  regen_extra_ns;
+
+  task automatic clean_part(input real imbalance_db);
+    amplitude_b_mv = TAP_MV;
+    amplitude_a_mv = TAP_MV * 10.0 ** (imbalance_db / 20.0);
+    threshold_a_mv = 0.0;
+    threshold_b_mv = 0.0;
+    offset_mv      = 0.0;
+    droop_a_mv     = 0.0;
+    upset_mask     = '0;
+    regen_extra_ns = 0.0;
+    for (int k = 0; k < 2 * FIRINGS; k++)
+      noise_mv[k] = 0.0;
+  endtask
+
+  task automatic random_part(input real imbalance_db);
+    clean_part(imbalance_db);
+    threshold_a_mv = $dist_normal(seed, 0, THRESHOLD_UV) / 1000.0;
+    threshold_b_mv = $dist_normal(seed, 0, THRESHOLD_UV) / 1000.0;
+    offset_mv      = $dist_normal(seed, 0, OFFSET_UV) / 1000.0;
+    for (int k = 0; k < 2 * FIRINGS; k++)
+      noise_mv[k] = $dist_normal(seed, 0, NOISE_UV) / 1000.0;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Detector pair model
+  // ---------------------------------------------------------------------------
+
+  // With det_en low the bleed clamps the hold node, so the output sits at VSS
+  function automatic real detector_mv(input real amplitude_mv, input real threshold_mv,
+                                      input logic attenuated, input logic enabled);
+    if (enabled !== 1'b1)
+      return 0.0;
+    return PEDESTAL_MV + threshold_mv
+           + CONVERSION * amplitude_mv * (attenuated === 1'b1 ? ATTENUATION : 1.0);
+  endfunction
+
+  function automatic real difference_mv(input logic det, input logic a, input logic b);
+    return detector_mv(amplitude_a_mv, threshold_a_mv, a, det) + (b === 1'b1 ? droop_a_mv : 0.0)
+           - detector_mv(amplitude_b_mv, threshold_b_mv, b, det);
+  endfunction
+
+  // ---------------------------------------------------------------------------
   // Comparator model
   // ---------------------------------------------------------------------------
 
@@ -80,34 +156,77 @@ module orgbal_seq_tb;
     if (!clk)
       gate_latched <= cmp_en;
 
-  real        amplitude_a;
-  real        amplitude_b;
-  real        decision_ns;
-  logic [5:0] upset_mask;
-  int         firing;
+  int firing;
 
-  // The output is unknown while the latch regenerates, so an early read
-  // would leave an unknown vote behind.
+  // The output is unknown while the latch regenerates, so a read that comes
+  // too early leaves an unknown vote behind.
   always @(posedge comparator_clock) begin
-    real  inp, inn;
+    real  input_mv, magnitude_mv, regen_ns;
     logic result;
 
-    inp    = amplitude_a * (att_a ? ATTENUATION : 1.0);
-    inn    = amplitude_b * (att_b ? ATTENUATION : 1.0);
-    result = inp > inn;
-    if (firing < 6 && upset_mask[firing])
+    input_mv = difference_mv(det_en, att_a, att_b) + offset_mv;
+    if (firing < 2 * FIRINGS)
+      input_mv = input_mv + noise_mv[firing];
+    result = input_mv > 0.0;
+    if (firing < 2 * FIRINGS && upset_mask[firing])
       result = !result;
     firing = firing + 1;
 
-    cmp_model <= 1'bx;
-    cmp_model <= #(decision_ns) result;
+    magnitude_mv = input_mv < 0.0 ? -input_mv : input_mv;
+    if (magnitude_mv < REGEN_FLOOR_MV)
+      magnitude_mv = REGEN_FLOOR_MV;
+    regen_ns = REGEN_BASE_NS + regen_extra_ns
+               + REGEN_TAU_NS * $ln(REGEN_SWING_MV / magnitude_mv);
+    cmp <= 1'bx;
+    cmp <= #(regen_ns) result;
   end
+
+  // ---------------------------------------------------------------------------
+  // Expected verdict of the part
+  // ---------------------------------------------------------------------------
+
+  // Taken from the part alone: Decide 1 compares A attenuated with B, and
+  // Decide 2 compares A with B attenuated, three firings each.
+  task automatic model_part(output logic [1:0] code, output int split);
+    int   ones [2];
+    logic d1, d2;
+    real  input_mv;
+
+    ones[0] = 0;
+    ones[1] = 0;
+    for (int k = 0; k < 2 * FIRINGS; k++) begin
+      if (k < FIRINGS)
+        input_mv = difference_mv(1'b1, 1'b1, 1'b0);
+      else
+        input_mv = difference_mv(1'b1, 1'b0, 1'b1);
+      input_mv = input_mv + offset_mv + noise_mv[k];
+      if ((input_mv > 0.0) != upset_mask[k])
+        ones[k / FIRINGS] = ones[k / FIRINGS] + 1;
+    end
+    split = 0;
+    for (int d = 0; d < 2; d++)
+      if (ones[d] != 0 && ones[d] != FIRINGS)
+        split = split + 1;
+
+    d1 = ones[0] >= 2;
+    d2 = ones[1] >= 2;
+    if (d1 && !d2)
+      code = CODE_NONE;
+    else if (d1)
+      code = CODE_HIGH;
+    else if (!d2)
+      code = CODE_LOW;
+    else
+      code = CODE_PASS;
+  endtask
 
   // ---------------------------------------------------------------------------
   // Bookkeeping
   // ---------------------------------------------------------------------------
 
   int         failures = 0;
+  int         modelled [4];
+  int         splits;
   logic [6:0] unknown_seen = '0;
   logic       reset_seen = 1'b0;
   realtime    last_edge = -1.0;
@@ -190,36 +309,32 @@ module orgbal_seq_tb;
     end
   endtask
 
-  task automatic leave_test_mode(input string name);
+  task automatic leave_test_mode(input string name, input int idle_cycles);
     @(negedge clk);
     #1.7 test_en = 1'b0;
-    check_idle({name, " exit"}, 3);
+    check_idle({name, " exit"}, idle_cycles);
   endtask
 
   // ---------------------------------------------------------------------------
   // Test cases
   // ---------------------------------------------------------------------------
 
-  task automatic run_case(input string name, input real imbalance_db, input logic [5:0] upset,
-                          input real regeneration_ns, input bit forced, input logic [1:0] code);
-    amplitude_b = AMPLITUDE_B_MV;
-    amplitude_a = AMPLITUDE_B_MV * 10.0 ** (imbalance_db / 20.0);
-    upset_mask  = upset;
-    decision_ns = regeneration_ns;
-    firing      = 0;
-    enables_1   = 0;
-    enables_2   = 0;
+  // One whole sequence of the part that is set up, judged against the code
+  // that the part itself gives
+  task automatic run_sequence(input string name, input int idle_cycles);
+    logic [1:0] code;
+    int         split;
 
-    if (forced)
-      force cmp = 1'b1;
+    model_part(code, split);
+    splits         = splits + split;
+    modelled[code] = modelled[code] + 1;
+    firing         = 0;
+    enables_1      = 0;
+    enables_2      = 0;
+
     enter_test_mode();
-    for (int n = 1; n <= RUN_CYCLES; n++) begin
-      if (forced && n == SETTLE_B_FIRST)
-        force cmp = 1'b0;
+    for (int n = 1; n <= RUN_CYCLES; n++)
       check_cycle(name, n, code);
-    end
-    if (forced)
-      release cmp;
 
     if (enables_1 != FIRINGS || enables_2 != FIRINGS)
       fail($sformatf("%s: cmp_en high for %0d and %0d cycles, expected %0d per window",
@@ -229,16 +344,25 @@ module orgbal_seq_tb;
     if (verdict !== code || done !== 1'b1)
       fail($sformatf("%s: verdict %b done %b, expected %b and 1", name, verdict, done, code));
 
-    leave_test_mode(name);
+    leave_test_mode(name, idle_cycles);
+  endtask
+
+  // A case whose code is known from the imbalance, or given where the part
+  // is disturbed, must give that code in the model before it judges the RTL.
+  task automatic run_case(input string name, input logic [1:0] intended);
+    logic [1:0] code;
+    int         split;
+
+    model_part(code, split);
+    if (code !== intended)
+      fail($sformatf("%s: the model gives %b, the case is meant for %b", name, code, intended));
+    run_sequence(name, 3);
   endtask
 
   // Drops test_en or rst_n during cycle n of a PASS sequence
   task automatic abort_case(input string name, input int at_cycle, input bit by_reset);
-    amplitude_b = AMPLITUDE_B_MV;
-    amplitude_a = AMPLITUDE_B_MV;
-    upset_mask  = '0;
-    decision_ns = 3.0;
-    firing      = 0;
+    clean_part(0.0);
+    firing = 0;
 
     enter_test_mode();
     for (int n = 1; n <= at_cycle; n++)
@@ -256,6 +380,35 @@ module orgbal_seq_tb;
     repeat (2) @(posedge clk);
   endtask
 
+  // A reset pulse with test_en held high starts a fresh sequence
+  task automatic reset_restart_case(input string name, input int at_cycle, input real imbalance_db);
+    logic [1:0] code;
+    int         split;
+
+    clean_part(0.0);
+    firing = 0;
+    enter_test_mode();
+    for (int n = 1; n <= at_cycle; n++)
+      check_cycle(name, n, CODE_PASS);
+
+    #1.3 rst_n = 1'b0;
+    check_idle(name, 2);
+
+    clean_part(imbalance_db);
+    model_part(code, split);
+    firing    = 0;
+    enables_1 = 0;
+    enables_2 = 0;
+    @(posedge clk);
+    #3.1 rst_n = 1'b1;
+    for (int n = 1; n <= RUN_CYCLES; n++)
+      check_cycle({name, " restart"}, n, code);
+    if (firing != 2 * FIRINGS || verdict !== code)
+      fail($sformatf("%s: %0d firings and verdict %b after the restart, expected %0d and %b",
+                     name, firing, verdict, 2 * FIRINGS, code));
+    leave_test_mode(name, 3);
+  endtask
+
   // ---------------------------------------------------------------------------
   // Stimulus
   // ---------------------------------------------------------------------------
@@ -264,14 +417,11 @@ module orgbal_seq_tb;
     $timeformat(-9, 2, " ns", 0);
 
     // reset must win over unknown inputs
-    rst_n       = 1'b0;
-    test_en     = 1'bx;
-    cmp_model   = 1'bx;
-    amplitude_a = AMPLITUDE_B_MV;
-    amplitude_b = AMPLITUDE_B_MV;
-    decision_ns = 3.0;
-    upset_mask  = '0;
-    firing      = 0;
+    rst_n   = 1'b0;
+    test_en = 1'bx;
+    cmp     = 1'bx;
+    clean_part(0.0);
+    firing  = 0;
     #1 reset_seen = 1'b1;
     if (outputs !== 7'b0)
       fail($sformatf("outputs %b in reset, expected idle", outputs));
@@ -285,55 +435,93 @@ module orgbal_seq_tb;
       if (outputs !== 7'b0)
         fail($sformatf("outputs %b in normal mode, expected idle", outputs));
 
-    // verdicts
-    run_case("pass 0 dB",         0.0, 6'b000000,  3.0, 1'b0, CODE_PASS);
-    run_case("pass +1 dB",        1.0, 6'b000000,  3.0, 1'b0, CODE_PASS);
-    run_case("pass -1 dB",       -1.0, 6'b000000,  3.0, 1'b0, CODE_PASS);
-    run_case("high +3 dB",        3.0, 6'b000000,  3.0, 1'b0, CODE_HIGH);
-    run_case("high +2 dB",        2.0, 6'b000000,  3.0, 1'b0, CODE_HIGH);
-    run_case("low -3 dB",        -3.0, 6'b000000,  3.0, 1'b0, CODE_LOW);
-    run_case("low -2 dB",        -2.0, 6'b000000,  3.0, 1'b0, CODE_LOW);
-    run_case("impossible",        0.0, 6'b000000,  3.0, 1'b1, CODE_NONE);
+    // verdicts of clean parts
+    clean_part( 0.0);  run_case("pass 0 dB",   CODE_PASS);
+    clean_part( 1.0);  run_case("pass +1 dB",  CODE_PASS);
+    clean_part(-1.0);  run_case("pass -1 dB",  CODE_PASS);
+    clean_part( 1.4);  run_case("pass +1.4 dB", CODE_PASS);
+    clean_part(-1.4);  run_case("pass -1.4 dB", CODE_PASS);
+    clean_part( 1.6);  run_case("high +1.6 dB", CODE_HIGH);
+    clean_part( 3.0);  run_case("high +3 dB",  CODE_HIGH);
+    clean_part(-1.6);  run_case("low -1.6 dB", CODE_LOW);
+    clean_part(-3.0);  run_case("low -3 dB",   CODE_LOW);
+
+    // d1 = 1 with d2 = 0: detector A droops once the attenuators swap
+    clean_part(2.5);
+    droop_a_mv = -15.0;
+    run_case("droop on A", CODE_NONE);
 
     // slow regeneration, read two cycles after the firing
-    run_case("pass slow",         0.0, 6'b000000, 23.0, 1'b0, CODE_PASS);
-    run_case("high slow",         3.0, 6'b000000, 23.0, 1'b0, CODE_HIGH);
-    run_case("low slow",         -3.0, 6'b000000, 23.0, 1'b0, CODE_LOW);
+    clean_part( 0.0);  regen_extra_ns = 19.0;  run_case("pass slow", CODE_PASS);
+    clean_part( 3.0);  regen_extra_ns = 19.0;  run_case("high slow", CODE_HIGH);
+    clean_part(-3.0);  regen_extra_ns = 19.0;  run_case("low slow",  CODE_LOW);
 
     // one wrong firing in three is outvoted
-    for (int i = 0; i < 6; i++) begin
-      run_case($sformatf("pass upset %0d", i),  0.0, 6'b1 << i, 3.0, 1'b0, CODE_PASS);
-      run_case($sformatf("high upset %0d", i),  3.0, 6'b1 << i, 3.0, 1'b0, CODE_HIGH);
-      run_case($sformatf("low upset %0d", i),  -3.0, 6'b1 << i, 3.0, 1'b0, CODE_LOW);
+    for (int i = 0; i < 2 * FIRINGS; i++) begin
+      clean_part( 0.0);  upset_mask = 6'b1 << i;  run_case($sformatf("pass upset %0d", i), CODE_PASS);
+      clean_part( 3.0);  upset_mask = 6'b1 << i;  run_case($sformatf("high upset %0d", i), CODE_HIGH);
+      clean_part(-3.0);  upset_mask = 6'b1 << i;  run_case($sformatf("low upset %0d", i),  CODE_LOW);
     end
 
     // two wrong firings carry the vote
-    run_case("pass two upsets in decide 1",  0.0, 6'b000011, 3.0, 1'b0, CODE_HIGH);
-    run_case("pass two upsets in decide 2",  0.0, 6'b101000, 3.0, 1'b0, CODE_LOW);
-    run_case("low two upsets in decide 2",  -3.0, 6'b110000, 3.0, 1'b0, CODE_PASS);
+    clean_part( 0.0);  upset_mask = 6'b000011;  run_case("pass, two upsets in decide 1", CODE_HIGH);
+    clean_part( 0.0);  upset_mask = 6'b000101;  run_case("pass, first and last upset in decide 1", CODE_HIGH);
+    clean_part( 0.0);  upset_mask = 6'b101000;  run_case("pass, two upsets in decide 2", CODE_LOW);
+    clean_part(-3.0);  upset_mask = 6'b110000;  run_case("low, two upsets in decide 2",  CODE_PASS);
+
+    // seeded parts: mismatch of the pair, comparator offset and firing noise
+    splits = 0;
+    for (int i = 0; i < 4; i++)
+      modelled[i] = 0;
+    for (int part = 0; part < RANDOM_PARTS; part++) begin
+      real imbalance_db;
+      imbalance_db = $dist_uniform(seed, -400, 400) / 100.0;
+      random_part(imbalance_db);
+      run_sequence($sformatf("part %0d at %+.2f dB", part, imbalance_db), 1);
+    end
+    $display("seeded parts %0d: PASS %0d, HIGH %0d, LOW %0d, code 00 %0d, split decisions %0d",
+             RANDOM_PARTS, modelled[CODE_PASS], modelled[CODE_HIGH], modelled[CODE_LOW],
+             modelled[CODE_NONE], splits);
+    if (modelled[CODE_PASS] == 0 || modelled[CODE_HIGH] == 0 || modelled[CODE_LOW] == 0)
+      fail("the seeded parts do not cover PASS, HIGH and LOW");
+    if (splits == 0)
+      fail("no seeded part splits a vote, so the majority is not exercised");
+
+    // back to back with one idle cycle between tests
+    clean_part( 3.0);  run_sequence("high, then one idle cycle", 1);
+    clean_part(-3.0);  run_sequence("low, then one idle cycle",  1);
+    clean_part( 0.0);  run_sequence("pass, then one idle cycle", 1);
 
     // leaving test mode or reset at every step
-    abort_case("test_en low in settle A",        10,                  1'b0);
-    abort_case("test_en low at a firing",        DECIDE_1_FIRST + 4,  1'b0);
-    abort_case("test_en low in decide 1",        DECIDE_1_FIRST + 6,  1'b0);
-    abort_case("test_en low in settle B",        SETTLE_B_FIRST + 5,  1'b0);
-    abort_case("test_en low in decide 2",        DECIDE_2_FIRST + 3,  1'b0);
-    abort_case("test_en low in verdict",         VERDICT_FIRST + 2,   1'b0);
-    abort_case("rst_n low in settle A",          5,                   1'b1);
-    abort_case("rst_n low in decide 1",          DECIDE_1_FIRST + 8,  1'b1);
-    abort_case("rst_n low in settle B",          SETTLE_B_FIRST + 15, 1'b1);
-    abort_case("rst_n low in decide 2",          DECIDE_2_FIRST + 11, 1'b1);
-    abort_case("rst_n low in verdict",           VERDICT_FIRST + 1,   1'b1);
+    abort_case("test_en low in the synchronizer",  1,                   1'b0);
+    abort_case("test_en low at the first step",    SETTLE_A_FIRST,      1'b0);
+    abort_case("test_en low in settle A",          10,                  1'b0);
+    abort_case("test_en low at a firing",          DECIDE_1_FIRST + 4,  1'b0);
+    abort_case("test_en low in decide 1",          DECIDE_1_FIRST + 6,  1'b0);
+    abort_case("test_en low in settle B",          SETTLE_B_FIRST + 5,  1'b0);
+    abort_case("test_en low in decide 2",          DECIDE_2_FIRST + 3,  1'b0);
+    abort_case("test_en low in verdict",           VERDICT_FIRST + 2,   1'b0);
+    abort_case("rst_n low in the synchronizer",    2,                   1'b1);
+    abort_case("rst_n low in settle A",            5,                   1'b1);
+    abort_case("rst_n low in decide 1",            DECIDE_1_FIRST + 8,  1'b1);
+    abort_case("rst_n low in settle B",            SETTLE_B_FIRST + 15, 1'b1);
+    abort_case("rst_n low in decide 2",            DECIDE_2_FIRST + 11, 1'b1);
+    abort_case("rst_n low in verdict",             VERDICT_FIRST + 1,   1'b1);
+
+    // reset with test_en still high, then a whole sequence of another part
+    reset_restart_case("rst_n pulse in decide 1",  DECIDE_1_FIRST + 9,  3.0);
+    reset_restart_case("rst_n pulse in decide 2",  DECIDE_2_FIRST + 2, -3.0);
+    reset_restart_case("rst_n pulse in verdict",   VERDICT_FIRST + 1,   3.0);
 
     // a full sequence after the aborts
-    run_case("pass after aborts", 0.0, 6'b000000, 3.0, 1'b0, CODE_PASS);
+    clean_part(0.0);
+    run_case("pass after aborts", CODE_PASS);
 
     for (int i = 0; i < 7; i++)
       if (unknown_seen[i])
         fail($sformatf("output bit %0d was unknown after reset", i));
 
     $display("failures = %0d", failures);
-    $display("unknown_outputs = %0d", $countones(unknown_seen));
     if (failures == 0)
       $display("SEQ TB PASS");
     else
@@ -341,10 +529,10 @@ module orgbal_seq_tb;
     $finish;
   end
 
-  // Watchdog
+  // Watchdog, counted in clock cycles
   initial begin
-    #1ms;
-    $display("FAIL: watchdog expired");
+    repeat (WATCHDOG_CYCLES) @(posedge clk);
+    $display("FAIL: watchdog expired after %0d cycles", WATCHDOG_CYCLES);
     $display("SEQ TB FAIL %0d", failures + 1);
     $finish;
   end
