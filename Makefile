@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all build logic model layout layout-pictures test test-python test-logic signoff hand optable sizing tracking fault-patch crossings clean
+.PHONY: all build logic model layout layout-pictures test test-python test-logic test-reset signoff hand optable sizing tracking fault-patch crossings clean
 
 all: build
 
@@ -62,11 +62,15 @@ $(BUILD)/tb/orgbal_seq_tb.vvp: rtl/orgbal_seq.sv tb/orgbal_seq_tb.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $^
 
+$(BUILD)/tb/orgbal_seq_reset_tb.vvp: rtl/orgbal_seq.sv tb/orgbal_seq_reset_tb.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $^
+
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
-test: test-python test-logic
+test: test-python test-logic test-reset
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -74,6 +78,10 @@ test-python:
 test-logic: $(BUILD)/tb/orgbal_seq_tb.vvp
 	vvp -n $< | tee $(BUILD)/tb/orgbal_seq_tb.log
 	grep -q "^SEQ TB PASS" $(BUILD)/tb/orgbal_seq_tb.log
+
+test-reset: $(BUILD)/tb/orgbal_seq_reset_tb.vvp
+	vvp -n $< | tee $(BUILD)/tb/orgbal_seq_reset_tb.log
+	grep -q "^unknown_outputs = 0$$" $(BUILD)/tb/orgbal_seq_reset_tb.log
 
 # ------------------------------------------------------------------------------
 # Design aids, outside CI
@@ -95,6 +103,7 @@ fault-patch:
 	tests/faults/make_r1_eq13.sh
 	tests/faults/make_replica_source.sh
 	tests/faults/make_coutn_sign.sh
+	tests/faults/make_seq_majority.sh
 
 crossings: build
 	$(PYTHON) -m orgbal.crossings
