@@ -40,7 +40,7 @@ Vdp    AC_P   0 dc 0 ac {drive_p}
 Vdn    AC_N   0 dc 0 ac {drive_n}
 .ends driven_die
 
-.param vdd = 1.8
+* vdd comes from the kit header of the corner
 VDD    VDD 0 {vdd}
 
 * ------------------------------------------------------------------------------

@@ -17,8 +17,6 @@ orgbal model: the Verilog-A balun in its application
 + goutp = @goutp@  coutp = @coutp@  voutp = @voutp@
 + goutn = @goutn@  coutn = @coutn@  voutn = @voutn@
 
-.param vdd = 1.8
-
 VSRC   SRC   0 dc 0 ac 1
 XPORT  SRC   RFIN port50
 XCHOKE RFIN  0 choke_series

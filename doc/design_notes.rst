@@ -1428,3 +1428,86 @@ The whole CI run (``.ci/run`` on a clean clone of main, empty HOME, 8 cores)
 took 23.7 minutes (176 minutes of CPU), of which the specification rows of
 signoff/orgbal.toml took 1393 s. It ended SIGNOFF OPEN for orgbal and SIGNOFF
 PASS for orgbal_core.
+
+8 Model and sequencer
+=====================
+
+8.1 Model network and fit
+-------------------------
+
+The Verilog-A model (model/orgbal_balun.va) is the linear network of the die
+between RFIN, OUTP and OUTN: the input admittance, one transadmittance per
+branch from the pin voltage, and one admittance per output. The die here is
+balun_core, bias_mirror and the two self-test taps (cap_div in the through
+state and peak_det), so the taps' load is inside the output admittances and
+the mixer quad, choke and port stay in the application circuit of both runs.
+Each branch carries one pole, because at 2.5 GHz the transadmittances turn by
+3 to 8 degrees, which a pure conductance would put into the phase balance.
+The model also carries the DC level of each output, so that the quad gates
+sit at the operating point that the transistors give them.
+
+The parameters are fitted from three AC runs of the blocks at the same
+corner. In each, one pin is driven at 1 V and the other two are held at AC
+ground by 1 F capacitors, which leave the operating point alone. The currents
+into the three pins give the Y parameters. The shunt terms are fitted as
+g + jωc and the transadmittances as gm/(1 + jωτ) on their reciprocal, which is
+linear in both unknowns, by least squares from 2.2 to 2.8 GHz. k is read at
+M2's gate (v(xdie.xcore.g2), a net that the extraction keeps), and gm2 is the
+CS transadmittance divided by k. The reverse terms (OUTP and OUTN back to the
+pin and to each other) are at most 0.84% of the forward ones, at ff_cold, so
+the unilateral network holds. The fit stops with an error where a residual
+exceeds 5% or a reverse term 2% of the forward ones.
+
+A first trial with guessed poles (19 ps and 9 ps) missed OUTP by 17% at
+2.5 GHz, so the poles are fitted. The fitted poles are 5.6 to 9.1 ps on the CG
+branch and 6.5 to 10.2 ps on the CS branch.
+
+The first model bench set ``.param vdd = 1.8`` after the kit header, as the
+plain decks do, and so ran every corner at 1.8 V. In a plain deck signoff
+drops the deck's own vdd, but a command bench's deck is run as written, so
+ss_hot read 14.43 dB rather than 13.99 dB and ff_cold 16.09 dB rather than
+17.07 dB. The model decks now take vdd from the header alone.
+
+The table gives the model bench on the extracted core at each corner
+(``signoff sim signoff/orgbal.toml model -j 2``).
+
+=========  ===================  ================  ========  ===================
+Corner     Transistors (dB)     Model (dB)        err_db    Largest residual
+=========  ===================  ================  ========  ===================
+tt         15.478               15.448            −0.030    0.27%
+ss_hot     13.990               13.962            −0.028    0.23%
+ss_cold    15.839               15.812            −0.028    0.34%
+ff_cold    17.074               17.003            −0.071    0.14%
+=========  ===================  ================  ========  ===================
+
+The model fault (tests/faults/model_coutn_sign.patch, written by
+``tests/faults/make_coutn_sign.sh``) drops the sign of the OUTN capacitance in
+the Verilog-A. OUTN then leads where it should lag, and err_db falls to
+−0.91 dB (ff_cold) to −1.82 dB (ss_cold), so spec:model_gain fails at every
+corner (``signoff sim signoff/orgbal.toml model -j 2`` in a patched clone).
+
+8.2 Sequencer bench and reset test
+----------------------------------
+
+tb/orgbal_seq_tb.sv runs the sequencer in Icarus against behavioural models of
+the detector pair and the comparator. Each detector gives its pedestal plus
+0.39 times its gate amplitude, with the 0.841 step while its divider is on,
+and a seeded threshold draw (1.25 mV sigma for the pair). The comparator has
+0.37 mV of offset, 0.3 mV of noise at each firing from seeded draws, and a
+regeneration time that grows as ln(1/|input|), with its output unknown until
+it decides. The expected verdict of each case is worked out from the part's
+own values. The cases cover PASS, HIGH and LOW, the code 00, slow
+regeneration, one and two wrong firings, 240 seeded parts across ±4 dB,
+repeated tests, and test_en falling and rst_n low in every step. The bench
+reports 0 failures.
+
+tb/orgbal_seq_reset_tb.sv puts X on rst_n, test_en and cmp at 12 points of
+the sequence, with the clock running or stopped at X, and then asserts rst_n
+(25 scenarios). It counts every output that is still unknown one clock period
+after reset, and finds none. It was checked once against a verdict register
+left out of reset (20 unknown outputs) and a synchronous reset (7).
+
+No design failure was found in rtl/orgbal_seq.sv. The logic fault
+(tests/faults/seq_majority.patch, written by
+``tests/faults/make_seq_majority.sh``) drops one of the three product terms of
+the majority, and the seq bench then counts 36 failures.

@@ -13,8 +13,8 @@ sed -e 's/^                    + goutn \* (V(outn, vss) - voutn) + coutn \* ddt(
   echo "This is a deliberate test bug, planted by signoff's fault check."
   echo "The OUTN capacitance of the model enters with its sign lost, so the"
   echo "fitted OUTN admittance becomes goutn - jw*coutn. OUTN then moves in"
-  echo "phase against OUTP, and the model's differential gain falls by about"
-  echo "1 dB against the transistors'."
+  echo "phase against OUTP, and the model's differential gain falls 0.9 to"
+  echo "1.8 dB below the transistors'."
   echo "Written by tests/faults/make_coutn_sign.sh."
   echo
   (cd "$work" && diff -u --label a/model/orgbal_balun.va --label b/model/orgbal_balun.va \
