@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all build logic model layout layout-pictures test test-python test-logic test-reset signoff hand optable sizing tracking fault-patch crossings clean
+.PHONY: all build logic model layout layout-pictures test test-python test-logic test-reset signoff hand optable sizing tracking fault-patch crossings datasheet-runs datasheet clean
 
 all: build
 
@@ -107,6 +107,24 @@ fault-patch:
 
 crossings: build
 	$(PYTHON) -m orgbal.crossings
+
+# Record runs of the datasheet beside the sign-off run, two cores each
+DATASHEET := $(BUILD)/datasheet
+SCHEMATIC_BENCHES := ac ac_pchoke noise idd stab main offset det system
+SWEEP_STEPS := -3,-2,-1.5,-1,0,1,1.5,2,3
+
+datasheet-runs: build
+	signoff sim signoff/orgbal.toml $(SCHEMATIC_BENCHES) --schematic --samples 0 -j 2 \
+	  --out $(DATASHEET)/schematic
+	signoff sim signoff/orgbal.toml model --schematic -j 2 --out $(DATASHEET)/schematic_model
+	signoff sim signoff/orgbal.toml ac offset --schematic --samples 30 --corner tt -j 2 \
+	  --out $(DATASHEET)/schematic_mismatch
+	signoff sim signoff/orgbal.toml det --samples 0 --corner tt,ss_hot \
+	  --at delta_db=$(SWEEP_STEPS) -j 2 --out $(DATASHEET)/det_sweep
+
+# Tables and plots from the last sign-off run and the record runs
+datasheet:
+	$(PYTHON) -m orgbal.datasheet --plots
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -3,8 +3,9 @@ orgbal model: the Verilog-A balun in its application
 * model_network.sp  fitted orgbal_balun with port, choke and mixer quads
 * ==============================================================================
 
-* orgbal.model fills in the kit header (for the quad), the compiled model, the
-* fixture folder and the fitted parameters
+* orgbal.model fills in the kit header (for the quad), the fixture folder and
+* the fitted parameters. The compiled model is loaded by signoff's start-up
+* file ([spice] osdi).
 .include @HEADER@
 .include @FIXTURES@/port.spice
 .include @FIXTURES@/choke.spice
@@ -25,7 +26,6 @@ XQUADN OUTN  0 quad_load
 NBALUN RFIN  OUTP OUTN 0 balun
 
 .control
-pre_osdi @OSDI@
 set wr_singlescale
 set wr_vecnames
 op

@@ -1466,7 +1466,15 @@ The first model bench set ``.param vdd = 1.8`` after the kit header, as the
 plain decks do, and so ran every corner at 1.8 V. In a plain deck signoff
 drops the deck's own vdd, but a command bench's deck is run as written, so
 ss_hot read 14.43 dB rather than 13.99 dB and ff_cold 16.09 dB rather than
-17.07 dB. The model decks now take vdd from the header alone.
+17.07 dB (with the start-up file below still in place). The model decks now take vdd from the header alone.
+
+The same bench also wrote a ``.spiceinit`` into its run folder to set one
+thread. ngspice reads that file in place of signoff's start-up file, which
+also sets the kit's HSPICE reading (``ngbehavior=hsa``) and loads the compiled
+model. On the schematic the transistor run then read 15.36 dB at tt against
+15.84 dB from the ac bench. The extracted netlist, whose devices carry no
+finger count, read the same either way. The bench now writes no start-up file
+and stops if signoff's is not set.
 
 The table gives the model bench on the extracted core at each corner
 (``signoff sim signoff/orgbal.toml model -j 2``).
@@ -1474,10 +1482,10 @@ The table gives the model bench on the extracted core at each corner
 =========  ===================  ================  ========  ===================
 Corner     Transistors (dB)     Model (dB)        err_db    Largest residual
 =========  ===================  ================  ========  ===================
-tt         15.478               15.448            −0.030    0.27%
-ss_hot     13.990               13.962            −0.028    0.23%
-ss_cold    15.839               15.812            −0.028    0.34%
-ff_cold    17.074               17.003            −0.071    0.14%
+tt         15.480               15.450            −0.030    0.27%
+ss_hot     14.018               13.989            −0.028    0.23%
+ss_cold    15.868               15.840            −0.027    0.34%
+ff_cold    17.123               17.051            −0.071    0.16%
 =========  ===================  ================  ========  ===================
 
 The model fault (tests/faults/model_coutn_sign.patch, written by

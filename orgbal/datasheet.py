@@ -452,6 +452,7 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/signoff/orgbal")
     parser.add_argument("--core", default="build/signoff/orgbal_core")
     parser.add_argument("--schematic", default="build/datasheet/schematic")
+    parser.add_argument("--schematic-model", default="build/datasheet/schematic_model")
     parser.add_argument("--schematic-mismatch", default="build/datasheet/schematic_mismatch")
     parser.add_argument("--sweep", default="build/datasheet/det_sweep")
     parser.add_argument("--model", default=None,
@@ -463,6 +464,7 @@ def main(argv=None):
         rows = rows_of(LIMITS) + rows_of(CONFIG)
         extracted = read_values(options.extracted)
         schematic = read_values(options.schematic)
+        schematic.update(read_values(options.schematic_model))
         schematic.update(read_values(options.schematic_mismatch))
         model_run = Path(options.model or options.extracted) / "spec/model"
         model = {corner: command_figures(model_run / corner) for corner in CORNERS}

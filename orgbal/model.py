@@ -193,7 +193,13 @@ def bench(folder, header, netlist):
     folder = Path(folder)
     if not OSDI.is_file():
         raise MeasureError(f"{OSDI.relative_to(ROOT)} is missing (make model)")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    # signoff's start-up file sets one thread, the kit's HSPICE reading and the
+    # compiled model. A .spiceinit in the run folder would hide it.
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        raise MeasureError("SPICE_USERINIT_DIR is not set (run the bench under signoff)")
+    if (folder / ".spiceinit").exists():
+        raise MeasureError(f"{folder}/.spiceinit would hide signoff's start-up file")
     for name in ("app", "model"):
         (folder / name).mkdir(exist_ok=True)
 
@@ -201,7 +207,7 @@ def bench(folder, header, netlist):
     run(folder, fill(BLOCKS_DECK, places), "blocks.sp")
     parameters, quality = fit(folder)
 
-    places = dict(HEADER=str(header), FIXTURES=str(FIXTURES), OSDI=str(OSDI))
+    places = dict(HEADER=str(header), FIXTURES=str(FIXTURES))
     places.update({name: spice_number(value) for name, value in parameters.items()})
     run(folder, fill(NETWORK_DECK, places), "network.sp")
 
