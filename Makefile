@@ -37,6 +37,24 @@ layout-pictures: layout
 	done
 
 # ------------------------------------------------------------------------------
+# Sequencer through the stock ORFS flow on sky130hd
+# ------------------------------------------------------------------------------
+
+.PHONY: flow flow-picture
+
+FLOW_GDS := $(BUILD)/flow/results/sky130hd/orgbal_seq/base/6_final.gds
+
+flow:
+	flow/run.sh
+
+$(FLOW_GDS):
+	flow/run.sh
+
+flow-picture: $(FLOW_GDS)
+	$(PYTHON_EXE) flow/picture.py $(FLOW_GDS) doc/orgbal_seq.png
+	test $$(stat -c %s doc/orgbal_seq.png) -lt 100000
+
+# ------------------------------------------------------------------------------
 # Sequencer for ngspice d_cosim (ivlng)
 # ------------------------------------------------------------------------------
 
