@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all build logic model layout layout-pictures test test-python test-logic test-reset signoff hand optable sizing tracking fault-patch crossings datasheet-runs datasheet clean
+.PHONY: all build logic model layout layout-pictures test test-python test-logic test-reset signoff hand optable sizing tracking fault-patch crossings datasheet-runs datasheet flow flow-picture clean
 
 all: build
 
@@ -65,6 +65,22 @@ $(BUILD)/tb/orgbal_seq_tb.vvp: rtl/orgbal_seq.sv tb/orgbal_seq_tb.sv
 $(BUILD)/tb/orgbal_seq_reset_tb.vvp: rtl/orgbal_seq.sv tb/orgbal_seq_reset_tb.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Sequencer through the stock ORFS flow on sky130hd
+# ------------------------------------------------------------------------------
+
+FLOW_GDS := $(BUILD)/flow/results/sky130hd/orgbal_seq/base/6_final.gds
+
+flow:
+	flow/run.sh
+
+$(FLOW_GDS):
+	flow/run.sh
+
+flow-picture: $(FLOW_GDS)
+	$(PYTHON_EXE) flow/picture.py $(FLOW_GDS) doc/orgbal_seq.png
+	test $$(stat -c %s doc/orgbal_seq.png) -lt 100000
 
 # ------------------------------------------------------------------------------
 # Tests
@@ -137,4 +153,4 @@ signoff: build
 	done
 
 clean:
-	rm -rf $(BUILD)/tb $(BUILD)/signoff $(BUILD)/layout
+	rm -rf $(BUILD)/tb $(BUILD)/signoff $(BUILD)/layout $(BUILD)/model $(BUILD)/flow $(BUILD)/datasheet

@@ -17,10 +17,22 @@ The following table lists the cases.
 | stab_twoports.sp | stab_series_c_1.txt, stab_series_c_2.txt | 1 pF in series with the 300 ohm output, so mu falls towards 1 at 0.1 GHz |
 | model_network.sp | model_network/drive_in.txt, drive_p.txt, drive_n.txt, app/ac.txt (ac, 2.2 to 2.8 GHz, 49 points) and op.txt | linear network with the model's parameters in closed form: gin 25 mS, gm1 21 mS with an 8 ps pole, k 0.9, gm2 70 mS with a 10 ps pole, OUTP 160 ohm and 0.25 pF, OUTN 55 ohm and 0.7 pF |
 
-## 2 Layout
+## 2 Flow cases
+
+The flow_* files are OpenROAD and KLayout output of orgbal_seq, written by `make_flow_cases.sh` beside them after `make flow`. test_flow.py reads them with the flow measurement.
+
+| File | Known answer |
+|---|---|
+| flow_drt_iter0.rpt | one detailed-route iteration without cell padding, 11 markers |
+| flow_drc_two.lyrdb | the platform's KLayout deck on two 0.10 um li1 shapes 0.10 um apart, 3 items |
+| flow_drc_clean.lyrdb | the same deck on one legal shape, 0 items |
+| flow_check_setup_unclocked.txt | check_setup output with the clock left out of the SDC |
+| flow_report.json | the size metrics of the final report |
+
+## 3 Layout
 
 An ac file has one header line, the scale `frequency`, and two columns (real and imaginary) for each vector. The header repeats each vector name, so five vectors give 11 names and 11 columns. A stab file pair holds one AC run with port 1 driven (`_1`) and one with port 2 driven (`_2`), each with the pin voltage and current, the differential output voltage and the current into OUTP. The model_network folder holds one file for each drive of the model bench (the pin, OUTP or OUTN at 1 V AC with the other two pins at AC ground), each with the currents into the three pins, and op.txt with the output levels of the application copy. A transient file has the scale `time` and one column for each vector, and a noise file has `frequency`, `inoise_spectrum` and `onoise_spectrum`. Every data line ends in a space.
 
-## 3 Resistor temperature
+## 4 Resistor temperature
 
 In ngspice-45 a resistor given the instance parameter `temp=16.85` makes thermal noise at 317 K (the instance temperature plus the nominal 27 C) at every circuit temperature. The benches therefore make the port resistor noiseless (`noisy=0`), and the measurement adds the source's noise at 290 K. matched_load.sp does the same, and sets the load to 290 K with `dtemp=-10.15` from the default 27 C.
