@@ -1519,3 +1519,43 @@ No design failure was found in rtl/orgbal_seq.sv. The logic fault
 (tests/faults/seq_majority.patch, written by
 ``tests/faults/make_seq_majority.sh``) drops one of the three product terms of
 the majority, and the seq bench then counts 36 failures.
+
+8.3 Sequencer flow
+------------------
+
+flow/run.sh takes rtl/orgbal_seq.sv through the stock OpenROAD flow on
+sky130hd at 80 MHz (flow/config.mk, flow/constraint.sdc), reading the
+SystemVerilog with Yosys's slang front end. The 5% derate (0.95 early, 1.05
+late) is in the SDC, so that the flow's own timing repair works with it. The
+I/O delays are 20% of the period. rst_n and test_en are asynchronous clears,
+so they get a one-period maximum delay and no hold check. After the flow and
+the platform's KLayout DRC, OpenSTA times the routed block once per corner,
+with one corner loaded at a time, and ``python3 -m orgbal.flow`` prints the
+three figures. The table gives the result (``signoff sim signoff/orgbal.toml
+flow --corner tt``, one core, 104 s).
+
+==========================  ===============================================
+Figure                      Value
+==========================  ===============================================
+route_violations            0 (route markers, antenna nets and DRC markers)
+setup_slack_ns              +6.26 (slow, count to votes), +9.26 at fast
+hold_slack_ns               +0.16 (fast, enable_meta to run_n), +0.66 at slow
+Cells                       147 (24 flops, 31 tap cells), 1460 um2
+Core, die                   53.36 x 51.68 um, 57.76 x 57.76 um (3336 um2)
+==========================  ===============================================
+
+The slow corner is ss_n40C_1v60, because at 1.60 V temperature inversion makes
+the cold library slower than ss_100C_1v60 (6.07 ns against 6.77 ns of setup
+slack on the first layout). The fast corner is ff_n40C_1v95, whose hold slack
+is the least of the fast libraries (0.128 ns against 0.144 ns at ff_100C on the
+first layout). The SPEF comes from the flow's own nominal extraction, so both
+corners use the same parasitics.
+
+The first layouts, at a place density of 0.60 with no cell padding, left three
+met1 spacing markers between neighbouring cells, which took 60 s of extra
+router iterations. One site of padding beside every cell
+(CELL_PAD_IN_SITES_*_PLACEMENT = 1) lets the router finish in two iterations.
+This also follows the kit's advice on conb_1 and rule npc.2, which the kit's
+KLayout deck does not check, because its front-end rules are off. Yosys
+re-encodes the step state machine as one-hot, so the netlist has 24 flops
+rather than the 21 of the RTL, under other names.

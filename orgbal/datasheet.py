@@ -127,6 +127,15 @@ def command_figures(folder):
     return figures
 
 
+def bench_folder(runs, bench, point):
+    """The run folder of a bench at one corner, from the last run that has it."""
+    for run in reversed(runs):
+        folder = run / "spec" / bench / point
+        if folder.is_dir():
+            return folder
+    raise DatasheetError(f"no run of bench {bench} at {point} in {', '.join(map(str, runs))}")
+
+
 def run_figures(folder):
     figures = printed_figures(Path(folder))
     if not figures:
@@ -312,6 +321,30 @@ def logic_table(rows, extracted):
     return table(header, lines)
 
 
+def flow_table(path):
+    """Slack by corner and block size from the flow bench's log."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    text = path.read_text(errors="replace")
+    corners = re.findall(r"^flow: (\w+) corner, setup slack ([-0-9.]+) ns, "
+                         r"hold slack ([-0-9.]+) ns$", text, re.M)
+    size = re.search(r"^flow: (\d+) cells \((\d+) registers\), cell area ([0-9.]+) um2, "
+                     r"core ([0-9.]+) um2, die ([0-9.]+) um2$", text, re.M)
+    if len(corners) != 2 or not size:
+        raise DatasheetError(f"{path}: no slack of two corners or no block size")
+    lines = [[f"Setup slack, {corner} (ns)", f"{float(setup):+.2f}"] for corner, setup, _ in corners]
+    lines += [[f"Hold slack, {corner} (ns)", f"{float(hold):+.2f}"] for corner, _, hold in corners]
+    cells, registers, cell_area, core, die = size.groups()
+    lines += [["Cells (flops)", f"{cells} ({registers})"],
+              ["Cell area (um2)", f"{float(cell_area):.0f}"],
+              ["Core area (um2)", f"{float(core):.0f}"],
+              ["Die area (um2)", f"{float(die):.0f}"]]
+    return ("The routed block's slack at each corner and its size are given in the\n"
+            "table, from the same flow run.\n\n" + table(["Figure", "Value"], lines)
+            + "\n\nThe picture shows the routed block (``make flow-picture``).\n\n"
+            ".. image:: orgbal_seq.png")
+
+
 def pending_table():
     header = ["Item", "Reason"]
     lines = []
@@ -449,35 +482,38 @@ def sweep_table(sweep):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--extracted", default="build/signoff/orgbal")
+    parser.add_argument("--extracted", action="append",
+                        help="sign-off run folder; give it again for runs of single benches, "
+                             "which then take precedence (default build/signoff/orgbal)")
     parser.add_argument("--core", default="build/signoff/orgbal_core")
     parser.add_argument("--schematic", default="build/datasheet/schematic")
     parser.add_argument("--schematic-model", default="build/datasheet/schematic_model")
     parser.add_argument("--schematic-mismatch", default="build/datasheet/schematic_mismatch")
     parser.add_argument("--sweep", default="build/datasheet/det_sweep")
-    parser.add_argument("--model", default=None,
-                        help="run folder of the model bench, if not the extracted run")
     parser.add_argument("--plots", action="store_true")
     options = parser.parse_args(argv)
 
     try:
         rows = rows_of(LIMITS) + rows_of(CONFIG)
-        extracted = read_values(options.extracted)
+        runs = [Path(run) for run in (options.extracted or ["build/signoff/orgbal"])]
+        extracted = {}
+        for run in runs:
+            extracted.update(read_values(run))
         schematic = read_values(options.schematic)
         schematic.update(read_values(options.schematic_model))
         schematic.update(read_values(options.schematic_mismatch))
-        model_run = Path(options.model or options.extracted) / "spec/model"
-        model = {corner: command_figures(model_run / corner) for corner in CORNERS}
-
-        spec = Path(options.extracted) / "spec"
-        system = {corner: run_figures(spec / "system" / corner) for corner in CORNERS}
-        det = {corner: run_figures(spec / "det" / f"{corner}_delta_db_0") for corner in CORNERS}
+        model = {corner: command_figures(bench_folder(runs, "model", corner)) for corner in CORNERS}
+        system = {corner: run_figures(bench_folder(runs, "system", corner)) for corner in CORNERS}
+        det = {corner: run_figures(bench_folder(runs, "det", f"{corner}_delta_db_0"))
+               for corner in CORNERS}
+        flow_log = bench_folder(runs, "flow", "tt") / "command.log"
         core, core_gain, core_verdict = core_table(options.core)
 
         written = []
         sweep = sweep_points(options.sweep)
         if options.plots:
-            written, sweep = plots(options.extracted, options.sweep, ROOT / "doc")
+            written, sweep = plots(bench_folder(runs, "ac", "tt").parent.parent.parent,
+                                   options.sweep, ROOT / "doc")
 
         fields = {
             "electrical": electrical_table(rows, extracted, schematic, model),
@@ -489,6 +525,7 @@ def main(argv=None):
             "core_gain":  core_gain,
             "core_verdict": core_verdict,
             "logic":      logic_table(rows, extracted),
+            "flow":       flow_table(flow_log),
             "pending":    pending_table(),
         }
         text = TEMPLATE.read_text()

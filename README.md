@@ -36,9 +36,9 @@ sequencer, and returns PASS, HIGH or LOW. Nothing is trimmed.
   orgbal_seq (d_cosim): clk rst_n test_en cmp -> det_en att_a att_b cmp_en done verdict[1:0]
 ```
 
-The datasheet is not written yet. The design notes (doc/design_notes.rst),
-the design review (doc/design_review.rst) and the crossings record
-(doc/crossings.rst) hold the rest of the design record.
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The design notes
+(doc/design_notes.rst), the design review (doc/design_review.rst) and the
+crossings record (doc/crossings.rst) hold the rest of the design record.
 
 ## 1 Results
 
@@ -68,6 +68,16 @@ so they read slightly better than a schematic with Cw.
 | Imbalance with the choke loss in parallel (dB) | within 1.5 | 0.04 / 0.23 | 0.07 / 0.25 | 0.10 / 0.37 | 0.43 / 0.52 |
 | Phase error with the choke loss in parallel (deg) | within 10 | -0.20 / 2.00 | -0.96 / 1.44 | 0.95 / 3.32 | -1.13 / 0.48 |
 | Core alone, gain (dB), `signoff run signoff/orgbal_core.toml` | at least 12 | 15.25 | 13.81 | 15.59 | 16.96 |
+| Model gain less the transistors' at 2.5 GHz (dB) | within 0.5 | -0.03 / -0.04 | -0.03 / -0.03 | -0.03 / -0.03 | -0.07 / -0.08 |
+
+The model row comes from the model bench (`python3 -m orgbal.model bench`),
+which fits the Verilog-A model to the blocks' AC runs at each corner and
+compares the two gains; its figures here are from `signoff sim
+signoff/orgbal.toml model -j 2`, with and without `--schematic`. The
+sequencer rows hold at tt alone: the seq bench counts 0 failures and 0
+unknown outputs after reset, and the flow bench routes orgbal_seq with 0
+violations, +6.26 ns of setup slack (slow corner) and +0.16 ns of hold slack
+(fast corner), from `signoff sim signoff/orgbal.toml seq flow --corner tt`.
 
 The mismatch rows run at tt with 30 fixed-seed samples (8 for the whole
 circuit). The table gives each over its samples.
@@ -94,9 +104,8 @@ meets every row (doc/crossings.rst, from `make crossings`).
 
 Two det mismatch rows fail: the 1.5 dB steps sit 2.5 to 2.9 mV from zero against
 a 1.2 mV sigma of the detector pair, and three samples of 30 fall over (design
-notes, section 7.2). They, the model, seq, flow and iip3 benches, the model and
-logic faults and the datasheet stand in `signoff/pending`, so
-`signoff run signoff/orgbal.toml` ends `SIGNOFF OPEN`. `signoff run
+notes, section 7.2). They stand in `signoff/pending` with the other open
+items, so `signoff run signoff/orgbal.toml` ends `SIGNOFF OPEN`. `signoff run
 signoff/orgbal_core.toml` ends `SIGNOFF PASS`: DRC (KLayout and Magic) and LVS
 are clean for both blocks, core_gain is met at every corner, and the layout
 fault is caught by LVS.
@@ -108,7 +117,7 @@ Two commands are needed, each from the project's root:
 | Purpose | Command |
 |---|---|
 | Main job: build, then sign off every configuration in signoff/ | `python3 -m pip install -r requirements.txt && make build && make signoff` |
-| Tests: measurement, hand equations, stability, crossings record and the sequencer bench | `make test` |
+| Tests: measurement, model fit, flow figures, hand equations, stability, crossings record, the sequencer testbench and its reset test | `make test` |
 
 `.ci/run` installs the packages, runs both and prints `signoff/pending`.
 
@@ -117,9 +126,12 @@ The project needs `signoff`, the sign-off command of this workplace (see
 `signoff/orgbal.limits.toml`. Only a last line of `SIGNOFF PASS` means signed
 off. `SIGNOFF OPEN` means that every failing item is on the list in
 `signoff/pending`, with its reason. The other tools are ngspice 45 with XSPICE
-d_cosim, Icarus Verilog 13, Magic 8.3 for the layouts, Python 3.11 with numpy
-and pytest, and the SKY130 PDK under `$PDK_ROOT`. `make crossings` (outside CI)
-writes doc/crossings.rst.
+d_cosim, OpenVAF for the Verilog-A model, Icarus Verilog 13, Magic 8.3 for the
+layouts, the OpenROAD flow scripts under `$FLOW_HOME` (with Yosys and KLayout)
+for the sequencer, Python 3.11 with numpy and pytest, and the SKY130 PDK under
+`$PDK_ROOT`. Outside CI, `make crossings` writes doc/crossings.rst, and `make
+datasheet-runs` and `make datasheet` write doc/datasheet.rst and its plots,
+which need matplotlib (`python3 -m pip install -r requirements-doc.txt`).
 
 ## 3 Hand equations against simulation
 
@@ -189,9 +201,11 @@ layout` writes their GDS under build/layout. The pictures below are written by
 |---|---|
 | spice/ | one hand-written subcircuit per analog block, and the levels orgbal_selftest and orgbal_afe |
 | layout/ | Magic Tcl scripts that draw balun_core and bias_mirror, and the picture script |
-| rtl/, tb/ | the sequencer, its Icarus testbench and its d_cosim wrapper |
+| rtl/, tb/ | the sequencer, its Icarus testbench and reset test, and its d_cosim wrapper |
+| model/ | the Verilog-A model of the balun |
+| flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
 | benches/ | ngspice decks named as the specification rows name them, and the application fixtures |
-| orgbal/ | hand equations, sizing, tracking, crossings, operating-point table generator and the measurement code |
+| orgbal/ | hand equations, sizing, tracking, crossings, operating-point table generator, the measurement code, the model fit, the seq and flow figures and the datasheet generator |
 | tests/ | tests of the measurement, the hand equations and the crossings record, test cases, and the planted faults |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| doc/ | design review, design notes, crossings record and layout pictures |
+| doc/ | datasheet and its template, design review, design notes, crossings record, plots and layout pictures |
