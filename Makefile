@@ -86,6 +86,11 @@ fault-patch:
 crossings: build
 	$(PYTHON) -m orgbal.crossings
 
+# Two-tone IIP3 of the drawn core at tt, the same run as the iip3 bench
+.PHONY: iip3
+iip3: build
+	signoff sim signoff/orgbal.toml iip3 --corner tt --out $(BUILD)/iip3
+
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
