@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all build logic model layout layout-pictures test test-python test-logic test-reset signoff hand optable sizing tracking fault-patch crossings datasheet-runs datasheet flow flow-picture clean
+.PHONY: all build logic model layout layout-pictures test test-python test-logic test-reset signoff hand optable sizing tracking fault-patch crossings datasheet-runs datasheet flow flow-picture iip3 clean
 
 all: build
 
@@ -124,6 +124,10 @@ fault-patch:
 crossings: build
 	$(PYTHON) -m orgbal.crossings
 
+# Two-tone IIP3 of the drawn core at tt, the same run as the iip3 bench
+iip3: build
+	signoff sim signoff/orgbal.toml iip3 --corner tt --out $(BUILD)/iip3
+
 # Record runs of the datasheet beside the sign-off run, two cores each
 DATASHEET := $(BUILD)/datasheet
 SCHEMATIC_BENCHES := ac ac_pchoke noise idd stab main offset det system
@@ -153,4 +157,4 @@ signoff: build
 	done
 
 clean:
-	rm -rf $(BUILD)/tb $(BUILD)/signoff $(BUILD)/layout $(BUILD)/model $(BUILD)/flow $(BUILD)/datasheet
+	rm -rf $(BUILD)/tb $(BUILD)/signoff $(BUILD)/layout $(BUILD)/model $(BUILD)/flow $(BUILD)/datasheet $(BUILD)/iip3

@@ -1559,3 +1559,38 @@ This also follows the kit's advice on conb_1 and rule npc.2, which the kit's
 KLayout deck does not check, because its front-end rules are off. Yosys
 re-encodes the step state machine as one-hot, so the netlist has 24 flops
 rather than the 21 of the RTL, under other names.
+
+8.4 Two-tone IIP3
+-----------------
+
+The iip3 bench (benches/iip3.sp, measured by ``python3 -m orgbal.iip3``) runs
+the extracted balun_core and bias_mirror at tt in the application circuit of
+the core bench, with the self-test taps in the through state. Two tones at
+2.495 and 2.505 GHz are applied at −35, −27.5 and −20 dBm of available power
+per tone, and the products at 2.485 and 2.515 GHz are read from OUTP − OUTN.
+Each level is a transient with a fixed 10 ps step and reltol of 1e-5, whose
+spectrum is taken over 200 ns after 60 ns of settling. One beat period (100 ns)
+is not enough, because the two tones repeat only every 200 ns, and over 100 ns
+the even-order products leak about 1e-3 of their amplitude into the IM3 bins.
+Over 200 ns every mixing product has a bin of its own, and the bins at
+2.5 GHz + k·10 MHz hold none, so they give the floor. The table gives the
+figures at each level (``make iip3``, which runs ``signoff sim
+signoff/orgbal.toml iip3 --corner tt``).
+
+===================  ================  ====================  ===========  =====================
+Level (dBm/tone)     Fundamental (dBV) IM3 low, high (dBV)   Floor (dBV)  IIP3, worse side (dBm)
+===================  ================  ====================  ===========  =====================
+−35                  −30.31            −119.28, −121.21      −154.4       +9.49
+−27.5                −22.81            −96.16, −98.05        −129.9       +9.17
+−20                  −15.33            −73.30, −75.16        −106.5       +8.98
+===================  ================  ====================  ===========  =====================
+
+The fitted IIP3 is +9.21 dBm at 2.485 GHz and +10.15 dBm at 2.515 GHz, against
+the stretch limit of −5 dBm. IM3 rises 3.07 dB per dB and the fundamentals
+0.9985 dB per dB. The floor bins grow with about the third power of the level,
+so they hold the residue of the bias settling after the tones start (a time
+constant near 45 ns) rather than integration error. In a window opened after
+220 ns the floor was −177 dBV at a 5 ps step and −159 dBV at 10 ps. IM3 lies at
+least 31 dB above the floor, which bounds the settling error at 0.25 dB on IM3
+and 0.12 dB on IIP3, and a 5 ps step moved the fitted figure by 0.002 dB. The
+bench takes 119 s of CPU at tt (235 s with a 5 ps step), so it runs in CI.
