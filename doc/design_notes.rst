@@ -1594,3 +1594,33 @@ constant near 45 ns) rather than integration error. In a window opened after
 least 31 dB above the floor, which bounds the settling error at 0.25 dB on IM3
 and 0.12 dB on IIP3, and a 5 ps step moved the fitted figure by 0.002 dB. The
 bench takes 119 s of CPU at tt (235 s with a 5 ps step), so it runs in CI.
+
+8.5 Detector rows under mismatch
+--------------------------------
+
+detect_pass_mismatch and detect_low_mismatch still fail in 1 and 3 of 30
+samples (section 7.2). The margin is set by the detector pair's threshold
+mismatch, which follows the pair's gate area as 1/sqrt(WL), while the gate
+capacitance that each tap must drive grows with WL. At a fixed through ratio
+the divider's Ca grows with the gate, so the pair's sigma and the tap load are
+tied by sigma² · C = constant. With the 1.5 dB steps at least 2.5 mV from
+zero and about 90 decisions over the 30 samples of the two rows, all of them
+pass with 90% probability only at a margin near 3.0 sigma, so at most 0.82 mV
+sigma in all and 0.73 mV for the pair beside the comparator's 0.37 mV (against
+1.25 mV). That needs 2.9 times the detector area, and the tap load rises from
+150 fF to about 430 fF.
+
+The Verilog-A model's fitted output admittances at tt (section 8.1) give the
+cost of the extra 280 fF on each tap, with 40 fF for the quad gates: OUTP falls
+by 3.1 dB and OUTN by 1.0 dB, because OUTP is driven from R1 (165 ohm) and
+OUTN from R2. The imbalance moves by −2.1 dB and the phase by −11 degrees,
+which breaks the imbalance limit, and with the same loss at ss_hot the gain
+there would fall near 11.8 dB. A rebalanced core (lower R1 with a wider M1, and a
+new Cbal) would be a new revision of the drawn balun_core, outside this
+revision. The other levers were tried and are recorded. Three comparator
+sizings brought its share to 0.37 mV sigma (section 5.1), and three attempts at
+the detector conversion (smaller bleed, four times W/L, larger hold) moved it
+by at most 0.023, because the detector already works in weak inversion
+(section 5.2). The best figures are 29 of 30 samples for detect_pass_mismatch
+and 27 of 30 for detect_low_mismatch, from the sign-off run. The rows stay in
+``signoff/pending`` as out of reach in this revision.

@@ -39,32 +39,32 @@ MODEL_FIGURES = {
     "imbalance":  "model_imb_worst_db",
     "phase":      "model_phase_worst_deg",
     "s11":        "model_s11_max_db",
-    "model_gain": "err_db",
 }
 
 # Benches with rows of their own section
 LOGIC_BENCHES = ("seq", "flow")
 
 MODEL_PARAMETERS = [
-    ("gin_ms",    "Input conductance gin",                 "mS"),
-    ("cin_ff",    "Input capacitance cin",                 "fF"),
-    ("gm1_ms",    "CG transadmittance gm1, pin-referred",  "mS"),
-    ("tau1_ps",   "CG delay tau1",                         "ps"),
-    ("k",         "Coupling ratio k to M2's gate",         ""),
-    ("gm2_ms",    "CS transconductance gm2 behind k",      "mS"),
-    ("tau2_ps",   "CS delay tau2",                         "ps"),
-    ("goutp_ms",  "OUTP conductance goutp",                "mS"),
-    ("coutp_ff",  "OUTP capacitance coutp",                "fF"),
-    ("voutp_v",   "OUTP level voutp",                      "V"),
-    ("goutn_ms",  "OUTN conductance goutn",                "mS"),
-    ("coutn_ff",  "OUTN capacitance coutn",                "fF"),
-    ("voutn_v",   "OUTN level voutn",                      "V"),
-    ("balance_db", "Pin-referred balance, unloaded",       "dB"),
-    ("fit_residual_pct", "Largest fit residual",           "%"),
-    ("reverse_pct", "Reverse over forward transadmittance", "%"),
-    ("gain_transistors_db", "Transistor gain at 2.5 GHz",  "dB"),
-    ("gain_model_db", "Model gain at 2.5 GHz",             "dB"),
-    ("err_db",    "Model less transistors (err_db)",       "dB"),
+    # printed name          label                                    unit  decimals
+    ("gin_ms",              "Input conductance gin",                 "mS", 2),
+    ("cin_ff",              "Input capacitance cin",                 "fF", 0),
+    ("gm1_ms",              "CG transadmittance gm1, pin-referred",  "mS", 2),
+    ("tau1_ps",             "CG delay tau1",                         "ps", 2),
+    ("k",                   "Coupling ratio k to M2's gate",         "",   3),
+    ("gm2_ms",              "CS transconductance gm2 behind k",      "mS", 2),
+    ("tau2_ps",             "CS delay tau2",                         "ps", 2),
+    ("goutp_ms",            "OUTP conductance goutp",                "mS", 2),
+    ("coutp_ff",            "OUTP capacitance coutp",                "fF", 0),
+    ("voutp_v",             "OUTP level voutp",                      "V",  3),
+    ("goutn_ms",            "OUTN conductance goutn",                "mS", 2),
+    ("coutn_ff",            "OUTN capacitance coutn",                "fF", 0),
+    ("voutn_v",             "OUTN level voutn",                      "V",  3),
+    ("balance_db",          "Pin-referred balance, unloaded",        "dB", 2),
+    ("fit_residual_pct",    "Largest fit residual",                  "%",  2),
+    ("reverse_pct",         "Reverse over forward transadmittance",  "%",  2),
+    ("gain_transistors_db", "Transistor gain at 2.5 GHz",            "dB", 2),
+    ("gain_model_db",       "Model gain at 2.5 GHz",                 "dB", 2),
+    ("err_db",              "Model less transistors (err_db)",       "dB", 3),
 ]
 
 
@@ -159,7 +159,7 @@ def limit_text(row):
         if low == high:
             return f"{CODES.get(int(low), low) if row['figure'].endswith('code') else low}"
         if low == -high:
-            return f"within +-{high:g}{unit}"
+            return f"within ±{high:g}{unit}"
         return f"{low:g} to {high:g}{unit}"
     if low is not None:
         return f"at least {low:g}{unit}"
@@ -262,13 +262,13 @@ def mismatch_table(rows, extracted, schematic):
 def model_table(model):
     header = ["Parameter", "Unit", *CORNERS]
     lines = []
-    for key, label, unit in MODEL_PARAMETERS:
+    for key, label, unit, decimals in MODEL_PARAMETERS:
         cells = []
         for corner in CORNERS:
             value = model[corner].get(key)
             if value is None:
                 raise DatasheetError(f"model bench at {corner} printed no {key}")
-            cells.append(f"{value:.3f}" if abs(value) < 10 else f"{value:.1f}")
+            cells.append(f"{value:.{decimals}f}")
         lines.append([label, unit, *cells])
     return table(header, lines)
 
@@ -317,7 +317,7 @@ def logic_table(rows, extracted):
             continue
         value = corner_value(extracted, row["name"], "tt")
         lines.append([row["name"], limit_text(row),
-                      "not run" if value is None else f"{value:g}"])
+                      "not run" if value is None else f"{value:.2f}"])
     return table(header, lines)
 
 
@@ -345,17 +345,39 @@ def flow_table(path):
             ".. image:: orgbal_seq.png")
 
 
-def pending_table():
-    header = ["Item", "Reason"]
-    lines = []
+def linearity_text(folder):
+    """IIP3 of the iip3 bench, by level and fitted."""
+    figures = run_figures(folder)
+    try:
+        lines = [[f"{figures[f'level_{n}_dbm']:+.1f}", f"{figures[f'iip3_{n}_dbm']:+.2f}"]
+                 for n in (1, 2, 3)]
+        fitted, low, high = (figures["iip3_dbm"], figures["iip3_low_dbm"],
+                             figures["iip3_high_dbm"])
+        slopes = (figures["im3_slope_low"], figures["im3_slope_high"])
+        margin = figures["floor_margin_db"]
+    except KeyError as missing:
+        raise DatasheetError(f"{folder}: the iip3 bench printed no {missing.args[0]}") from None
+    lines.append(["fitted", f"{fitted:+.2f}"])
+    return ("The two-tone IIP3 on the extracted core at tt comes from the iip3 bench of\n"
+            "the sign-off run, with tones at 2.495 and 2.505 GHz behind the 50 ohm port\n"
+            "and IM3 read from OUTP − OUTN. The table gives it at each level of\n"
+            "available power per tone, from the worse of the two IM3 products, and\n"
+            "fitted from the slope-1 and slope-3 lines.\n\n"
+            + table(["Level per tone (dBm)", "IIP3 (dBm)"], lines)
+            + f"\n\nThe fitted IIP3 is {low:+.2f} dBm at 2.485 GHz and {high:+.2f} dBm at\n"
+            f"2.515 GHz. IM3 rises {slopes[0]:.2f} and {slopes[1]:.2f} dB per dB, and lies at\n"
+            f"least {margin:.1f} dB above the numerical floor of the spectrum.")
+
+
+def pending_list():
+    """signoff/pending as a list, one item a row."""
+    items = []
     for line in PENDING.read_text().splitlines():
         if not line.strip() or line.startswith("#"):
             continue
         key, _, reason = line.partition(" ")
-        lines.append([key, reason.strip()])
-    if not lines:
-        return "Nothing is pending."
-    return table(header, lines)
+        items.append(f"- ``{key}``: {reason.strip()}")
+    return "\n".join(items) if items else "Nothing is pending."
 
 
 # ------------------------------------------------------------------------------
@@ -372,34 +394,25 @@ def plots(extracted_run, sweep_run, folder):
     styles = dict(tt="-", ss_hot="--", ss_cold="-.", ff_cold=":")
     written = []
 
-    # Gain and S11
+    # Gain and S11, imbalance and phase
     curves = {corner: ac_curves(spec / "ac" / corner, whole_sweep=True) for corner in CORNERS}
-    figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 2.8))
-    for corner, curve in curves.items():
-        left.plot(curve["frequency"] / 1e9, curve["gain_db"], styles[corner], label=corner)
-        right.plot(curve["frequency"] / 1e9, curve["s11_db"], styles[corner], label=corner)
-    left.axhline(12, color="grey", linewidth=0.8)
-    right.axhline(-7, color="grey", linewidth=0.8)
-    for axis, label in ((left, "Differential gain (dB)"), (right, "S11 (dB)")):
-        axis.axvspan(2.3, 2.7, color="0.93")
-        axis.set_xlabel("Frequency (GHz)")
-        axis.set_ylabel(label)
-        axis.grid(True, linewidth=0.3)
-    left.legend(loc="lower center", ncol=2)
-    written.append(save(figure, folder / "plot_gain_s11.png"))
-
-    # Imbalance and phase
-    figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 2.8))
-    for corner, curve in curves.items():
-        left.plot(curve["frequency"] / 1e9, curve["imbalance_db"], styles[corner], label=corner)
-        right.plot(curve["frequency"] / 1e9, curve["phase_error"], styles[corner], label=corner)
-    for axis, label in ((left, "Imbalance (dB)"), (right, "Phase error (deg)")):
-        axis.axvspan(2.3, 2.7, color="0.93")
-        axis.set_xlabel("Frequency (GHz)")
-        axis.set_ylabel(label)
-        axis.grid(True, linewidth=0.3)
-    left.legend(loc="best", ncol=2)
-    written.append(save(figure, folder / "plot_balance.png"))
+    panels = [(("gain_db", "Differential gain (dB)", 12), ("s11_db", "S11 (dB)", -7),
+               "plot_gain_s11.png"),
+              (("imbalance_db", "Imbalance (dB)", None), ("phase_error", "Phase error (deg)", None),
+               "plot_balance.png")]
+    for left_panel, right_panel, name in panels:
+        figure, axes = plt.subplots(1, 2, figsize=(7.5, 2.8))
+        for axis, (key, label, limit) in zip(axes, (left_panel, right_panel)):
+            for corner, curve in curves.items():
+                axis.plot(curve["frequency"] / 1e9, curve[key], styles[corner], label=corner)
+            if limit is not None:
+                axis.axhline(limit, color="grey", linewidth=0.8)
+            axis.axvspan(2.3, 2.7, color="0.93")
+            axis.set_xlabel("Frequency (GHz)")
+            axis.set_ylabel(label)
+            axis.grid(True, linewidth=0.3)
+        axes[0].legend(loc="best", ncol=2)
+        written.append(save(figure, folder / name))
 
     # Noise figure
     figure, axis = plt.subplots(figsize=(3.8, 2.8))
@@ -526,7 +539,8 @@ def main(argv=None):
             "core_verdict": core_verdict,
             "logic":      logic_table(rows, extracted),
             "flow":       flow_table(flow_log),
-            "pending":    pending_table(),
+            "linearity":  linearity_text(bench_folder(runs, "iip3", "tt")),
+            "pending":    pending_list(),
         }
         text = TEMPLATE.read_text()
         for name, value in fields.items():

@@ -3,15 +3,13 @@
 # ==============================================================================
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from orgbal.measure import (MeasureError, RELATIVE_SLACK, TONE_FLOOR_V,
-                            format_figure, fundamental, read_wrdata,
-                            termination)
+                            fundamental, read_wrdata, termination)
 
 # ------------------------------------------------------------------------------
 # Tones and window
@@ -222,25 +220,9 @@ def measure_iip3(folder, records=RECORDS):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
+    from orgbal import measure
     argv = sys.argv[1:] if argv is None else list(argv)
-    if len(argv) > 1:
-        print("error: usage: python3 -m orgbal.iip3 [DIR]", file=sys.stderr)
-        return 2
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no run folder (give DIR or set SIGNOFF_DIR)",
-              file=sys.stderr)
-        return 2
-
-    try:
-        figures = measure_iip3(folder)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    print("\n".join(format_figure(name, value)
-                    for name, value in figures.items()))
-    return 0
+    return measure.main(["iip3", *argv])
 
 
 if __name__ == "__main__":

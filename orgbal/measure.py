@@ -381,11 +381,17 @@ def measure_stab(folder):
     return stab(folder)
 
 
+def measure_iip3(folder):
+    from orgbal.iip3 import measure_iip3 as iip3
+    return iip3(folder)
+
+
 BENCHES = {
     "ac":     measure_ac,
     "noise":  measure_noise,
     "main":   measure_main,
     "stab":   measure_stab,
+    "iip3":   measure_iip3,
 }
 
 
@@ -397,7 +403,7 @@ def format_figure(name, value):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if len(argv) not in (1, 2) or argv[0] not in BENCHES:
-        print("error: usage: python3 -m orgbal.measure {ac|noise|main|stab} [DIR]",
+        print("error: usage: python3 -m orgbal.measure {ac|noise|main|stab|iip3} [DIR]",
               file=sys.stderr)
         return 2
     folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
