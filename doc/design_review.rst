@@ -94,7 +94,8 @@ in ``signoff/pending``.
      - medium
      - IIP3 from a transistor two-tone make target at three levels from -35 to
        -20 dBm, checking the 3:1 slope and the numerical floor.
-     - iip3 make target (not built yet).
+     - Bench iip3 (row iip3_stretch at tt, also ``make iip3``), design
+       notes, section 8.4.
    * - DR-10
      - The det bench was costed at a fifth of the system bench, and a
        bisection that restarts the tone costs 1.6 us of RF per sample, so CI
@@ -108,7 +109,8 @@ in ``signoff/pending``.
        misses the gain by more than 0.5 dB at gm*ro under 35.
      - medium
      - Model parameters fitted from AC runs of the blocks at the same corner.
-     - Row model_gain at every corner (not built yet).
+     - Row model_gain at every corner on the extracted core (model bench),
+       design notes, section 8.1.
 
 2 Second review
 ===============

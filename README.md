@@ -78,6 +78,8 @@ sequencer rows hold at tt alone: the seq bench counts 0 failures and 0
 unknown outputs after reset, and the flow bench routes orgbal_seq with 0
 violations, +6.26 ns of setup slack (slow corner) and +0.16 ns of hold slack
 (fast corner), from `signoff sim signoff/orgbal.toml seq flow --corner tt`.
+The two-tone IIP3 of the extracted core at tt is +9.21 dBm (stretch row, at
+least -5 dBm), from `make iip3`, which runs the iip3 bench of the sign-off.
 
 The mismatch rows run at tt with 30 fixed-seed samples (8 for the whole
 circuit). The table gives each over its samples.
