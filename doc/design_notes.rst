@@ -1624,3 +1624,16 @@ by at most 0.023, because the detector already works in weak inversion
 (section 5.2). The best figures are 29 of 30 samples for detect_pass_mismatch
 and 27 of 30 for detect_low_mismatch, from the sign-off run. The rows stay in
 ``signoff/pending`` as out of reach in this revision.
+
+8.6 CPU time
+------------
+
+The new benches are short: the model bench takes about 17 s of CPU at each
+corner, the seq bench 2 s, the flow bench 104 s on one core and the iip3 bench
+119 s at tt. The whole CI run (``.ci/run`` on a clean clone of main, empty
+HOME, 8 cores) took 26.0 minutes (195 minutes of CPU), of which the
+specification rows of signoff/orgbal.toml took 1504 s and its three faults
+14 s. It ended SIGNOFF OPEN for orgbal, with only detect_pass_mismatch and
+detect_low_mismatch open, and SIGNOFF PASS for orgbal_core.
+``python3 -m orgbal.datasheet`` run on that CI run's folders wrote the
+committed datasheet and plots again without a change.
