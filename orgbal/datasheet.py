@@ -19,15 +19,12 @@ from pathlib import Path
 
 import numpy as np
 
-from orgbal.crossings import printed_figures
+from orgbal.crossings import CONFIG, LIMITS, ROOT, printed_figures
 from orgbal.measure import (MeasureError, ac_curves, noise_figure_db,
                             read_wrdata)
 
-ROOT     = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "doc/datasheet.rst.in"
 OUTPUT   = ROOT / "doc/datasheet.rst"
-LIMITS   = ROOT / "signoff/orgbal.limits.toml"
-CONFIG   = ROOT / "signoff/orgbal.toml"
 PENDING  = ROOT / "signoff/pending"
 
 TEMPLATE_HEAD = """\
@@ -402,18 +399,18 @@ def pending_list():
 # Plots
 # ------------------------------------------------------------------------------
 
-def plots(extracted_run, sweep_run, folder):
+def plots(runs, sweep_run, folder):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     plt.rcParams.update({"font.size": 8, "figure.dpi": 100, "savefig.dpi": 100})
-    spec = Path(extracted_run) / "spec"
     styles = dict(tt="-", ss_hot="--", ss_cold="-.", ff_cold=":")
     written = []
 
     # Gain and S11, imbalance and phase
-    curves = {corner: ac_curves(spec / "ac" / corner, whole_sweep=True) for corner in CORNERS}
+    curves = {corner: ac_curves(bench_folder(runs, "ac", corner), whole_sweep=True)
+              for corner in CORNERS}
     panels = [(("gain_db", "Differential gain (dB)", 12), ("s11_db", "S11 (dB)", -7),
                "plot_gain_s11.png"),
               (("imbalance_db", "Imbalance (dB)", None), ("phase_error", "Phase error (deg)", None),
@@ -435,7 +432,7 @@ def plots(extracted_run, sweep_run, folder):
     # Noise figure
     figure, axis = plt.subplots(figsize=(3.8, 2.8))
     for corner in CORNERS:
-        frequency, (inoise, _) = read_wrdata(spec / "noise" / corner / "noise.txt",
+        frequency, (inoise, _) = read_wrdata(bench_folder(runs, "noise", corner) / "noise.txt",
                                              "frequency", 1, count=2)
         axis.plot(frequency / 1e9, noise_figure_db(inoise ** 2, 50.0), styles[corner],
                   marker="o", markersize=3, label=corner)
@@ -543,8 +540,7 @@ def main(argv=None):
         written = []
         sweep = sweep_points(options.sweep)
         if options.plots:
-            written, sweep = plots(bench_folder(runs, "ac", "tt").parent.parent.parent,
-                                   options.sweep, ROOT / "doc")
+            written, sweep = plots(runs, options.sweep, ROOT / "doc")
 
         fields = {
             "electrical": electrical_table(rows, extracted, schematic, model),

@@ -25,7 +25,6 @@ OSDI          = ROOT / "build/model/orgbal_balun.osdi"
 CENTRE_HZ     = 2.5e9
 FIT_TOLERANCE = 0.05          # largest residual of a fitted admittance, relative
 REVERSE_LIMIT = 0.02          # reverse over forward transadmittance
-RUN_LIMIT     = 600           # ngspice run, seconds of wall time at most
 
 # Port drives: file, driven port, the pin voltage column, extra columns
 DRIVES = {
@@ -171,11 +170,7 @@ def fill(template, values):
 def run(folder, deck, name):
     path = Path(folder) / name
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True,
-                              text=True, timeout=RUN_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{name}: ngspice ran past {RUN_LIMIT} s") from None
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
     (Path(folder) / (path.stem + ".log")).write_text(done.stdout + done.stderr)
     errors = [line for line in (done.stdout + done.stderr).splitlines()
               if line.strip().lower().startswith("error")]
