@@ -20,8 +20,8 @@ from pathlib import Path
 import numpy as np
 
 from orgbal.crossings import CONFIG, LIMITS, ROOT, printed_figures
-from orgbal.measure import (MeasureError, ac_curves, noise_figure_db,
-                            read_wrdata)
+from orgbal.measure import ac_curves, noise_figure_db
+from orgbal.readout import MeasureError, read_wrdata
 
 TEMPLATE = ROOT / "doc/datasheet.rst.in"
 OUTPUT   = ROOT / "doc/datasheet.rst"

@@ -9,7 +9,6 @@ Run from the project root: python3 -m orgbal.handcheck [--corner NAME]
 """
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -17,9 +16,9 @@ import tempfile
 from pathlib import Path
 
 from orgbal import hand
+from orgbal.corners import CORNERS, CROSSINGS, PDK, models
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 KIT = PDK / "libs.tech/combined/sky130.lib.spice"
 CELLS = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -140,7 +139,6 @@ def header(corner):
     """The kit's tt section, or the model files of one corner of orgbal.tracking."""
     if corner is None:
         return [f".lib {KIT} tt"]
-    from orgbal.tracking import models
     _, process, _, temperature, passives = corner
     return [*models(process, passives), f".temp {temperature}"]
 
@@ -289,7 +287,6 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if not argv:
         return compare()
-    from orgbal.tracking import CORNERS, CROSSINGS
     named = {corner[0]: corner for corner in CORNERS + CROSSINGS}
     if len(argv) != 2 or argv[0] != "--corner" or argv[1] not in named:
         sys.exit(f"error: usage: python3 -m orgbal.handcheck [--corner {{{','.join(named)}}}]")

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from orgbal.measure import (MeasureError, RELATIVE_SLACK, TONE_FLOOR_V,
-                            fundamental, read_wrdata, termination)
+from orgbal.readout import (MeasureError, RELATIVE_SLACK, TONE_FLOOR_V,
+                            fundamental, read_wrdata, run_measurement,
+                            termination)
 
 # ------------------------------------------------------------------------------
 # Tones and window
@@ -220,9 +221,8 @@ def measure_iip3(folder, records=RECORDS):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    from orgbal import measure
     argv = sys.argv[1:] if argv is None else list(argv)
-    return measure.main(["iip3", *argv])
+    return run_measurement(measure_iip3, argv, "python3 -m orgbal.iip3 [DIR]")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from orgbal.measure import MeasureError, format_figure, measure_ac, read_wrdata
+from orgbal.measure import measure_ac
+from orgbal.readout import MeasureError, format_figure, read_wrdata
 
 # ------------------------------------------------------------------------------
 # Constants

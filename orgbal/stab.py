@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from orgbal.measure import MeasureError, RELATIVE_SLACK, port_check, read_wrdata
+from orgbal.readout import MeasureError, RELATIVE_SLACK, port_check, read_wrdata
 
 PORT1_OHM   = 50.0
 PORT2_OHM   = 100.0
