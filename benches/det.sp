@@ -110,6 +110,10 @@ meas tran in6 find in_diff at=$&t6
 let decide1_mv = in1*1000
 let decide2_mv = in4*1000
 
+* At the 0 dB pair each decision is a 1.5 dB step at one edge of the window,
+* so their difference over 3 dB is the deciding voltage per dB, free of offset.
+let mv_per_db = (decide2_mv - decide1_mv)/3
+
 * Ripple before the first firing, and the change from firing to firing
 let w1 = t1 - 2n
 let w4 = t4 - 2n
@@ -134,7 +138,7 @@ let out4 = (abs(in_diff - in4) gt band)*(time gt att_sw)*(time lt t4)
 let settle_det_ns = (vecmax(out1*time) - det_on)*1e9
 let settle_att_ns = (vecmax(out4*time) - att_sw)*1e9
 
-print code decide1_mv decide2_mv
+print code decide1_mv decide2_mv mv_per_db
 print ripple_mv kick_mv settle_det_ns settle_att_ns tapa_mv tapb_mv
 .endc
 
