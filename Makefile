@@ -132,6 +132,11 @@ iip3: build
 DATASHEET := $(BUILD)/datasheet
 SCHEMATIC_BENCHES := ac ac_pchoke noise idd stab main offset det system
 SWEEP_STEPS := -3,-2,-1.5,-1,0,1,1.5,2,3
+# The supply current row holds at tt alone, so its bench runs nowhere else
+# unless the corners are named. signoff sim then exits 1 on a corner above
+# the tt limit, so the idd runs are kept once their values are written, and
+# the datasheet checks that every corner is there.
+ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 
 datasheet-runs: build
 	signoff sim signoff/orgbal.toml $(SCHEMATIC_BENCHES) --schematic --samples 0 -j 2 \
@@ -141,6 +146,10 @@ datasheet-runs: build
 	  --out $(DATASHEET)/schematic_mismatch
 	signoff sim signoff/orgbal.toml det --samples 0 --corner tt,ss_hot \
 	  --at delta_db=$(SWEEP_STEPS) -j 2 --out $(DATASHEET)/det_sweep
+	signoff sim signoff/orgbal.toml idd --corner $(ALL_CORNERS) -j 2 \
+	  --out $(DATASHEET)/idd_corners || test -s $(DATASHEET)/idd_corners/spec/values.csv
+	signoff sim signoff/orgbal.toml idd --schematic --corner $(ALL_CORNERS) -j 2 \
+	  --out $(DATASHEET)/schematic_idd || test -s $(DATASHEET)/schematic_idd/spec/values.csv
 
 # Tables and plots from the last sign-off run and the record runs
 datasheet:

@@ -127,6 +127,17 @@ def sample_values(values, row):
     return sorted(samples)
 
 
+def every_corner(run, bench, values, rows):
+    """Values of a record run that must give each of its bench's rows at every corner."""
+    for row in rows:
+        if row["figure"].split(".")[0] != bench:
+            continue
+        missing = [corner for corner in CORNERS if corner_value(values, row["name"], corner) is None]
+        if missing:
+            raise DatasheetError(f"{run}: no {row['name']} at {', '.join(missing)}")
+    return values
+
+
 def command_figures(folder):
     """Figures printed by a command bench (command.log)."""
     path = Path(folder) / "command.log"
@@ -213,7 +224,10 @@ def rows_of(path):
         return tomllib.load(handle).get("spec", [])
 
 
-def electrical_table(rows, extracted, schematic, model):
+def electrical_table(rows, extracted, schematic, model, informative=None):
+    """informative maps a view to the values of record runs that give rows
+    outside their own corners; those figures are printed in parentheses."""
+    informative = informative or {}
     header = ["Row", "Limit", "View", *CORNERS]
     lines = []
     for row in rows:
@@ -221,15 +235,18 @@ def electrical_table(rows, extracted, schematic, model):
         if row.get("samples") or bench in LOGIC_BENCHES or bench == "iip3":
             continue
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        views = [("schematic", [corner_value(schematic, row["name"], c) for c in CORNERS]),
-                 ("extracted", [corner_value(extracted, row["name"], c) for c in CORNERS])]
+        views = [("schematic", schematic), ("extracted", extracted)]
+        views = [(view, [corner_value(values, row["name"], c) for c in CORNERS],
+                  [corner_value(informative.get(view, {}), row["name"], c) for c in CORNERS])
+                 for view, values in views]
         if row["name"] in MODEL_FIGURES:
             views.append(("model", [model[c].get(MODEL_FIGURES[row["name"]])
-                                    for c in CORNERS]))
-        for index, (view, values) in enumerate(views):
+                                    for c in CORNERS], [None] * len(CORNERS)))
+        for index, (view, values, extra) in enumerate(views):
             corners = row.get("corners", CORNERS)
-            cells = [figure_text(row, value) if corner in corners else "n/a"
-                     for corner, value in zip(CORNERS, values)]
+            cells = [figure_text(row, value) if corner in corners
+                     else f"({figure_text(row, other)})" if other is not None else "n/a"
+                     for corner, value, other in zip(CORNERS, values, extra)]
             lines.append([name if index == 0 else "",
                           limit_text(row) if index == 0 else "", view, *cells])
     return table(header, lines)
@@ -518,6 +535,8 @@ def main(argv=None):
     parser.add_argument("--schematic-model", default="build/datasheet/schematic_model")
     parser.add_argument("--schematic-mismatch", default="build/datasheet/schematic_mismatch")
     parser.add_argument("--sweep", default="build/datasheet/det_sweep")
+    parser.add_argument("--idd-corners", default="build/datasheet/idd_corners")
+    parser.add_argument("--schematic-idd", default="build/datasheet/schematic_idd")
     parser.add_argument("--plots", action="store_true")
     options = parser.parse_args(argv)
 
@@ -530,6 +549,9 @@ def main(argv=None):
         schematic = read_values(options.schematic)
         schematic.update(read_values(options.schematic_model))
         schematic.update(read_values(options.schematic_mismatch))
+        informative = {view: every_corner(run, "idd", read_values(run), rows)
+                       for view, run in (("extracted", options.idd_corners),
+                                         ("schematic", options.schematic_idd))}
         model = {corner: command_figures(bench_folder(runs, "model", corner)) for corner in CORNERS}
         system = {corner: run_figures(bench_folder(runs, "system", corner)) for corner in CORNERS}
         det = {corner: run_figures(bench_folder(runs, "det", f"{corner}_delta_db_0"))
@@ -543,7 +565,7 @@ def main(argv=None):
             written, sweep = plots(runs, options.sweep, ROOT / "doc")
 
         fields = {
-            "electrical": electrical_table(rows, extracted, schematic, model),
+            "electrical": electrical_table(rows, extracted, schematic, model, informative),
             "mismatch":   mismatch_table(rows, extracted, schematic),
             "model":      model_table(model),
             "deciding":   deciding_table(system, det),

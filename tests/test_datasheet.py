@@ -61,3 +61,29 @@ def test_table_keeps_rows_with_an_empty_first_cell():
     assert lines[0] == lines[2] == lines[-1] == "==  ="
     assert lines[3] == "x   1"
     assert lines[4].startswith("..")
+
+
+SUPPLY = {"name": "supply_current", "figure": "idd.idd_ma", "max": 13,
+          "corners": ["tt"], "unit": "mA"}
+
+
+def test_supply_current_at_every_corner_in_parentheses(tmp_path):
+    run = write_values(tmp_path, "supply_current,tt,11.1183,mA,x\n"
+                                 "supply_current,ss_hot,10.3223,mA,x\n"
+                                 "supply_current,ss_cold,9.40937,mA,x\n"
+                                 "supply_current,ff_cold,13.726,mA,x\n")
+    record = datasheet.every_corner(run, "idd", datasheet.read_values(run), [SUPPLY])
+    signoff = {("supply_current", "tt"): [11.1183]}
+    text = datasheet.electrical_table([SUPPLY], signoff, {}, {},
+                                      {"extracted": record})
+    extracted = [line for line in text.splitlines() if "extracted" in line][0].split()
+    assert extracted[-4:] == ["11.12", "(10.32)", "(9.41)", "(13.73)"]
+    schematic = [line for line in text.splitlines() if "schematic" in line][0].split()
+    assert schematic[-3:] == ["n/a", "n/a", "n/a"]
+
+
+def test_supply_current_record_run_needs_every_corner(tmp_path):
+    run = write_values(tmp_path, "supply_current,tt,11.1183,mA,x\n"
+                                 "supply_current,ff_cold,13.726,mA,x\n")
+    with pytest.raises(DatasheetError, match="ss_hot, ss_cold"):
+        datasheet.every_corner(run, "idd", datasheet.read_values(run), [SUPPLY])
