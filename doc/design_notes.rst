@@ -1270,6 +1270,79 @@ and its fix.
      - The benches simulate the drawn core, which the schematic patch leaves alone
      - The patch changes the layout script too, and the fault rebuilds the layout
 
+6.8 Gate resistance
+-------------------
+
+The kit's MOS models set rgatemod = 0, so the poly of the gate fingers makes
+no noise in ``.noise``. Its share was estimated from the drawn rows. Every
+device of balun_core is a row of 5 um fingers at L = 0.15 um. Below
+L = 0.26 um the kit's generator interleaves the poly contacts, so each finger
+is contacted at one end only, odd fingers on the top strap and even fingers on
+the bottom one, and a third of the finger's poly is in series with its gate.
+The neck to the poly pad (0.11 um at 0.15 um), one licon and one mcon are added
+to it. Each strap is a 0.71 um metal1 line fed by one via1 from a metal2 column
+beside the row. A strap is reduced to the resistor that makes the same noise
+when every finger draws the same gate current, and the two straps are taken in
+parallel. ``python3 -m orgbal.gateres CORNER TEMP`` prints the result.
+
+The kit figures are those that its ngspice models use at each resistor corner.
+
+=============================  ======  ========  ======  ==========
+Figure                         Low     Typical   High    tc1 (1/K)
+=============================  ======  ========  ======  ==========
+Poly sheet (ohm/sq)            42.1    48.2      55.6    8.9e-4
+Licon (ohm)                    61.3    145.3     213.9   1.25e-3
+Mcon (ohm)                     3.91    9.30      18.61   1.07e-3
+Via1 (ohm)                     2.75    4.50      11.85   1.08e-3
+Metal1, metal2 (ohm/sq)        0.111   0.125     0.139   3.2e-3
+=============================  ======  ========  ======  ==========
+
+At 27 C with the typical figures one finger has 535.6 ohm of distributed poly
+(48.2 ohm/sq over 33.3 squares, divided by 3), 35.3 ohm of neck, 144.7 ohm of
+licon and 9.3 ohm of mcon, 724.9 ohm in all. The table gives each device's
+shares at tt.
+
+======  ====================  ============  ==========  ========  ===========  ===========
+Device  Fingers, top, bottom  Fingers       Straps      Via1      Column       Total
+======  ====================  ============  ==========  ========  ===========  ===========
+M1      7, 6                  55.8 ohm      0.5 ohm     2.3 ohm   0.2 ohm      58.7 ohm
+M1C     7, 6                  55.8 ohm      0.5 ohm     2.3 ohm   0.8 ohm      59.3 ohm
+M2      26, 26                13.9 ohm      1.0 ohm     2.2 ohm   0.5 ohm      17.7 ohm
+M2C     26, 26                13.9 ohm      1.0 ohm     2.2 ohm   0.8 ohm      18.0 ohm
+======  ====================  ============  ==========  ========  ===========  ===========
+
+At ss_hot (low figures, 85 C) the totals are 47.9, 48.5, 14.5 and 14.8 ohm, and
+with the high figures at 85 C they are 79.6, 80.4, 26.4 and 26.8 ohm. The
+routes beyond the taps and the via stacks, which have many cuts, add less than
+0.5 ohm and are left out.
+
+Each resistor was put in series with its gate in copies of the noise bench's
+decks on the extracted core, with every finger moved to the new gate node,
+and the copies were run with plain ngspice. A copy with 1 mohm resistors gives
+back 3.46 dB at tt and 4.39 dB at ss_hot. The table gives the rise of the
+noise figure at 2.5 GHz with each resistor alone and with all four.
+
+========  ======  =====  =====  =====  =====  ==============
+Corner    M1      M1C    M2     M2C    All    NF with Rg
+========  ======  =====  =====  =====  =====  ==============
+tt        0.001   0.001  0.871  0.023  0.906  4.37 dB
+ss_hot    0.007   0.004  0.648  0.019  0.682  5.07 dB
+========  ======  =====  =====  =====  =====  ==============
+
+M1's gate noise reaches the outputs as its channel noise does and cancels at
+the balance. M2's gate noise sits in series with the input of the CS branch
+and does not cancel. At tt M2's resistor gives 25.5% of the output noise power
+(``.noise`` with one point per summary), because gm2·Rg2 is about 1.4. The same
+copies of the ac bench move the phase error from -0.25 to +2.99 degrees at tt
+and from -1.01 to +1.45 degrees at ss_hot, and the least gain by 0.05 dB and
+0.01 dB. With Rg the noise figure at ss_hot (5.07 dB) is just over the 5.0 dB
+target of this revision and inside the 6 dB limit. The estimate takes the
+low-frequency distributed factor, which holds while each finger's R·C stays
+small at 2.5 GHz (about 0.25 for 1.6 kohm and 10 fF). M2's fingers make 13.9
+of its 17.7 ohm, so fingers of half the width at the same total width would
+cut the finger share to a quarter. That is a redraw of balun_core, left to
+the revision that redraws the core.
+
 7 Joined revision
 =================
 
