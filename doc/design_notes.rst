@@ -109,7 +109,31 @@ overdrive (input common mode near 0.44 V), which a later revision can lower.
 The system and det benches stopped with "timestep too small" at a clock edge
 (481 ns or 962 ns), with the trapezoidal rule. Series resistors on the sources,
 xtrtol = 7, a 1 ns d_cosim delay and a smaller maximum step did not help.
-Gear integration (``option method=gear`` before the tran) runs every corner.
+Gear integration (``option method=gear`` before the tran) ran every corner.
+
+With gear, samples 20010 and 20011 of ``signoff sim signoff/orgbal.toml system
+--corner ss_hot --samples 16 --seed 2`` still stopped at 962.5 ns, the third
+rising clock edge after done, with "trouble with node vten#branch" and a last
+step of 2.5e-23 s. The last accepted point lay 2.5e-20 s before the clock
+breakpoint. After done the circuit is quiet and every step is the 20 ps
+maximum. The steps that follow a breakpoint (2, 4, 8 and 16 ps) add up to
+30 ps, and the 6.15 ns flat of the clock is 30 ps plus 306 steps of 20 ps, so
+the grid meets the next edge exactly but for rounding. The rounding left the
+point short by more than the least breakpoint spacing of an XSPICE build (ten
+times delmin, 2e-21 s), and ngspice stepped 2.5e-20 s onto the edge. On that
+sliver the capacitor conductances reach 1e8 S, the iteration no longer met the
+1 pA tolerance on the current of VTEN (which feeds a gate through 1 kohm), and
+the cuts by eight ran below delmin. The named node is therefore a symptom.
+Whether the grid stays exact up to an edge depends on whether the truncation
+error cuts any step after done, which the mismatch draw decides. In sample
+20009 an earlier cut left the last point 0.14 ps before the edge, and that run
+completed.
+
+Both benches now take a maximum step of 19 ps, which divides neither the
+100 ps edges nor the 6.15 ns flats, so the last step before an edge is a few
+picoseconds long. A smaller step that still divides the clock intervals
+(10 ps, for example) keeps the coincidence, which may be why the smaller
+maximum step tried first did not help. Gear is kept.
 
 2.9 Self-test blocks
 --------------------
