@@ -133,7 +133,10 @@ Both benches now take a maximum step of 19 ps, which divides neither the
 100 ps edges nor the 6.15 ns flats, so the last step before an edge is a few
 picoseconds long. A smaller step that still divides the clock intervals
 (10 ps, for example) keeps the coincidence, which may be why the smaller
-maximum step tried first did not help. Gear is kept.
+maximum step tried first did not help. Gear is kept. An ``option minbreak``
+of 1 fs before the tran left the stall as it was (sample 1 of ``signoff sim
+signoff/orgbal.toml system --corner ss_hot --samples 8``, run again with plain
+ngspice), so the option does not mend it.
 
 2.9 Self-test blocks
 --------------------
@@ -1695,32 +1698,16 @@ bench takes 119 s of CPU at tt (235 s with a 5 ps step), so it runs in CI.
 8.5 Detector rows under mismatch
 --------------------------------
 
-detect_pass_mismatch and detect_low_mismatch still fail in 1 and 3 of 30
-samples (section 7.2). The margin is set by the detector pair's threshold
-mismatch, which follows the pair's gate area as 1/sqrt(WL), while the gate
-capacitance that each tap must drive grows with WL. At a fixed through ratio
-the divider's Ca grows with the gate, so the pair's sigma and the tap load are
-tied by sigma² · C = constant. With the 1.5 dB steps at least 2.5 mV from
-zero and about 90 decisions over the 30 samples of the two rows, all of them
-pass with 90% probability only at a margin near 3.0 sigma, so at most 0.82 mV
-sigma in all and 0.73 mV for the pair beside the comparator's 0.37 mV (against
-1.25 mV). That needs 2.9 times the detector area, and the tap load rises from
-150 fF to about 430 fF.
-
-The Verilog-A model's fitted output admittances at tt (section 8.1) give the
-cost of the extra 280 fF on each tap, with 40 fF for the quad gates: OUTP falls
-by 3.1 dB and OUTN by 1.0 dB, because OUTP is driven from R1 (165 ohm) and
-OUTN from R2. The imbalance moves by −2.1 dB and the phase by −11 degrees,
-which breaks the imbalance limit, and with the same loss at ss_hot the gain
-there would fall near 11.8 dB. A rebalanced core (lower R1 with a wider M1, and a
-new Cbal) would be a new revision of the drawn balun_core, outside this
-revision. The other levers were tried and are recorded. Three comparator
-sizings brought its share to 0.37 mV sigma (section 5.1), and three attempts at
-the detector conversion (smaller bleed, four times W/L, larger hold) moved it
-by at most 0.023, because the detector already works in weak inversion
-(section 5.2). The best figures are 29 of 30 samples for detect_pass_mismatch
-and 27 of 30 for detect_low_mismatch, from the sign-off run. The rows stay in
-``signoff/pending`` as out of reach in this revision.
+detect_pass_mismatch and detect_low_mismatch fail in 1 and 3 of 30 samples
+(section 7.2). This section first judged them out of reach from a larger
+detector pair on the same divider with the balun unchanged, which moved the
+imbalance by -2.1 dB. That left out a divider solved again for each detector,
+a balun whose phase is held for the extra load, and other dividers. Section 9
+weighs all of them with one figure of merit and five recorded attempts. The
+drawn detector channel turns out to sit at the optimum of that figure for its
+tap load, so the rows are out of reach in this architecture: the 3.3 sigma of
+the target needs a rectifier pair near 90 um2 and about 470 fF of tap, which
+the gain at the worst crossing does not allow.
 
 8.6 CPU time
 ------------
@@ -1734,3 +1721,224 @@ specification rows of signoff/orgbal.toml took 1504 s and its three faults
 detect_low_mismatch open, and SIGNOFF PASS for orgbal_core.
 ``python3 -m orgbal.datasheet`` run on that CI run's folders wrote the
 committed datasheet and plots again without a change.
+
+9 Margin revision
+=================
+
+The self-test decides by the difference that a 1.5 dB step makes at the
+comparator, and it fails a part when the offset of the detector pair and the
+comparator is larger than that difference. This section weighs every lever
+on that margin against the load that the self-test puts on the balun
+outputs, records each attempt, and gives the figures of the revision. Hand-run
+figures come from short decks run outside the project with the kit's models,
+``ngbehavior=hsa`` and one thread, and are not kept. Figures named after a
+``signoff sim`` command come from that command, with balun_core and
+bias_mirror extracted and the self-test blocks as schematics.
+
+9.1 Figure of merit
+-------------------
+
+The deciding voltage of a 1.5 dB step is
+
+    Δ = c(r·A) · r · A · (1 − 0.841)
+
+where A is the tap amplitude, r the through ratio of the divider and c the
+conversion of the detector at its gate amplitude. The offset sigma is
+
+    σ² = (4.75 mV·um)² / (W·L) + σ_bleed² + σ_comparator²
+
+because the kit gives each nfet_01v8 a Vt sigma of 3.356 mV·um/sqrt(W·L) and
+the rectifiers pass 0.99 of their Vt difference to the comparator input. The
+detector's gate side Cg grows with W·L (about 3.9 fF/um2 with the load trim,
+plus 26 fF of wiring, trim and Cb branch). With the divider of cap_div the
+tap load is
+
+    L = r·Cg + 0.159·r²·Cg/(1 − r) + Cw
+
+where the second term is Ccomp, which holds the load equal in the
+attenuated state, and Cw the wiring on the tap (12 fF). At a fixed tap load
+the figure Δ/σ follows r·c(r·A)/sqrt(r + 0.159·r²/(1 − r)), which varies by
+less than 5% from r = 0.7 to 0.8 and falls on either side. The drawn
+revision (r = 0.767) sits at that optimum, so at a fixed load neither a
+larger nor a smaller detector raises the margin, and only a larger load or a
+lower offset share outside the rectifiers can.
+
+The table gives the figure for the drawn revision and each way of spending
+more load. The least decision is the smallest of the four decisions that set
+the margin of the 0 dB and ±3 dB pairs at tt (decide2_mv of the -3 dB pair in
+every case). It is the drawn revision's figure from the det bench
+(``signoff sim signoff/orgbal.toml det --corner tt``), scaled by r and by the
+conversion's rise with amplitude (c grows as A to the power 0.78 near 50 mV,
+section 9.2). Sigma is the kit formula for the rectifier pair with 0.25 mV
+for the bleed sinks (0.14 mV for the larger sink of the 25 um2 case) and
+0.37 mV for the comparator (section 9.3). The rectifier area of the larger
+taps is what the extra load buys at r = 0.767. The gains are from an ac deck
+on the extracted core with the extra tap capacitance on both outputs and twice
+as much again on OUTN to keep the phase (hand-run through ``signoff sim``
+with a configuration of the two corners), at 2.7 and 3.8 GHz.
+
+========================  =======  ======  =======  ========  =======  ==============  ==============
+Case                      L (fF)   r       WL       Least Δ   Δ/σ      ss_hot (dB)     ff, 85 C,
+                                           (um2)    (mV)               2.7, 3.8 GHz    1.62 V, low
+========================  =======  ======  =======  ========  =======  ==============  ==============
+Drawn revision            152.7    0.767   20       2.34      1.90     13.81, 12.61    12.91, 11.76
+Same load, 25 um2         152.7    0.696   25       1.96      1.78     as drawn        as drawn
+Same load, 12.5 um2       152.7    0.85    12.5     2.80      1.84     as drawn        as drawn
+Through switch (9.4)      155      0.78    20       2.41      1.95     as drawn        as drawn
+Tap +25 fF                178      0.767   25.5     2.34      2.10     13.55, 12.21    12.66, 11.38
+Tap +50 fF                203      0.767   31       2.34      2.28     13.29, 11.82    12.41, 11.00
+Tap +100 fF               253      0.767   42       2.34      2.57     12.73, 11.04    11.87, 10.25
+========================  =======  ======  =======  ========  =======  ==============  ==============
+
+Each 25 fF of tap costs 0.25 dB at 2.7 GHz and 0.38 dB at 3.8 GHz, so the
+worst crossing keeps 12.5 dB at 2.7 GHz only up to about 40 fF more, where
+Δ/σ reaches about 2.2, and 3.8 GHz falls further under the 12 dB that the
+other band needs. The 3.3 sigma of the target would need 0.71 mV of sigma at
+the drawn 2.34 mV. With the comparator and the bleed sinks as drawn that is a
+rectifier pair of about 90 um2, and some 470 fF of tap. Within the 160 fF of the tap budget, the levers of the
+divider and the detector are worth a few percent each (sections 9.2 to 9.4),
+and the target is out of reach in this architecture. The offset bench's draw
+of the sign-off run gives 1.41 mV of sigma (section 9.3), on which the drawn
+revision decides by 1.66 sigma.
+
+9.2 Conversion
+--------------
+
+The conversion is the change of the comparator input over the change of the
+gate amplitude for a 1.5 dB step. It was taken with an ideal tone on one
+detector's gate, the bleed bias held at its operating point and the
+comparator as load (hand-run). The table splits the gap to the weak-inversion
+limit I1(x)/I0(x), x = A/(n·UT), into factors, each measured by removing its
+cause alone.
+
+==========================================  =========  =========  ===========  ===========
+Cause                                       tt, 48 mV  tt, 60 mV  ss_hot, 48   ss_hot, 60
+==========================================  =========  =========  ===========  ===========
+Limit with n = 1.4                          0.550      0.633      0.484        0.567
+Step across 1.5 dB against the local slope  0.943      0.951      0.938        0.945
+Slope factor of the kit (1.45, 1.46)        0.975      0.978      0.967        0.971
+Inversion level at 3.3 uA (local n 1.67)    0.870      0.886      0.888        0.899
+Drain and gate capacitance nonlinearity     0.990      0.990      0.989        0.989
+Bleed output conductance                    0.998      0.998      0.998        0.999
+Tone copy on HOLD (5.7 to 6.3%)             0.901      0.907      0.889        0.894
+Result                                      0.392      0.467      0.343        0.413
+==========================================  =========  =========  ===========  ===========
+
+The limit at the kit's slope factor was found by a DC sweep of the rectifier
+at Vbs = 0 (n at about 1 nA). The inversion factor compares the average of
+the kit's DC curve over the tone with the ideal exponential, and the tone copy
+on HOLD was removed by an ideal series resonator from HOLD to VSS. The
+5 kohm and 2 pF low-pass loses nothing at DC. The two large losses are the
+inversion level and the tone copy, about 11% and 10%. At W/L = 80 and 3.3 uA
+the kit's rectifier sits in moderate inversion, because its local slope rises
+to 1.67 near the operating point. Four times the width at the same current
+gives 0.547 at 60 mV, and L = 0.15 um gives 0.601, but the first loads the
+gate four times and the second raises the kit's Vt sigma 1.42 times and the
+detector output by 0.09 V, which leaves the comparator no headroom at
+ss_cold. A low-threshold rectifier (n = 1.37) converts 0.540 with a Vt sigma
+1.6 times as large. A 1.4 pF hold brings back about a third of the tone copy
+(0.471 against 0.465 at 60 mV with the drawn device) and slows the settling by
+about 13 ns.
+
+9.3 Offset
+----------
+
+The offset was split with a 10 mV source in series with each device's gate in
+a copy of the offset bench, times the kit's Vt sigma of that device (hand-run
+at tt).
+
+===========================  ===================  ==================  ============
+Source                       Offset per 10 mV     Vt sigma (device)   Pair share
+===========================  ===================  ==================  ============
+Rectifiers, W 40, L 0.5      9.90 mV              0.82 mV             1.15 mV
+Bleed sinks, w 4, l 10       3.21 mV              0.55 mV             0.25 mV
+Load trim                    0.014 mV             2.4 mV              0.005 mV
+Gate bias (VBD, Rb)          9.90 mV              common              0
+Comparator                                                            0.37 mV
+Total                                                                 1.23 mV
+===========================  ===================  ==================  ============
+
+The gate bias adds nothing, because no DC current flows in the bias
+resistors and VBD is common to both detectors, and the MIM capacitors add
+under 0.01 mV. The offset bench gives 1.41 mV of sigma and 0.36 mV for the
+comparator alone (``signoff sim signoff/orgbal.toml offset --corner tt
+--samples 30``, the draw of the sign-off run) against 1.23 mV from the split.
+Thirty samples fix a sigma to about 13%, and a hand-run of 30 rectifier pairs
+of 20 um2 gave 1.48 mV against the kit formula's 1.16 mV, so the draw of the
+sign-off run lies on the high side. The rectifiers are 87% of the variance, so a bleed sink of
+2.8 times the area (0.14 mV) and a comparator of twice the area (0.26 mV)
+together lower sigma by 2%.
+
+9.4 Attempts
+------------
+
+Each lever was tried as a recorded attempt. The figures are at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Attempt
+     - Figures
+     - Result
+   * - 1: through switch behind a DC block. The tap feeds a DC block into a
+       node at VSS, Ca is shorted by an nfet in the through state, a second
+       DC block feeds the gate, and Cb is switched at the VSS node. Ca and Cb
+       are sized so that the node sees one capacitance in both states, which
+       holds the load with no Ccomp.
+     - A switch at VBD is out of reach: an nfet with its body on its source
+       gives 282 ohm at tt and 5.6 kohm at ss_cold for 10 um (low threshold,
+       Vgs = VDD − VBD), a low-threshold pfet 1.0 to 1.25 kohm. At VSS a
+       standard nfet gives 1.06 kohm·um at ss_hot. Solved for equal loads and
+       the 0.841 step over the two DC blocks and the switch width (12 cases,
+       hand-run): r = 0.64 at 113 fF to 0.80 at 163 fF, r²·Cg/L between 0.39
+       and 0.46 against 0.43 for the drawn divider.
+     - No gain. The second DC block, the switch channel (1.3 fF/um) and the
+       bottom plates of the large capacitors (12.4 aF/um2 of metal3) take
+       what Ccomp took.
+   * - 2: rectifier of 25 um2 (W 50, L 0.5), 1.4 pF hold, bleed sink w 7.5
+       l 15, load trim w 3.5, divider solved again for 152.7 fF
+     - Gate side 128 fF in both modes, r = 0.696 (hand-run). On the drawn
+       divider: decide2_mv 2.43 at 0 dB and 2.31 at -3 dB, offset 1.22 mV
+       sigma over 30 samples (``signoff sim ... det`` and ``offset`` on the
+       variant)
+     - No gain: Δ/σ 1.78 by the split against 1.90 drawn
+   * - 3: 1.4 pF hold and bleed sink w 7.5 l 15 on the drawn rectifier,
+       divider solved again (Ca 13.3, Cb 6.98, Ccomp 4.95 um)
+     - r = 0.754. decide1_mv and decide2_mv -2.85 and 3.09 at 0 dB, -2.12 at
+       -3 dB, mv_per_db 1.98 (tt) and 1.56 (ss_hot); settling 252 and
+       162 ns; offset 1.35 mV sigma (``signoff sim signoff/orgbal.toml det
+       --corner tt,ss_hot`` and ``offset --samples 30`` on the variant)
+     - No gain. The 0 dB pair gains 4%, the -3 dB pair loses 10%
+   * - 4: larger tap with Cbal raised to hold the phase
+     - Table of section 9.1
+     - Δ/σ 2.1 at the 12.5 dB of the worst crossing, 3.8 GHz at 11.15 dB
+   * - 5: conversion levers on the rectifier (hold, bleed, W and L, low
+       threshold, hand-run)
+     - Section 9.2: at most +1.3% within the gate budget
+     - No gain within the gate budget
+
+9.5 Choice
+----------
+
+The drawn revision is kept. Every lever inside the 160 fF tap budget moves
+the least Δ/σ by less than 5%, and the target needs 70% more. detect_pass_mismatch
+and detect_low_mismatch stay in ``signoff/pending`` with the best figure of
+the sign-off run. A margin of 3.3 sigma needs a change of the architecture,
+which the plan must first be reviewed for. Two ways were sized by hand.
+
+- Offset storage. With both detector gates muted, the pedestal difference of
+  the pair is the offset alone, because the rectifiers' Vt mismatch adds to
+  HOLD whatever the amplitude. Series capacitors at the comparator inputs,
+  reset to one level in a mute step at the start of Settle A, store it, and
+  leave the comparator's 0.37 mV. The mute needs a low-resistance shunt on a
+  node at VSS, which the divider of attempt 1 provides. The 0.1 mute ratio
+  leaves a shift of the window edges under 0.05 dB. Δ/σ would be near 5.
+- Gain ahead of the detectors. A common-source stage of gain 3 per path
+  raises the gate amplitude and the conversion (near 0.8), and its gain
+  mismatch of about 1% gives 0.1 dB against the 1.5 dB window.
+
+9.6 Figures of the revision
+---------------------------
+
+@FIGURES@

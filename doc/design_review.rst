@@ -334,3 +334,147 @@ against the plan's failing cases instead.
        with the choke's loss in series and in parallel.
      - Row nf at every corner, rows imbalance_parallel_choke and
        phase_parallel_choke, and the noise split in the design notes.
+
+6 Review of the drawn revision
+==============================
+
+The drawn revision was measured with cases that CI never runs: independent RF
+decks on the extracted core at the four corners and the crossings, other
+draws of the det and system benches, baluns with R1 moved through the
+self-test, and the upper band. The table keeps each finding with the run that
+now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - TR-1
+     - The self-test decides by 2.3 to 2.9 mV against 0.94 to 1.2 mV of
+       offset sigma, so one to three samples of 30 fail about half the
+       time, and the whole circuit at ss_hot bins good parts LOW on other
+       draws.
+     - high
+     - Not fixed. The figure of merit puts the drawn detector channel at
+       its optimum for its tap load, and every lever inside the 160 fF tap
+       budget moves the least decision over sigma by under 5% (design notes,
+       section 9). 3.3 sigma needs offset storage or gain ahead of the
+       detectors, a change of the architecture for the next review.
+     - Rows detect_pass_mismatch and detect_low_mismatch (30 samples, in
+       ``signoff/pending``), system_pass_mismatch at tt and ss_hot, mv_per_db
+       of the det bench.
+   * - TR-2
+     - The earlier out-of-reach analysis scaled the detector on one divider
+       with the balun unchanged.
+     - high
+     - Figure of merit over tap load, through ratio and rectifier area, with
+       the phase held by Cbal for every load, and five recorded attempts
+       (through switch, larger rectifier, larger hold and bleed sink, larger
+       tap, conversion levers).
+     - Design notes, sections 9.1 to 9.4.
+   * - TR-3
+     - The kit's MOS models have no gate resistance, so the noise figure
+       leaves out the gate fingers.
+     - medium
+     - Gate resistance from the drawn fingers, contacts and straps
+       (``python3 -m orgbal.gateres``), and its noise share from copies of
+       the noise bench: +0.91 dB at tt and +0.68 dB at ss_hot, almost all
+       from M2. The datasheet states it as an estimate.
+     - tests/test_gateres.py; design notes, section 6.8; datasheet,
+       section 4.
+   * - TR-4
+     - measure.py imported iip3.py and stab.py, which imported it, and
+       handcheck.py and tracking.py did the same.
+     - medium
+     - orgbal/readout.py (wrdata reader, port checks, figure printing) and
+       orgbal/corners.py (corner lists and model files) sit below both
+       pairs, and imports run one way.
+     - The test suite, unchanged.
+   * - TR-5
+     - The supply current is 13.7 mA at ff_cold, and the datasheet gave it
+       at tt only.
+     - medium
+     - The datasheet gives it at every corner from the idd record runs,
+       marked informative.
+     - ``make datasheet-runs``; tests/test_datasheet.py.
+   * - TR-6
+     - More tap load lowers OUTP's pole, and the upper band already has the
+       least gain there.
+     - medium
+     - A larger tap is weighed last and with its gain at 3.8 GHz.
+     - Design notes, section 9.1.
+   * - TR-7
+     - On one draw of 16 mismatch samples at ss_hot, 3 whole-circuit runs
+       stopped with "timestep too small" at 962.5 ns, a clock edge after
+       done, so a row on that draw fails whatever the circuit does.
+     - medium
+     - After done every step was the 20 ps maximum, and the clock's
+       100 ps edges and 6.15 ns flats are whole multiples of it, so the grid
+       met a clock breakpoint 2.5e-20 s short and ngspice never converged on
+       that sliver step. The system and det benches take a 19 ps maximum
+       step, which divides neither (design notes, section 2.8).
+     - ``signoff sim signoff/orgbal.toml system`` with ``--seed 2`` and
+       ``--seed 3`` at ss_hot and ``--seed 4`` at tt, every run complete;
+       sample 1 of the sign-off draw at ss_hot, which stalled with 20 ps;
+       system_pass_mismatch at tt and ss_hot.
+
+7 Review of the plan revised after the drawn revision
+=====================================================
+
+The revised plan was read against the specification and worked through by
+hand. The table keeps each fault with the work that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - PR-1
+     - OUTP's pole near 3.9 GHz carries about 245 fF, 152 fF of it the tap,
+       so 100 fF more tap takes the worst crossing from 12.9 to about
+       11.8 dB at 2.7 GHz.
+     - high
+     - The tap stays at 152.7 fF. The gain of every larger tap was taken on
+       the extracted core: 11.87 dB at 2.7 GHz and 10.25 dB at 3.8 GHz with
+       100 fF more at the worst crossing.
+     - Design notes, section 9.1; rows gain and main; doc/crossings.rst.
+   * - PR-2
+     - One core for both bands was the first choice while its own figures
+       gave 11.76 dB at 3.8 GHz at the worst crossing.
+     - high
+     - Left to the work on the 3.5 GHz band, whose analysis of the upper-band
+       gain decides between one core, a band pin and a second core.
+     - That work's configuration and crossings record.
+   * - PR-3
+     - A switch across Ca at VBD has about 0.1 V of overdrive at ss_cold and
+       1.62 V, and its junctions change bias with DET_EN.
+     - medium
+     - Confirmed: 5.6 kohm for a 10 um low-threshold nfet at ss_cold. The
+       through switch was tried at a node at VSS instead, where its
+       junctions and channel are biased the same in every mode, and gave no
+       gain (design notes, section 9.4).
+     - Design notes, section 9.4.
+   * - PR-4
+     - With a power-down input the self-test could decide on a core that has
+       not woken.
+     - medium
+     - Left to the work on the power-down mode, which adds EN to
+       orgbal_seq with a counted wake time.
+     - That work's whole-circuit run with EN and test_en rising together,
+       and its sequencer test with EN low.
+   * - PR-5
+     - Repeating the long transients at four corners in new configurations
+       would overrun the 30 minutes of CI.
+     - medium
+     - New configurations run their transients at tt and ss_hot only, and
+       each is timed before it lands. Here system_pass_mismatch adds 8
+       samples at ss_hot.
+     - The CI time in the design notes, section 9.6.

@@ -104,10 +104,13 @@ the taps moves by 0.035 dB at most when test mode starts. The stretch noise
 figure is met at tt (3.46 dB against 4.5 dB). Every crossing of the corners
 meets every row (doc/crossings.rst, from `make crossings`).
 
-Two det mismatch rows fail: the 1.5 dB steps sit 2.5 to 2.9 mV from zero against
-a 1.2 mV sigma of the detector pair, and three samples of 30 fall over (design
-notes, section 7.2). They stand in `signoff/pending` with the other open
-items, so `signoff run signoff/orgbal.toml` ends `SIGNOFF OPEN`. `signoff run
+Two det mismatch rows fail. The weakest decision at tt is 2.34 mV (the -3 dB
+pair) against 1.41 mV of offset sigma on the sign-off draw, so one to three
+samples of 30 fall over. The drawn detector channel sits at the optimum of
+decision over sigma for its tap load, and the target of 3.3 sigma is out of
+reach in this architecture (design notes, section 9, with the figure of merit
+and five recorded attempts). The rows stand in `signoff/pending` with the
+other open items, so `signoff run signoff/orgbal.toml` ends `SIGNOFF OPEN`. `signoff run
 signoff/orgbal_core.toml` ends `SIGNOFF PASS`: DRC (KLayout and Magic) and LVS
 are clean for both blocks, core_gain is met at every corner, and the layout
 fault is caught by LVS.
@@ -119,7 +122,7 @@ Two commands are needed, each from the project's root:
 | Purpose | Command |
 |---|---|
 | Main job: build, then sign off every configuration in signoff/ | `python3 -m pip install -r requirements.txt && make build && make signoff` |
-| Tests: measurement, model fit, flow figures, hand equations, stability, crossings record, the sequencer testbench and its reset test | `make test` |
+| Tests: measurement, model fit, flow figures, hand equations, gate resistance, stability, crossings record, datasheet tables, the sequencer testbench and its reset test | `make test` |
 
 `.ci/run` installs the packages, runs both and prints `signoff/pending`.
 
@@ -207,7 +210,7 @@ layout` writes their GDS under build/layout. The pictures below are written by
 | model/ | the Verilog-A model of the balun |
 | flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
 | benches/ | ngspice decks named as the specification rows name them, and the application fixtures |
-| orgbal/ | hand equations, sizing, tracking, crossings, operating-point table generator, the measurement code, the model fit, the seq and flow figures and the datasheet generator |
+| orgbal/ | hand equations, sizing, tracking, crossings, operating-point table generator, the measurement code and its wrdata reader, the corner list, the model fit, the gate resistance estimate, the seq and flow figures and the datasheet generator |
 | tests/ | tests of the measurement, the hand equations and the crossings record, test cases, and the planted faults |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | doc/ | datasheet and its template, design review, design notes, crossings record, plots and layout pictures |
