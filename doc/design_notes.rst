@@ -1798,8 +1798,8 @@ the drawn 2.34 mV. With the comparator and the bleed sinks as drawn that is a
 rectifier pair of about 90 um2, and some 470 fF of tap. Within the 160 fF of the tap budget, the levers of the
 divider and the detector are worth a few percent each (sections 9.2 to 9.4),
 and the target is out of reach in this architecture. The offset bench's draw
-of the sign-off run gives 1.41 mV of sigma (section 9.3), on which the drawn
-revision decides by 1.66 sigma.
+of the sign-off run gives 1.36 mV of sigma (section 9.3), on which the drawn
+revision decides by 1.72 sigma.
 
 9.2 Conversion
 --------------
@@ -1860,14 +1860,14 @@ Total                                                                 1.23 mV
 
 The gate bias adds nothing, because no DC current flows in the bias
 resistors and VBD is common to both detectors, and the MIM capacitors add
-under 0.01 mV. The offset bench gives 1.41 mV of sigma and 0.36 mV for the
+under 0.01 mV. The offset bench gives 1.36 mV of sigma and 0.38 mV for the
 comparator alone (``signoff sim signoff/orgbal.toml offset --corner tt
 --samples 30``, the draw of the sign-off run) against 1.23 mV from the split.
 Thirty samples fix a sigma to about 13%, and a hand-run of 30 rectifier pairs
-of 20 um2 gave 1.48 mV against the kit formula's 1.16 mV, so the draw of the
-sign-off run lies on the high side. The rectifiers are 87% of the variance, so a bleed sink of
-2.8 times the area (0.14 mV) and a comparator of twice the area (0.26 mV)
-together lower sigma by 2%.
+of 20 um2 gave 1.48 mV against the kit formula's 1.16 mV, so both draws lie
+within that spread of the split. The rectifiers are 87% of the variance, so a
+bleed sink of 2.8 times the area (0.14 mV) and a comparator of twice the area
+(0.26 mV) together lower sigma by 2%.
 
 9.4 Attempts
 ------------

@@ -105,7 +105,7 @@ figure is met at tt (3.46 dB against 4.5 dB). Every crossing of the corners
 meets every row (doc/crossings.rst, from `make crossings`).
 
 Two det mismatch rows fail. The weakest decision at tt is 2.34 mV (the -3 dB
-pair) against 1.41 mV of offset sigma on the sign-off draw, so one to three
+pair) against 1.36 mV of offset sigma on the sign-off draw, so one to three
 samples of 30 fall over. The drawn detector channel sits at the optimum of
 decision over sigma for its tap load, and the target of 3.3 sigma is out of
 reach in this architecture (design notes, section 9, with the figure of merit
