@@ -1758,7 +1758,7 @@ tap load is
 where the second term is Ccomp, which holds the load equal in the
 attenuated state, and Cw the wiring on the tap (12 fF). At a fixed tap load
 the figure Δ/σ follows r·c(r·A)/sqrt(r + 0.159·r²/(1 − r)), which varies by
-less than 5% from r = 0.7 to 0.8 and falls on either side. The drawn
+less than 5% from r = 0.7 to 0.85 and falls on either side. The drawn
 revision (r = 0.767) sits at that optimum, so at a fixed load neither a
 larger nor a smaller detector raises the margin, and only a larger load or a
 lower offset share outside the rectifiers can.
@@ -1795,9 +1795,10 @@ worst crossing keeps 12.5 dB at 2.7 GHz only up to about 40 fF more, where
 Δ/σ reaches about 2.2, and 3.8 GHz falls further under the 12 dB that the
 other band needs. The 3.3 sigma of the target would need 0.71 mV of sigma at
 the drawn 2.34 mV. With the comparator and the bleed sinks as drawn that is a
-rectifier pair of about 90 um2, and some 470 fF of tap. Within the 160 fF of the tap budget, the levers of the
-divider and the detector are worth a few percent each (sections 9.2 to 9.4),
-and the target is out of reach in this architecture. The offset bench's draw
+rectifier pair of about 90 um2, and some 470 fF of tap. Within the 160 fF of
+the tap budget, the levers of the divider and the detector are worth a few
+percent each (sections 9.2 to 9.4), and the target is out of reach in this
+architecture. The offset bench's draw
 of the sign-off run gives 1.36 mV of sigma (section 9.3), on which the drawn
 revision decides by 1.72 sigma.
 
@@ -1932,13 +1933,77 @@ which the plan must first be reviewed for. Two ways were sized by hand.
   HOLD whatever the amplitude. Series capacitors at the comparator inputs,
   reset to one level in a mute step at the start of Settle A, store it, and
   leave the comparator's 0.37 mV. The mute needs a low-resistance shunt on a
-  node at VSS, which the divider of attempt 1 provides. The 0.1 mute ratio
-  leaves a shift of the window edges under 0.05 dB. Δ/σ would be near 5.
+  node at VSS, which the divider of attempt 1 provides. A mute ratio of 0.1
+  leaves a shift of the window edges under 0.05 dB. With 10 pF series
+  capacitors against about 3 pF of comparator input, the decision reaches
+  the comparator at 0.77 of its size, and the least Δ/σ at tt would be about
+  4.7.
 - Gain ahead of the detectors. A common-source stage of gain 3 per path
-  raises the gate amplitude and the conversion (near 0.8), and its gain
-  mismatch of about 1% gives 0.1 dB against the 1.5 dB window.
+  raises the gate amplitude and the conversion (near 0.8), and a gain
+  mismatch of 1% between the paths is 0.09 dB against the 1.5 dB window. It
+  loads each tap with its own input and draws current in test mode.
 
 9.6 Figures of the revision
 ---------------------------
 
-@FIGURES@
+The circuits of the drawn revision are kept, so every figure below is of the
+drawn revision with the benches of this revision (a 19 ps maximum step in the
+det and system benches, section 2.8). The det bench (``signoff sim
+signoff/orgbal.toml det --corner tt,ss_hot,ss_cold,ff_cold --samples 0``)
+gives the decisions that set the margin of each pair, the deciding voltage per
+dB at the window edges (mv_per_db at the 0 dB pair), and the worst settling
+after DET_EN and after the attenuator change over the three pairs.
+
+=========  ============  ==========  ==========  ========  =========  ==============  =========
+Corner     0 dB (mV)     +3 dB (mV)  -3 dB (mV)  mV/dB     Least      Settling (ns)   Kick
+                                                           (mV)                       (mV)
+=========  ============  ==========  ==========  ========  =========  ==============  =========
+tt         -2.75, 2.94   4.51        -2.34       1.90      2.34       285, 182        0.34
+ss_hot     -2.00, 2.46   4.31        -1.99       1.49      1.99       255, 186        0.27
+ss_cold    -3.57, 3.29   4.76        -2.96       2.29      2.96       312, 192        0.51
+ff_cold    -2.66, 3.44   5.41        -2.36       2.03      2.36       263, 161        0.37
+=========  ============  ==========  ==========  ========  =========  ==============  =========
+
+Every pair returns its code at every corner, and the settling stays inside
+the 362 ns after DET_EN and the 212 ns after the attenuator change. The offset
+bench gives 1.36 mV of sigma over its 30 samples at tt with a mean of
+0.19 mV, 4.1 mV at 3 sigma against the 6 mV limit, of which the comparator
+alone gives 0.38 mV of sigma (section 9.3).
+
+The whole circuit at -20 dBm (system bench, sign-off run of ``.ci/run`` on a
+clean clone) returns PASS at every corner and in all 16 samples of
+system_pass_mismatch. The table gives the two decisions and the tap ratio in
+normal mode and its shift when test mode starts.
+
+=========  =============  =============  ======================  ==============
+Corner     Decide 1 (mV)  Decide 2 (mV)  Tap ratio, normal (dB)  Shift (dB)
+=========  =============  =============  ======================  ==============
+tt         -5.29          +4.19          -0.17                   +0.016
+ss_hot     -3.35          +2.74          -0.13                   +0.018
+ss_cold    -6.51          +5.60          -0.11                   -0.008
+ff_cold    -4.62          +5.50          +0.09                   +0.035
+=========  =============  =============  ======================  ==============
+
+The least decision over the corners is 2.74 mV at ss_hot, against the 4 mV
+target. Under mismatch the least decisions are 2.46 mV at tt (sample 1,
+Decide 1) and 0.58 mV at ss_hot (sample 1, Decide 1, tap ratio -0.07 dB).
+Decide 1 at ss_hot is -3.35 mV without mismatch, so the offset of that sample
+takes it within 0.6 mV of HIGH. That is TR-1 on the sign-off draw, and it
+stays open with the det mismatch rows.
+
+9.7 CPU time
+------------
+
+The whole CI run (``.ci/run`` on a clean clone of main, empty HOME, 8 cores)
+took 89 minutes (5341 s), of which the specification rows of
+signoff/orgbal.toml took 5257 s. It ended SIGNOFF OPEN for orgbal, with only
+detect_pass_mismatch and detect_low_mismatch open, and SIGNOFF PASS for
+orgbal_core. The drawn revision's run took 26 minutes with the same benches
+but for the 8 system samples at ss_hot and the 19 ps step. On this machine a
+det run took 240 to 290 s with eight in parallel (the same deck with 19 ps
+and 20 ps took 251 s and 238 s of user time, run side by side with CI), against
+73 s of CPU measured for the drawn revision, and a system run about 9 minutes.
+The det bench's 102 runs took about 60 minutes of the 89. The 19 ps step costs
+5% and the ss_hot samples of system_pass_mismatch about 8 minutes, so most of
+the rise comes from the machine, and CI misses the 30 minutes that it aims at
+(``signoff/pending``, ci_time).

@@ -59,16 +59,21 @@ so they read slightly better than a schematic with Cw.
 | Phase error, signed worst (deg) | within 10 | -0.25 / 1.96 | -1.01 / 1.40 | 0.87 / 3.25 | -1.17 / 0.44 |
 | S11, greatest over the band (dB) | at most -7 | -15.7 / -18.1 | -16.4 / -20.1 | -15.5 / -17.9 | -11.5 / -12.1 |
 | Noise figure at 2.5 GHz (dB) | at most 6 | 3.46 / 3.40 | 4.39 / 4.28 | 2.88 / 2.81 | 2.89 / 2.89 |
-| Supply current, normal mode (mA) | at most 13 | 11.12 / 11.13 | row at tt only | row at tt only | row at tt only |
+| Supply current, normal mode (mA) | at most 13, tt only | 11.12 / 11.13 | (10.32 / 10.44) | (9.41 / 9.57) | (13.73 / 13.54) |
 | Stability, least mu from 0.1 to 20 GHz | at least 1 | 1.22 / 1.33 | 1.24 / 1.38 | 1.21 / 1.32 | 1.25 / 1.34 |
 | Offset, detector pair and comparator (mV) | within 6 | -0.01 / 0.00 | 0.00 / 0.00 | 0.01 / 0.02 | -0.01 / -0.01 |
 | det code at 0, +3 and -3 dB | 1, 2, 3 | 1, 2, 3 / 1, 2, 3 | 1, 2, 3 / 1, 2, 3 | 1, 2, 3 / 1, 2, 3 | 1, 2, 3 / 1, 2, 3 |
+| det deciding voltage per dB at the window edges (mV/dB) | target 3.5 (tt), 3.0 (ss_hot) | 1.90 / 1.90 | 1.49 / 1.49 | 2.29 / 2.29 | 2.03 / 2.03 |
 | Whole circuit self-test at -20 dBm (code) | 1 (PASS) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
 | Whole circuit gain of the fundamental at -30 dBm (dB) | at least 12 | 15.48 / 15.84 | 14.01 / 14.40 | 15.86 / 16.33 | 17.12 / 17.35 |
 | Imbalance with the choke loss in parallel (dB) | within 1.5 | 0.04 / 0.23 | 0.07 / 0.25 | 0.10 / 0.37 | 0.43 / 0.52 |
 | Phase error with the choke loss in parallel (deg) | within 10 | -0.20 / 2.00 | -0.96 / 1.44 | 0.95 / 3.32 | -1.13 / 0.48 |
 | Core alone, gain (dB), `signoff run signoff/orgbal_core.toml` | at least 12 | 15.25 | 13.81 | 15.59 | 16.96 |
 | Model gain less the transistors' at 2.5 GHz (dB) | within 0.5 | -0.03 / -0.04 | -0.03 / -0.03 | -0.03 / -0.03 | -0.07 / -0.08 |
+
+The supply current outside tt is informative, in parentheses, from the idd
+record runs of `make datasheet-runs`, because its row holds at tt only. The
+deciding voltage per dB is mv_per_db of the det bench at the 0 dB pair.
 
 The model row comes from the model bench (`python3 -m orgbal.model bench`),
 which fits the Verilog-A model to the blocks' AC runs at each corner and
@@ -81,28 +86,31 @@ violations, +6.26 ns of setup slack (slow corner) and +0.16 ns of hold slack
 The two-tone IIP3 of the extracted core at tt is +9.21 dBm (stretch row, at
 least -5 dBm), from `make iip3`, which runs the iip3 bench of the sign-off.
 
-The mismatch rows run at tt with 30 fixed-seed samples (8 for the whole
-circuit). The table gives each over its samples.
+The mismatch rows run at tt with 30 fixed-seed samples, and the whole
+circuit at tt and ss_hot with 8 each. The table gives each over its samples.
 
 | Row | Limit | Extracted core (sign-off run) | Schematic |
 |---|---|---|---|
 | Imbalance under mismatch (dB) | within 1.5 | -0.60 to +0.49 | -0.38 to +0.73 |
 | Phase error under mismatch (deg) | within 10 | -1.11 to +1.26 | +1.26 to +2.52 |
-| Offset at 3 sigma (mV) | within 6 | 4.28 | 3.98 |
+| Offset at 3 sigma (mV) | within 6 | -3.89 to +4.28 | -3.84 to +3.98 |
 | det at 0 dB, PASS in every sample | 1 | 29 of 30 (sample 9 HIGH) | not run |
 | det at +3 dB, HIGH in every sample | 2 | 30 of 30 | not run |
 | det at -3 dB, LOW in every sample | 3 | 27 of 30 (samples 9, 24, 30 PASS) | not run |
-| Whole circuit PASS in every sample (project row) | 1 | 8 of 8 | not run |
+| Whole circuit PASS in every sample, tt and ss_hot (project row) | 1 | 16 of 16 | not run |
 
 The schematic mismatch figures come from `signoff sim signoff/orgbal.toml ac
 offset --schematic --samples 30 --corner tt`. The det rows were not rerun on the
 schematic at this revision, because their only drawn block, bias_mirror,
 sets common bias alone. In the whole circuit at -20 dBm the least deciding
-voltage at the comparator is 2.73 mV (ss_hot, Decide 2) and at least 4.17 mV at
-the other corners, against 1.3 mV on the first landing. The OUTP to OUTN ratio at
+voltage at the comparator is 2.74 mV (ss_hot, Decide 2) and at least 4.19 mV at
+the other corners. Under mismatch it falls to 0.58 mV in sample 1 at ss_hot,
+which still returns PASS. The OUTP to OUTN ratio at
 the taps moves by 0.035 dB at most when test mode starts. The stretch noise
-figure is met at tt (3.46 dB against 4.5 dB). Every crossing of the corners
-meets every row (doc/crossings.rst, from `make crossings`).
+figure is met at tt (3.46 dB against 4.5 dB). With the estimated resistance of
+the drawn gate fingers, which the kit's models leave out, it is 4.37 dB at tt
+and 5.07 dB at ss_hot (design notes, section 6.8). Every crossing of the
+corners meets every row (doc/crossings.rst, from `make crossings`).
 
 Two det mismatch rows fail. The weakest decision at tt is 2.34 mV (the -3 dB
 pair) against 1.36 mV of offset sigma on the sign-off draw, so one to three
