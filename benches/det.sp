@@ -67,8 +67,9 @@ XbufV0  VERDICT0 0 0 VDD VDD V0_OUT   sky130_fd_sc_hd__buf_2
 set num_threads=1
 save v(xst.cmp_inp) v(xst.cmp_inn) v(xst.gclk) v(det_buf) v(att_a) v(att_b)
 +    v(done_out) v(v1_out) v(v0_out) v(tapa) v(tapb) v(vdd)
-* The maximum step of 19 ps must not divide the clock's 100 ps edges and
-* 6.15 ns flats, as in the system bench.
+* Gear integration: the trapezoidal rule stalls at a clock edge near 481 ns
+* with the co-simulated sequencer. The maximum step of 19 ps must not divide
+* the clock's 100 ps edges and 6.15 ns flats, as in the system bench.
 option method=gear
 tran 20p 1u 0 19p
 

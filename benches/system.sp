@@ -52,9 +52,11 @@ XV0B   VERDICT0 0 0 VDD VDD VERDICT0_BUF sky130_fd_sc_hd__buf_1
 .control
 save v(done_buf) v(verdict1_buf) v(verdict0_buf) v(outp) v(outn) v(det_en) v(cmp_en)
 +    v(xdut.xtest.cmp_inp) v(xdut.xtest.cmp_inn) v(xdut.xtest.gclk)
-* The maximum step of 19 ps must not divide the clock's 100 ps edges and
-* 6.15 ns flats. With 20 ps the quiet steps after done met a clock breakpoint
-* a few 1e-20 s short, and ngspice never converged on that sliver step.
+* Gear integration: the trapezoidal rule stalls at a clock edge with the
+* co-simulated sequencer. The maximum step of 19 ps must not divide the
+* clock's 100 ps edges and 6.15 ns flats. With 20 ps the quiet steps after
+* done met a clock breakpoint a few 1e-20 s short, and ngspice never
+* converged on that sliver step.
 option method=gear
 tran 20p 1u 0 19p
 

@@ -136,7 +136,7 @@ def complex_values(text):
 
 
 def header(corner):
-    """The kit's tt section, or the model files of one corner of orgbal.tracking."""
+    """The kit's tt section, or the model files of one corner of orgbal.corners."""
     if corner is None:
         return [f".lib {KIT} tt"]
     _, process, _, temperature, passives = corner
