@@ -12,11 +12,12 @@ orgbal det: dividers, detectors, comparator, bias and sequencer
 * Tones
 * ------------------------------------------------------------------------------
 * Source amplitudes allow for the divider that each source impedance forms
-* with the tap load at 2.5 GHz. 200 fF puts both taps within 0.5 mV of 63 mV
-* at tt; the self-test path presents the same load in every state.
+* with the tap load at 2.5 GHz. 110 fF (tap amplifier and quad) puts both taps
+* within 0.5 mV of 63 mV at tt; the tap amplifier presents the same load in
+* every state.
 .param delta_db = 0
 .param tone_b   = 63m
-.param c_tap    = 200f
+.param c_tap    = 110f
 .param loss_a   = {sqrt(1 + pow(2*3.14159265*2.5g*170*c_tap, 2))}
 .param loss_b   = {sqrt(1 + pow(2*3.14159265*2.5g*57*c_tap, 2))}
 
@@ -25,7 +26,7 @@ orgbal det: dividers, detectors, comparator, bias and sequencer
 * ------------------------------------------------------------------------------
 Vsupply VDD      0        {vdd}
 Xiref   VDD      IREF     iref
-Xbias   VDD      0        IREF DET_BUF VG1 VG2 VBD IBLEED bias_mirror
+Xbias   VDD      0        IREF DET_BUF VG1 VG2 VBD IBLEED VTB VCS VCAS bias_mirror
 XbufDet DET_EN   0 0 VDD VDD DET_BUF sky130_fd_sc_hd__buf_2
 * Stands in for the balun M1 gate
 XMvg1   VG1      VG1      0    0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,7 +57,8 @@ XquadB  TAPB     0        quad_load
 * ------------------------------------------------------------------------------
 * Self-test level and sequencer
 * ------------------------------------------------------------------------------
-Xst     VDD 0 TAPA TAPB VBD IBLEED CLK ATT_A ATT_B CMP_EN CMP_OUT orgbal_selftest
+Xst     VDD 0 TAPA TAPB VBD IBLEED VTB VCS VCAS CLK ATT_A ATT_B CMP_EN CMP_OUT
++       orgbal_selftest
 Xseq    VDD 0 CLK RST_N TEST_EN CMP_OUT DET_EN ATT_A ATT_B CMP_EN DONE VERDICT1
 +       VERDICT0 orgbal_seq_cosim_an
 XbufDn  DONE     0 0 VDD VDD DONE_OUT sky130_fd_sc_hd__buf_2
@@ -139,7 +141,13 @@ let out4 = (abs(in_diff - in4) gt band)*(time gt att_sw)*(time lt t4)
 let settle_det_ns = (vecmax(out1*time) - det_on)*1e9
 let settle_att_ns = (vecmax(out4*time) - att_sw)*1e9
 
-print code decide1_mv decide2_mv mv_per_db
+* Comparator input common mode, highest at a firing
+let cm_in = (v(xst.cmp_inp) + v(xst.cmp_inn))/2
+meas tran cm1 find cm_in at=$&t1
+meas tran cm4 find cm_in at=$&t4
+let cm_mv = 1000*max(cm1, cm4)
+
+print code decide1_mv decide2_mv mv_per_db cm_mv
 print ripple_mv kick_mv settle_det_ns settle_att_ns tapa_mv tapb_mv
 .endc
 

@@ -5,6 +5,7 @@ orgbal iip3: two-tone intermodulation of the drawn core
 
 .include ../spice/balun_core.spice
 .include ../spice/bias_mirror.spice
+.include ../spice/tap_amp.spice
 .include ../spice/cap_div.spice
 .include ../spice/peak_det.spice
 .include fixtures/port.spice
@@ -33,14 +34,16 @@ XQUADN OUTN 0    quad_load
 * Drawn blocks, normal mode
 * ------------------------------------------------------------------------------
 XCORE  VDD 0 RFIN OUTP OUTN VG1 VG2 balun_core
-XBIAS  VDD 0 IREF 0 VG1 VG2 VBD IBLEED bias_mirror
+XBIAS  VDD 0 IREF 0 VG1 VG2 VBD IBLEED VTB VCS VCAS bias_mirror
 
 * ------------------------------------------------------------------------------
-* Self-test taps as the next stage, dividers in the through state
+* Self-test taps as the next stage, amplifiers off, dividers in the through state
 * ------------------------------------------------------------------------------
-XDIVA  VDD 0 OUTP GATE_A 0 VBD cap_div
+XAMPA  VDD 0 OUTP DRIVE_A VTB VCS VCAS tap_amp
+XDIVA  VDD 0 DRIVE_A GATE_A 0 VBD cap_div
 XDETA  VDD 0 GATE_A HOLD_A IBLEED peak_det
-XDIVB  VDD 0 OUTN GATE_B 0 VBD cap_div
+XAMPB  VDD 0 OUTN DRIVE_B VTB VCS VCAS tap_amp
+XDIVB  VDD 0 DRIVE_B GATE_B 0 VBD cap_div
 XDETB  VDD 0 GATE_B HOLD_B IBLEED peak_det
 
 * ------------------------------------------------------------------------------

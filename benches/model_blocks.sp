@@ -17,10 +17,12 @@ orgbal model: port admittances of the blocks and their application gain
 .subckt die VDD RFIN OUTP OUTN
 XIREF  VDD  IREF iref
 XCORE  VDD 0 RFIN OUTP OUTN VG1 VG2 balun_core
-XBIAS  VDD 0 IREF 0 VG1 VG2 VBD IBLEED bias_mirror
-XDIVA  VDD 0 OUTP GATE_A 0 VBD cap_div
+XBIAS  VDD 0 IREF 0 VG1 VG2 VBD IBLEED VTB VCS VCAS bias_mirror
+XAMPA  VDD 0 OUTP DRIVE_A VTB VCS VCAS tap_amp
+XDIVA  VDD 0 DRIVE_A GATE_A 0 VBD cap_div
 XDETA  VDD 0 GATE_A HOLD_A IBLEED peak_det
-XDIVB  VDD 0 OUTN GATE_B 0 VBD cap_div
+XAMPB  VDD 0 OUTN DRIVE_B VTB VCS VCAS tap_amp
+XDIVB  VDD 0 DRIVE_B GATE_B 0 VBD cap_div
 XDETB  VDD 0 GATE_B HOLD_B IBLEED peak_det
 .ends die
 

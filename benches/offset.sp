@@ -22,7 +22,7 @@ orgbal offset of the detector pair and comparator
 * ------------------------------------------------------------------------------
 Vsupply VDD      0        {vdd}
 Xiref   VDD      IREF     iref
-Xbias   VDD      0        IREF DET_EN VG1 VG2 VBD IBLEED bias_mirror
+Xbias   VDD      0        IREF DET_EN VG1 VG2 VBD IBLEED VTB VCS VCAS bias_mirror
 * Stands in for the balun M1 gate
 XMvg1   VG1      VG1      0    0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -55,7 +55,8 @@ XquadB  TAPB     0        quad_load
 * ------------------------------------------------------------------------------
 * Self-test level
 * ------------------------------------------------------------------------------
-Xst     VDD 0 TAPA TAPB VBD IBLEED CLK ATT_A ATT_B CMP_EN CMP_OUT orgbal_selftest
+Xst     VDD 0 TAPA TAPB VBD IBLEED VTB VCS VCAS CLK ATT_A ATT_B CMP_EN CMP_OUT
++       orgbal_selftest
 XbufOut CMP_OUT  0 0 VDD VDD CMP_LOAD sky130_fd_sc_hd__buf_2
 
 * Bisection current into the A detector gate, zero during the tone

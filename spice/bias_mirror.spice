@@ -2,7 +2,7 @@
 * bias_mirror.spice  balun gate bias and switched self-test bias
 * ==============================================================================
 
-.subckt bias_mirror VDD VSS IREF DET_EN VG1 VG2 VBD IBLEED
+.subckt bias_mirror VDD VSS IREF DET_EN VG1 VG2 VBD IBLEED VTB VCS VCAS
 
 * ------------------------------------------------------------------------------
 * Reference diode
@@ -34,11 +34,12 @@ XMenp  DETB   DET_EN VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0
 XMenn  DETB   DET_EN VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * ------------------------------------------------------------------------------
-* Self-test reference, 10 uA
+* Self-test reference, 50 uA
 * ------------------------------------------------------------------------------
-XMtm   NTEST  IREF   VSS  VSS sky130_fd_pr__nfet_01v8 w=2   l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMtsw  PTEST  DET_EN NTEST VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMtd   PTEST  PTEST  VDD  VDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+* 50 uA charges the feed gates on PTEST within about 15 ns of DET_EN
+XMtm   NTEST  IREF   VSS  VSS sky130_fd_pr__nfet_01v8 w=10  l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+XMtsw  PTEST  DET_EN NTEST VSS sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMtd   PTEST  PTEST  VDD  VDD sky130_fd_pr__pfet_01v8 w=50  l=1 nf=5 ad=7.25 as=8.7 pd=31.45 ps=37.74
 * Holds the pfet mirror off in normal mode
 XMtoff PTEST  DET_EN VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
@@ -49,23 +50,52 @@ XMvp1  VBD    PTEST  VDD  VDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9   as=2
 XMvp2  VBD    PTEST  VDD  VDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 XMvp3  VBD    PTEST  VDD  VDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 XMvp4  VBD    PTEST  VDD  VDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-* An nfet Vgs at about 0.35 V overdrive puts the detector outputs near 0.45 V.
-* 1/gm is about 5 kohm, small against the divider bias resistors.
-XMvd   VBD    VBD    VSS  VSS sky130_fd_pr__nfet_01v8 w=3   l=1.5  ad=0.87  as=0.87  pd=6.58  ps=6.58
+* Five rectifiers' worth at the bleed density, so VBD sits one rectifier
+* Vgs above the 0.2 V that Roff drops and the idle HOLD follows Roff alone
+XRoff  VBD    VBR    VSS  sky130_fd_pr__res_high_po w=1 l=15
+XMvd   VBR    VBR    VSS  VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12
++      ad=17.4 as=20.3 pd=123.5 ps=144.1
 * Returns the tone that leaks from the dividers through their bias resistors
 XCvbd  VBD    VSS    sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XMvoff VBD    DETB   VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------------------
-* Detector bleed bias, 16 uA
+* Detector bleed bias, 32 uA
 * ------------------------------------------------------------------------------
-XMbp   BLDRN  PTEST  VDD  VDD sky130_fd_pr__pfet_01v8 w=16  l=1    ad=4.64  as=4.64  pd=32.58 ps=32.58
-* Four detector sinks wide, so each w=4 l=10 sink takes 4 uA
-XMbd   BLDRN  IBLEED VSS  VSS sky130_fd_pr__nfet_01v8 w=16  l=10   ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMbp   BLDRN  PTEST  VDD  VDD sky130_fd_pr__pfet_01v8 w=32  l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+* Four detector sinks wide, so each w=32 l=8 sink takes 8 uA
+XMbd   BLDRN  IBLEED VSS  VSS sky130_fd_pr__nfet_01v8 w=128 l=8 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
 XMbsw  IBLEED DET_EN BLDRN VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 * In normal mode the sinks are held fully on, so that the idle detector
 * outputs sit at VSS and rise quickly when the test starts; no current flows
 * because the detector gates are at VSS too.
 XMboff IBLEED DET_EN VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ------------------------------------------------------------------------------
+* Tap amplifier bias, always on
+* ------------------------------------------------------------------------------
+* Input device replica at the amplifier's density on Rs, so that the
+* amplifier's source node sits near the 0.17 V across Rs
+XMttb  VTB    PBAL   VDD  VDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+XMrin  VTB    VTB    SR   VSS sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.39 as=0.39 pd=3.26 ps=3.26
+XRs    SR     VSS    VSS  sky130_fd_pr__res_high_po w=1 l=25
+XCtb   VTB    VSS    sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* One 10 um finger of the 36-finger current source under a second input
+* replica, so it sees the amplifier's own drain voltage and the mirror
+* ratio holds at 0.17 V
+XMtcs  VCS    PBAL   VDD  VDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
+XMric  VCS    VTB    SC   VSS sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.39 as=0.39 pd=3.26 ps=3.26
+XMrcs  SC     VCS    VSS  VSS sky130_fd_pr__nfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58
+
+* ------------------------------------------------------------------------------
+* Tap amplifier cascode bias, test mode only
+* ------------------------------------------------------------------------------
+* Cascode replica at the amplifier's density on Rx puts the cascode source
+* near 0.37 V. 50 uA charges VCAS and its decoupling within about 20 ns.
+XMtca  VCAS   PTEST  VDD  VDD sky130_fd_pr__pfet_01v8 w=50  l=1 nf=5 ad=7.25 as=8.7 pd=31.45 ps=37.74
+XMrc   VCAS   VCAS   XR   VSS sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.37  as=0.37  pd=3.14  ps=3.14
+XRx    XR     VSS    VSS  sky130_fd_pr__res_high_po w=1 l=25
+XCcas  VCAS   VSS    sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XMcoff VCAS   DETB   VSS  VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 .ends bias_mirror

@@ -7,12 +7,11 @@
 * ------------------------------------------------------------------------------
 * Series and shunt capacitors
 * ------------------------------------------------------------------------------
-* Ca about 3.7 times the gate side (detector, its load trim, wiring) for a
-* through ratio near 0.77. A larger Ca raises the ratio but puts the tap over
-* its 150 fF budget once the load trim holds it equal in both modes.
-XCa    OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+* Ca about 2.2 times the gate side for a through ratio near 0.69, where the
+* gate amplitude per amplifier current peaks once Ccomp is counted
+XCa    OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
 * Cb sets 0.841 against the through state
-XCb    OUT  SW   sky130_fd_pr__cap_mim_m3_1 w=6.9  l=6.9
+XCb    OUT  SW   sky130_fd_pr__cap_mim_m3_1 w=4.9  l=4.9
 
 * ------------------------------------------------------------------------------
 * Shunt switch
@@ -24,13 +23,13 @@ XRsw   SW   VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=42
 * ------------------------------------------------------------------------------
 * Constant tap load
 * ------------------------------------------------------------------------------
-* Cb raises the divider's input capacitance by about 40 fF, which behind the
-* 170 ohm OUTP source would add 0.4 dB to A's attenuation and 0.15 dB to B's.
-* Ccomp puts the same load on IN in the through state, so the tap sees one
-* load in both states and the step stays at 0.841.
+* Cb raises the divider's input capacitance by about 25 fF, which on the
+* tap amplifier's output would take about 0.2 dB more in the attenuated
+* state. Ccomp puts the same load on IN in the through state, so the
+* amplifier sees one load in both states and the step stays at 0.841.
 XMinp  ATTB ATT  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinn  ATTB ATT  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCcomp SWC  IN   sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+XCcomp SWC  IN   sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XMswc  SWC  ATTB VSS  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRswc  SWC  VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=42
 
@@ -43,7 +42,7 @@ XRb    VBD  OUT  VSS  sky130_fd_pr__res_high_po w=0.35 l=15.4
 * ------------------------------------------------------------------------------
 * Wiring and bottom plates
 * ------------------------------------------------------------------------------
-CwIn   IN   VSS  12f
+CwIn   IN   VSS  6f
 CwSw   SW   VSS  3f
 CwSwc  SWC  VSS  3f
 CwAttb ATTB VSS  2f

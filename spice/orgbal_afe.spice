@@ -8,12 +8,13 @@
 * Balun and its bias
 * ------------------------------------------------------------------------------
 XCORE  VDD VSS RFIN OUTP OUTN VG1 VG2 balun_core
-XBIAS  VDD VSS IREF DET_BUF VG1 VG2 VBD IBLEED bias_mirror
+XBIAS  VDD VSS IREF DET_BUF VG1 VG2 VBD IBLEED VTB VCS VCAS bias_mirror
 XDETB  DET_EN VSS VSS VDD VDD DET_BUF sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Self-test on the two outputs
 * ------------------------------------------------------------------------------
-XTEST  VDD VSS OUTP OUTN VBD IBLEED CLK ATT_A ATT_B CMP_EN CMP_OUT orgbal_selftest
+XTEST  VDD VSS OUTP OUTN VBD IBLEED VTB VCS VCAS CLK ATT_A ATT_B CMP_EN CMP_OUT
++      orgbal_selftest
 
 .ends orgbal_afe

@@ -1,8 +1,9 @@
 * ==============================================================================
-* orgbal_selftest.spice  divider, detector and comparator level
+* orgbal_selftest.spice  tap amplifier, divider, detector and comparator level
 * ==============================================================================
 
-.subckt orgbal_selftest VDD VSS TAPA TAPB VBD IBLEED CLK ATT_A ATT_B CMP_EN CMP_OUT
+.subckt orgbal_selftest VDD VSS TAPA TAPB VBD IBLEED VTB VCS VCAS CLK ATT_A ATT_B CMP_EN
++ CMP_OUT
 
 * ------------------------------------------------------------------------------
 * Attenuator controls
@@ -13,13 +14,15 @@ XbufB  ATT_B VSS VSS VDD VDD SWITCH_B sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * A path on the OUTP tap
 * ------------------------------------------------------------------------------
-XdivA  VDD VSS TAPA GATE_A SWITCH_A VBD cap_div
+XampA  VDD VSS TAPA DRIVE_A VTB VCS VCAS tap_amp
+XdivA  VDD VSS DRIVE_A GATE_A SWITCH_A VBD cap_div
 XdetA  VDD VSS GATE_A CMP_INP IBLEED peak_det
 
 * ------------------------------------------------------------------------------
 * B path on the OUTN tap
 * ------------------------------------------------------------------------------
-XdivB  VDD VSS TAPB GATE_B SWITCH_B VBD cap_div
+XampB  VDD VSS TAPB DRIVE_B VTB VCS VCAS tap_amp
+XdivB  VDD VSS DRIVE_B GATE_B SWITCH_B VBD cap_div
 XdetB  VDD VSS GATE_B CMP_INN IBLEED peak_det
 
 * ------------------------------------------------------------------------------

@@ -7,18 +7,21 @@
 * ------------------------------------------------------------------------------
 * Rectifier
 * ------------------------------------------------------------------------------
-* 20 um2, about 1.4 mV sigma for the pair. A larger device costs more through
-* ratio at the same tap load than it gains in offset. Body on its source in an
-* isolated p-well; W/L 80 keeps 4 uA in weak inversion.
-XMdet  VDD  IN     HOLD HOLD sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 12 um2, about 1.4 mV sigma for the pair. Each fF of gate costs the tap
+* amplifier gain, and the amplitude it gives back outweighs the offset.
+* Body on its source in an isolated p-well; W/L 48 keeps 8 uA near weak
+* inversion.
+XMdet  VDD  IN     HOLD HOLD sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * ------------------------------------------------------------------------------
 * Hold capacitor and bleed
 * ------------------------------------------------------------------------------
 * 1 pF keeps the gate capacitance, all of it on HOLD, from dividing the tone
 XChold HOLD VSS    sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-* 4 uA, 1/4 of the bias diode; about 40 ns with the hold and output capacitance
-XMblp  HOLD IBLEED VSS  VSS  sky130_fd_pr__nfet_01v8 w=4  l=10      ad=1.16 as=1.16 pd=8.58  ps=8.58
+* 8 uA, 1/4 of the bias diode, sets the hold node's settling. W/L of 4
+* keeps it saturated down to about 0.12 V, under the idle HOLD of 0.2 V,
+* and 256 um2 keeps its share of the offset near 0.1 mV.
+XMblp  HOLD IBLEED VSS  VSS  sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * ------------------------------------------------------------------------------
 * Low-pass into the comparator input capacitance
@@ -29,15 +32,6 @@ XRlp   HOLD OUT    VSS  sky130_fd_pr__res_high_po w=0.35 l=4.65
 * because most of its capacitance then goes to the rising source. 2 pF keeps
 * the common-mode kick between 0.15 and 0.36 V over the corners.
 XCout  OUT  VSS    sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-
-* ------------------------------------------------------------------------------
-* Load trim
-* ------------------------------------------------------------------------------
-* Biased for test, the rectifier gate takes about 37 fF more than at rest. This
-* pfet inverts in normal mode (IN at VSS, IBLEED at VDD) and is depleted in test
-* mode (IN above IBLEED), so it adds that 37 fF only at rest and the tap load
-* stays the same in both modes.
-XMtrim IBLEED IN IBLEED VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ------------------------------------------------------------------------------
 * Wiring
