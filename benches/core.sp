@@ -5,8 +5,6 @@ orgbal core: gain of the drawn balun core and bias mirror
 
 .include ../spice/balun_core.spice
 .include ../spice/bias_mirror.spice
-.include ../spice/cap_div.spice
-.include ../spice/peak_det.spice
 .include fixtures/port.spice
 .include fixtures/choke.spice
 .include fixtures/quad.spice
@@ -32,12 +30,13 @@ XCORE  VDD 0 RFIN OUTP OUTN VG1 VG2 balun_core
 XBIAS  VDD 0 IREF 0 VG1 VG2 VBD IBLEED bias_mirror
 
 * ------------------------------------------------------------------------------
-* Self-test taps as the next stage, dividers in the through state
+* Tap amplifier inputs as the next stage
 * ------------------------------------------------------------------------------
-XDIVA  VDD 0 OUTP GATE_A 0 VBD cap_div
-XDETA  VDD 0 GATE_A HOLD_A IBLEED peak_det
-XDIVB  VDD 0 OUTN GATE_B 0 VBD cap_div
-XDETB  VDD 0 GATE_B HOLD_B IBLEED peak_det
+* Each tap amplifier presents its MIM coupling capacitor in series with an
+* nfet gate, 40 to 65 fF in both modes. A 55 fF capacitor stands in for that
+* input until the tap_amp subcircuit is joined here.
+CTAPA  OUTP 0    55f
+CTAPB  OUTN 0    55f
 
 .control
 set wr_singlescale

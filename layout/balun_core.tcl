@@ -19,8 +19,8 @@ set res_order {R1 R1 R2 R1}
 set res_chain [dict create R1 {VDD P1 P2 OUTP} R2 {VDD OUTN}]
 set cg1_side  44.5
 set cp_side   22.4
-set cc_side   42.4
-set cbal_side 13.2
+set cc_side   48
+set cbal_side 10.4
 set rb_w      1
 set rb_l      30
 set rf_w      1
@@ -78,13 +78,18 @@ dict for {pos unit} $units {
 # ------------------------------------------------------------------------------
 # Transistor rows
 # ------------------------------------------------------------------------------
-# Stripes alternate source (lower plate) and drain (upper plate). Each row
-# ends in a dummy finger shorted to the stripe beside it. The cascodes sit
-# over their devices, so that the drain band of one is the source band of
-# the other.
-proc row_roles {fingers} {
+# Stripes alternate source (lower plate) and drain (upper plate). The M1 rows
+# end in a dummy finger shorted to the stripe beside it. M2 and M2C have their
+# gates contacted at both ends, and the pad bars would take a dummy onto the
+# gate, so their rows end in live fingers. The cascodes sit over their
+# devices, so that the drain band of one is the source band of the other.
+proc live_roles {fingers} {
     set r {}
     for {set i 0} {$i <= $fingers} {incr i} {lappend r [expr {$i % 2 ? "D" : "S"}]}
+    return $r
+}
+proc row_roles {fingers} {
+    set r [live_roles $fingers]
     return [concat X[lindex $r 0] $r X[lindex $r end]]
 }
 proc row_half {nf} {
@@ -101,9 +106,9 @@ set g [mos_row $top ${top}_m1 sky130_fd_pr__nfet_01v8 $x_m1 0 $m1_w 0.15 [row_ro
 dict with g {set m1_xa $xa ; set m1_xb $xb ; set m1_cx1 $cx1 ; set m1_cx2 $cx2 ; set m1_yc1 $yc1}
 set g [mos_row $top ${top}_m1c sky130_fd_pr__nfet_01v8 $x_m1 $y_c $m1_w 0.15 [row_roles $m1_nf] left $split]
 dict with g {set m1c_yc1 $yc1}
-set g [mos_row $top ${top}_m2 sky130_fd_pr__nfet_01v8 $x_m2 0 $m2_w 0.15 [row_roles $m2_nf] left $split]
+set g [mos_row_both_ends $top ${top}_m2 $x_m2 0 $m2_w 0.15 [live_roles $m2_nf] left $split]
 dict with g {set m2_xa $xa ; set m2_xb $xb ; set m2_cx1 $cx1 ; set m2_cx2 $cx2 ; set m2_yc0 $yc0}
-set g [mos_row $top ${top}_m2c sky130_fd_pr__nfet_01v8 $x_m2 $y_c $m2_w 0.15 [row_roles $m2_nf] left $split]
+set g [mos_row_both_ends $top ${top}_m2c $x_m2 $y_c $m2_w 0.15 [live_roles $m2_nf] left $split]
 dict with g {set m2c_yc1 $yc1}
 
 # M1's replica left of M1's gate column, on the same source band

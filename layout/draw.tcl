@@ -236,6 +236,83 @@ proc mos_row {top cell generator x y w l roles side split} {
 }
 
 # ------------------------------------------------------------------------------
+# Strapped nfet row with gates contacted at both ends
+# ------------------------------------------------------------------------------
+# The generator interleaves the poly contacts below L = 0.26 um, so each finger
+# is fed from one end. With min_allc at zero every finger gets a pad at both
+# ends, and the pads, 0.15 um apart, are merged into continuous poly and local
+# interconnect bars. The bars also take the end dummies onto the gate, so they
+# sit with source and drain on one plate. Each metal1 strap carries a metal2
+# strap on a row of via1 cuts, which runs straight into the gate column.
+# Roles and the returned geometry are those of mos_row.
+proc mos_row_both_ends {top cell x y w l roles side split} {
+    set nf [expr {[llength $roles] - 1}]
+    set pad 0.16
+    place $top $cell sky130_fd_pr__nfet_01v8 [list w $w l $l nf $nf guard 0 min_allc 0] $x $y
+
+    set ylo [expr {$y - $w / 2.0}]
+    set yhi [expr {$y + $w / 2.0}]
+    set ys  [expr {$y + $split}]
+    set xa  [expr {[stripe_x $x $l $nf 0] - 0.13}]
+    set xb  [expr {[stripe_x $x $l $nf $nf] + 0.13}]
+
+    # plates and bands
+    rect m2 $xa $ylo $xb [expr {$ys - 0.15}]
+    rect m2 $xa [expr {$ys + 0.15}] $xb $yhi
+    via2 [expr {$xa + 0.1}] [expr {$ylo + 0.1}] [expr {$xb - 0.1}] [expr {$ys - 0.35}]
+    via2 [expr {$xa + 0.1}] [expr {$ys + 0.35}] [expr {$xb - 0.1}] [expr {$yhi - 0.1}]
+
+    # stripes, the outer stripe of each end dummy on its neighbour's plate
+    for {set k 0} {$k <= $nf} {incr k} {
+        switch [lindex $roles $k] {
+            S - XS {stripe_via $x $l $nf $k [expr {$ylo + 0.06}] [expr {$ys - 0.2}]}
+            D - XD {stripe_via $x $l $nf $k [expr {$ys + 0.2}] [expr {$yhi - 0.06}]}
+        }
+    }
+
+    # pad bars at both ends
+    set ga [expr {[gate_x $x $l $nf 0] - 0.165}]
+    set gb [expr {[gate_x $x $l $nf [expr {$nf - 1}]] + 0.165}]
+    foreach {edge sign} [list $yhi 1 $ylo -1] {
+        set a [expr {$edge + $sign * ($pad - 0.05)}]
+        set b [expr {$edge + $sign * ($pad + 0.28)}]
+        rect poly $ga [expr {min($a, $b)}] $gb [expr {max($a, $b)}]
+        set a [expr {$edge + $sign * ($pad + 0.03)}]
+        set b [expr {$edge + $sign * ($pad + 0.20)}]
+        rect li $ga [expr {min($a, $b)}] $gb [expr {max($a, $b)}]
+    }
+
+    # straps on metal1 and metal2, joined along their length and at the column
+    if {$side eq "left"} {
+        set cx1 [expr {$xa - 1.0}]
+        set cx2 [expr {$xa - 0.4}]
+    } else {
+        set cx1 [expr {$xb + 0.4}]
+        set cx2 [expr {$xb + 1.0}]
+    }
+    foreach s {top bottom} {
+        if {$s eq "top"} {
+            set p0 [expr {$yhi + $pad}]
+            set b0 [expr {$p0 + 0.39}]
+            set b1 [expr {$p0 + 0.71}]
+        } else {
+            set p0 [expr {$ylo - $pad - 0.23}]
+            set b0 [expr {$p0 - 0.48}]
+            set b1 [expr {$p0 - 0.16}]
+        }
+        rect m1 $ga [expr {min($p0, $b0)}] $gb [expr {max($p0 + 0.23, $b1)}]
+        rect m1 [expr {min($ga, $cx1)}] $b0 [expr {max($gb, $cx2)}] $b1
+        rect m2 [expr {min($ga, $cx1)}] $b0 [expr {max($gb, $cx2)}] $b1
+        via1 [expr {$ga + 0.03}] [expr {$b0 + 0.03}] [expr {$gb - 0.03}] [expr {$b1 - 0.03}]
+    }
+    set yc0 [expr {$ylo - $pad - 0.71}]
+    set yc1 [expr {$yhi + $pad + 0.71}]
+    rect m2 $cx1 $yc0 $cx2 $yc1
+
+    return [dict create xa $xa xb $xb ylo $ylo yhi $yhi ys $ys cx1 $cx1 cx2 $cx2 yc0 $yc0 yc1 $yc1]
+}
+
+# ------------------------------------------------------------------------------
 # Comb row of a bias device
 # ------------------------------------------------------------------------------
 # Every stripe leaves as a vertical stub: R to the supply rail, a net name to
