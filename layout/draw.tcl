@@ -241,10 +241,10 @@ proc mos_row {top cell generator x y w l roles side split} {
 # The generator interleaves the poly contacts below L = 0.26 um, so each finger
 # is fed from one end. With min_allc at zero every finger gets a pad at both
 # ends, and the pads, 0.15 um apart, are merged into continuous poly and local
-# interconnect bars. The bars also take the end dummies onto the gate, so they
-# sit with source and drain on one plate. Each metal1 strap carries a metal2
-# strap on a row of via1 cuts, which runs straight into the gate column.
-# Roles and the returned geometry are those of mos_row.
+# interconnect bars. The bars would take an end dummy onto the gate, so roles
+# holds S and D only. Each metal1 strap carries a metal2 strap on a row of
+# via1 cuts, which runs straight into the gate column. The returned geometry
+# is that of mos_row.
 proc mos_row_both_ends {top cell x y w l roles side split} {
     set nf [expr {[llength $roles] - 1}]
     set pad 0.16
@@ -262,11 +262,12 @@ proc mos_row_both_ends {top cell x y w l roles side split} {
     via2 [expr {$xa + 0.1}] [expr {$ylo + 0.1}] [expr {$xb - 0.1}] [expr {$ys - 0.35}]
     via2 [expr {$xa + 0.1}] [expr {$ys + 0.35}] [expr {$xb - 0.1}] [expr {$yhi - 0.1}]
 
-    # stripes, the outer stripe of each end dummy on its neighbour's plate
+    # stripes
     for {set k 0} {$k <= $nf} {incr k} {
         switch [lindex $roles $k] {
-            S - XS {stripe_via $x $l $nf $k [expr {$ylo + 0.06}] [expr {$ys - 0.2}]}
-            D - XD {stripe_via $x $l $nf $k [expr {$ys + 0.2}] [expr {$yhi - 0.06}]}
+            S {stripe_via $x $l $nf $k [expr {$ylo + 0.06}] [expr {$ys - 0.2}]}
+            D {stripe_via $x $l $nf $k [expr {$ys + 0.2}] [expr {$yhi - 0.06}]}
+            default {error "mos_row_both_ends: role [lindex $roles $k] is not S or D"}
         }
     }
 

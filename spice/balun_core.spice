@@ -42,7 +42,8 @@ XR1C  P2    OUTP sky130_fd_pr__res_generic_po w=8 l=9.35
 * ------------------------------------------------------------------------------
 * 52 x 5 um: gm2 about 78 mS balances R1/Rin with R2 = 1 unit. The fingers
 * keep the 5 um of the M2 replica in bias_mirror, because the kit bins its
-* models by finger width; their gates are contacted at both ends instead.
+* models by finger width. Their gates are contacted at both ends, which cuts
+* the gate resistance to about 5.5 ohm.
 XM2   D2    G2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=260 l=0.15 nf=52
 +     ad=42.9 as=44.35 pd=277.16 ps=287.74
 * Cascode scaled with M2, gate on VDD
@@ -51,15 +52,15 @@ XM2C  OUTN  VDD  D2    VSS  sky130_fd_pr__nfet_01v8 w=260 l=0.15 nf=52
 * 4.6 pF against about 0.4 pF of gate puts k near 0.92, which centres the
 * gain balance over the corners with the light tap load
 XCC   G2    RFIN sky130_fd_pr__cap_mim_m3_1 w=48 l=48
-* 10 kohm against 18 ohm of Cc at 2.5 GHz keeps its noise off the gate
+* 10 kohm against 14 ohm of Cc at 2.5 GHz keeps its noise off the gate
 XRB   VG2   G2   VSS  sky130_fd_pr__res_high_po w=1 l=30
 
 * R2: one unit
 XR2A  VDD   OUTN sky130_fd_pr__res_generic_po w=8 l=9.35
 
-* Cbal sets the phase of OUTN against OUTP (about 0.22 pF with 55 fF of tap
-* on each output); centred between the extracted core and the same core with
-* its estimated gate resistance
+* Cbal sets the phase of OUTN against OUTP, about 0.22 pF with 55 fF of tap
+* on each output. It centres the phase between the extracted core and the
+* same core with its estimated gate resistance.
 XCBAL OUTN  VSS  sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 
 .ends balun_core
