@@ -248,19 +248,18 @@ Cbal was swept from 9.75 to 10.75 um in steps of 0.25 um at the four corners
 and at ff, 85 C, 1.62 V with passives low, each on the extracted core and on
 the same core with its estimated gate resistances in series with the gates
 (section 6). The kit's models carry no gate resistance, and the estimate
-moves the phase error by -1.2 to -2.0 degrees: M1's 59 ohm lowers it by about
+moves the phase error by -1.2 to -2.0 degrees. M1's 59 ohm lowers it by about
 3 degrees, and M2's 5.5 ohm raises it by about 2 degrees. 10.4 um centres the
 phase between the two views, with every phase within 2.3 degrees over 2.3 to
 2.7 GHz and within 3.2 degrees over 3.3 to 3.8 GHz in both. The drawn
 revision with this load gives +7.6 degrees at tt.
 
-The plan expected about 0.16 pF. A sweep on the drawn revision's extraction
-centred near 9 to 9.25 um (0.17 to 0.18 pF), and the redraw moved it to
-10.4 um. The M2 and
-M2C rows lost their end dummies, and the extraction had put the whole
-junction area of D2 onto the dummy of M2C on top of the fingers' own shares
-(179 um2 of D2 junction against 87 um2 drawn). The lighter D2 node lags
-less, and Cbal makes up the difference.
+The orgbal architecture (section 2) expects about 0.16 pF. A sweep on the
+drawn revision's extraction centred near 9 to 9.25 um (0.17 to 0.18 pF), and
+the redraw moved it to 10.4 um. The M2 and M2C rows lost their end dummies,
+and the extraction had put the whole junction area of D2 onto the dummy of
+M2C on top of the fingers' own shares (179 um2 of D2 junction against 87 um2
+drawn). The lighter D2 node lags less, and Cbal makes up the difference.
 
 5 Figures
 =========
@@ -552,7 +551,7 @@ by 0.4 to 1.6 dB, because M1's gate resistance adds to its input resistance.
 
 The rows of M1 and M2 keep their stripes, plates and bands, so the source
 paths are those of the drawn revision. The cut counts were taken again from
-``build/layout/balun_core.gds``: the M2 source plate carries 372 via2 cuts
+``build/layout/balun_core.gds``. The M2 source plate carries 372 via2 cuts
 (390 with the end dummies) and 27 stripes of 8 via1 cuts. The figures use the
 kit's Magic extraction values (metal1 and metal2 0.125 ohm/sq, metal3 and
 metal4 0.047 ohm/sq, via1 4.5 ohm, via2 and via3 3.41 ohm per cut).
@@ -610,7 +609,7 @@ both output drops by that much (0.03 ohm each).
 helper of ``layout/draw.tcl``, and the other rows as before. Cc (48 um) and
 Cbal (10.4 um) keep their places, and the block is 11516 um2 (10640 um2
 before), from ``signoff run signoff/orgbal_core.toml``. That run ends
-``SIGNOFF PASS``: DRC clean in KLayout and Magic, LVS matched, core_gain
+``SIGNOFF PASS``, with DRC clean in KLayout and Magic, LVS matched, core_gain
 14.79 dB at ss_hot, the least of the four corners, and the layout
 fault caught by LVS. ``signoff run`` took 16 s on 8 cores (26 s of CPU).
 
@@ -638,11 +637,11 @@ Each failure met in this revision is listed with its cause and its fix.
      - The kit bins its models by finger width, and M2's replica and M1 use
        5 um fingers (section 2.2)
      - Fingers kept at 5 um and contacted at both ends
-   * - Generator with both contacts: poly.2, li.3 and met1.6 errors
+   * - poly.2, li.3 and met1.6 errors with both contacts from the generator
      - Pads of neighbouring fingers 0.15 um apart, and small metal1 pads
      - Pads merged into poly and local interconnect bars, metal1 straps over
        them
-   * - LVS: 7 nfet_01v8 in the layout, 5 in the schematic
+   * - LVS found 7 nfet_01v8 in the layout and 5 in the schematic
      - The pad bars took the end dummies onto G2 and VDD, and a dummy with
        its gate on another net is not dropped as shorted
      - M2 and M2C rows end in live fingers
