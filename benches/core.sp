@@ -5,6 +5,9 @@ orgbal core: gain of the drawn balun core and bias mirror
 
 .include ../spice/balun_core.spice
 .include ../spice/bias_mirror.spice
+.include ../spice/tap_amp.spice
+.include ../spice/cap_div.spice
+.include ../spice/peak_det.spice
 .include fixtures/port.spice
 .include fixtures/choke.spice
 .include fixtures/quad.spice
@@ -27,16 +30,17 @@ XQUADN OUTN 0    quad_load
 * Drawn blocks, normal mode
 * ------------------------------------------------------------------------------
 XCORE  VDD 0 RFIN OUTP OUTN VG1 VG2 balun_core
-XBIAS  VDD 0 IREF 0 VG1 VG2 VBD IBLEED bias_mirror
+XBIAS  VDD 0 IREF 0 VG1 VG2 VBD IBLEED VTB VCS VCAS bias_mirror
 
 * ------------------------------------------------------------------------------
-* Tap amplifier inputs as the next stage
+* Self-test taps as the next stage, amplifiers off, dividers in the through state
 * ------------------------------------------------------------------------------
-* Each tap amplifier presents its MIM coupling capacitor in series with an
-* nfet gate, 40 to 65 fF in both modes. A 55 fF capacitor stands in for that
-* input until the tap_amp subcircuit is joined here.
-CTAPA  OUTP 0    55f
-CTAPB  OUTN 0    55f
+XAMPA  VDD 0 OUTP DRIVE_A VTB VCS VCAS tap_amp
+XDIVA  VDD 0 DRIVE_A GATE_A 0 VBD cap_div
+XDETA  VDD 0 GATE_A HOLD_A IBLEED peak_det
+XAMPB  VDD 0 OUTN DRIVE_B VTB VCS VCAS tap_amp
+XDIVB  VDD 0 DRIVE_B GATE_B 0 VBD cap_div
+XDETB  VDD 0 GATE_B HOLD_B IBLEED peak_det
 
 .control
 set wr_singlescale
