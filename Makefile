@@ -6,7 +6,7 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all build logic model layout layout-pictures test test-python test-logic test-reset signoff hand optable sizing tracking fault-patch crossings datasheet-runs datasheet flow flow-picture iip3 clean
+.PHONY: all build logic model layout layout-pictures test test-python test-logic test-reset signoff hand optable sizing tracking fault-patch crossings edges datasheet-runs datasheet flow flow-picture iip3 clean
 
 all: build
 
@@ -123,6 +123,10 @@ fault-patch:
 
 crossings: build
 	$(PYTHON) -m orgbal.crossings
+
+# Window edges of the self-test at every corner, from stepped det pairs
+edges: build
+	$(PYTHON) -m orgbal.edges
 
 # Two-tone IIP3 of the drawn core at tt, the same run as the iip3 bench
 iip3: build

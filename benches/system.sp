@@ -82,6 +82,12 @@ meas tran in4 find in_diff at=$&t4
 let decide1_mv = in1*1000
 let decide2_mv = in4*1000
 
+* Comparator input common mode, higher of the two decisions
+let cm_in = (v(xdut.xtest.cmp_inp) + v(xdut.xtest.cmp_inn))/2
+meas tran cm1 find cm_in at=$&t1
+meas tran cm4 find cm_in at=$&t4
+let cm_mv = 1000*max(cm1, cm4)
+
 * Tap ratio from the fundamental in each window, before test mode and in
 * Decide 1. Both windows hold whole periods, and the window mean is taken out
 * before the products are integrated.
@@ -110,7 +116,7 @@ let ratio_normal_db  = 10*log10((pc0^2 + ps0^2)/(nc0^2 + ns0^2))
 let ratio_decide1_db = 10*log10((pc1^2 + ps1^2)/(nc1^2 + ns1^2))
 let ratio_shift_db   = ratio_decide1_db - ratio_normal_db
 
-print code decide1_mv decide2_mv outp_pp outn_pp
+print code decide1_mv decide2_mv cm_mv outp_pp outn_pp
 print ratio_normal_db ratio_decide1_db ratio_shift_db
 .endc
 
