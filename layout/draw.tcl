@@ -394,6 +394,76 @@ proc comb_row {top cell generator x y w l roles gate side rail_y tracks} {
 }
 
 # ------------------------------------------------------------------------------
+# Comb row of one short finger between two dummies
+# ------------------------------------------------------------------------------
+# Below L = 0.26 um the generator contacts alternate fingers at opposite ends,
+# so the live middle finger of three has its gate contact on top alone, which
+# gate_straps does not take. Its strap is drawn as that of a one-finger row.
+# roles holds four stripes, the outer two marked as dummies; the stripes and
+# the returned geometry are those of comb_row.
+proc comb_row_lone {top cell generator x y w l roles gate side rail_y tracks} {
+    set pfet [string match *pfet* $generator]
+    set pad [expr {$pfet ? 0.205 : 0.16}]
+    if {[llength $roles] != 4} {error "comb_row_lone: $cell needs four stripes"}
+    place $top $cell $generator [list w $w l $l nf 3 guard 0] $x $y
+
+    set ylo [expr {$y - $w / 2.0}]
+    set yhi [expr {$y + $w / 2.0}]
+    set xa  [expr {[stripe_x $x $l 3 0] - 0.14}]
+    set xb  [expr {[stripe_x $x $l 3 3] + 0.14}]
+
+    lassign [end_dummies $x $y $w $l 3 $roles $pad] first last
+    if {$first != 1 || $last != 1} {error "comb_row_lone: $cell needs a dummy at each end"}
+    set roles [lmap role $roles {regsub {^X:} $role ""}]
+    lassign [gate_straps [gate_x $x $l 3 1] $y $w $l 1 0 0 $pad $xa $xb $side] cx1 cx2 yc0 yc1
+
+    # stripes
+    for {set k 0} {$k <= 3} {incr k} {
+        set role [lindex $roles $k]
+        set sx [stripe_x $x $l 3 $k]
+        set x1 [expr {$sx - 0.14}]
+        set x2 [expr {$sx + 0.14}]
+        via1 [expr {$sx - 0.13}] [expr {$ylo + 0.06}] [expr {$sx + 0.13}] [expr {$yhi - 0.06}]
+        if {$role in {R XR}} {
+            if {$pfet} {
+                rect m2 $x1 $ylo $x2 [expr {$rail_y + 0.4}]
+                via2 $x1 [expr {$rail_y + 0.05}] $x2 [expr {$rail_y + 0.35}]
+            } else {
+                rect m2 $x1 [expr {$rail_y - 0.4}] $x2 $yhi
+                via2 $x1 [expr {$rail_y - 0.35}] $x2 [expr {$rail_y - 0.05}]
+            }
+            continue
+        }
+        lassign [dict get $tracks $role] t0 t1
+        if {$pfet} {
+            set v0 [expr {$ylo + 0.06}]
+            via2 $x1 $v0 $x2 [expr {$v0 + 0.3}]
+            via3 [expr {$sx - 0.16}] $v0 [expr {$sx + 0.16}] [expr {$v0 + 0.32}]
+            rect m3 [expr {$sx - 0.21}] [expr {$v0 - 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.6}]
+            rect m4 [expr {$sx - 0.21}] [expr {$t0 + 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.37}]
+            via3 [expr {$sx - 0.16}] [expr {$t0 + 0.1}] [expr {$sx + 0.16}] [expr {$t1 - 0.1}]
+        } else {
+            rect m2 $x1 $ylo $x2 $t1
+            via2 $x1 [expr {$t0 + 0.1}] $x2 [expr {$t1 - 0.1}]
+        }
+    }
+
+    # gate column into the channel
+    lassign [dict get $tracks $gate] t0 t1
+    if {$pfet} {
+        via2 $cx1 [expr {$yc0 + 0.05}] $cx2 [expr {$yc0 + 0.4}]
+        via3 [expr {$cx1 + 0.05}] [expr {$yc0 + 0.05}] [expr {$cx2 - 0.05}] [expr {$yc0 + 0.4}]
+        rect m4 $cx1 [expr {$t0 + 0.05}] $cx2 [expr {$yc0 + 0.45}]
+        via3 [expr {$cx1 + 0.05}] [expr {$t0 + 0.1}] [expr {$cx2 - 0.05}] [expr {$t1 - 0.1}]
+    } else {
+        rect m2 $cx1 $yc1 $cx2 $t1
+        via2 $cx1 [expr {$t0 + 0.1}] $cx2 [expr {$t1 - 0.1}]
+    }
+    return [dict create xa $xa xb $xb x0 [expr {$side eq "left" ? $cx1 : $xa}] \
+        x1 [expr {$side eq "left" ? $xb : $cx2}] ylo $ylo yhi $yhi yc0 $yc0 yc1 $yc1]
+}
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 # Writes build/layout/TOP.gds beside the project and leaves Magic unless
