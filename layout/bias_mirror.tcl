@@ -160,6 +160,7 @@ foreach net $nets_low {
 # Each device's metal4 below its row (pfet stubs and gate columns) is kept
 # as net, x1, x2, so that the capacitor straps can be placed clear of it.
 set pfet_m4 {}
+set centres {}
 
 proc draw_row {top devices y rail_y tracks gap {m4_var ""}} {
     if {$m4_var ne ""} {upvar $m4_var m4}
@@ -174,6 +175,7 @@ proc draw_row {top devices y rail_y tracks gap {m4_var ""}} {
         }
         set g [$helper $top ${top}_[string tolower $name] sky130_fd_pr__${type}_01v8 \
             $xc $y $fw $l $roles $gate left $rail_y $tracks]
+        dict set ::centres $name $xc
         if {$m4_var ne ""} {
             set nf [expr {[llength $roles] - 1}]
             for {set k 0} {$k <= $nf} {incr k} {
@@ -190,6 +192,20 @@ proc draw_row {top devices y rail_y tracks gap {m4_var ""}} {
 }
 set xp [draw_row $top $pfets $y_p $y_vdd $tracks $gap pfet_m4]
 set xn [draw_row $top $nfets $y_n $y_vss $tracks $gap]
+
+# The M2 replica carries 325 uA, which would drop 0.8 mV on two stubs of one
+# via2 each and raise VG2, so its sources reach the rail through a plate and
+# a via2 field.
+foreach {name type w l roles gate} $nfets {
+    if {$name ne "M2r"} continue
+    set nf [expr {[llength $roles] - 1}]
+    set xc [dict get $centres $name]
+    set ylo [expr {$y_n - $w / 2.0}]
+    set x0 [expr {[stripe_x $xc $l $nf 0] - 0.14}]
+    set x1 [expr {[stripe_x $xc $l $nf $nf] + 0.14}]
+    rect m2 $x0 [expr {$y_vss - 1.15}] $x1 [expr {$ylo - 0.3}]
+    via2 [expr {$x0 + 0.03}] [expr {$y_vss - 1.1}] [expr {$x1 - 0.03}] [expr {$y_vss - 0.1}]
+}
 
 # The bleed reference hangs under the VSS rail: its sources go up onto the
 # tap strap, its drains and gate down to the low tracks
@@ -315,8 +331,11 @@ foreach net $nets_low {
     incr i
 }
 
-# VDD rail over the pfets, n-tap above it
+# VDD rail over the pfets, doubled on metal4, n-tap above it. The rail
+# feeds the mirror sources, so its drop sets part of the mirror error.
 rect m3 -0.5 $y_vdd $xp [expr {$y_vdd + 1.2}]
+rect m4 -0.5 $y_vdd $xp [expr {$y_vdd + 1.2}]
+via3 -0.3 [expr {$y_vdd + 0.15}] [expr {$xp - 0.2}] [expr {$y_vdd + 1.05}]
 set nt0 [expr {$y_vdd + 1.5}]
 set nt1 [expr {$nt0 + 0.5}]
 ntap -1.2 $nt0 [expr {$xp - 0.5}] $nt1
