@@ -478,3 +478,101 @@ hand. The table keeps each fault with the work that covers it.
        each is timed before it lands. Here system_pass_mismatch adds 8
        samples at ss_hot.
      - The CI time in the design notes, section 9.6.
+
+8 Review of the margin revision
+===============================
+
+The margin revision was read in full and measured with independent decks on
+the extracted core, with a plain capacitor standing for each tap. The table
+keeps each finding with the work that covers it in the tap amplifier
+revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - MR-1
+     - At 152 fF of tap the self-test decides by 1.7 sigma on the sign-off
+       draw (detect_pass_mismatch 29 of 30, detect_low_mismatch 27 of 30),
+       and the least gain at the worst crossing is 11.77 dB at 3.8 GHz.
+     - high
+     - A tap amplifier between each tap and its divider, 64 fF at the tap
+       at tt, with the divider and the rectifier resized behind it. The
+       least decision is 6.6 sigma at tt and 4.4 sigma at ss_hot.
+     - Rows detect_pass_mismatch, detect_high_mismatch and
+       detect_low_mismatch (30 samples); rows gain, imbalance and phase at
+       every corner; design notes, section 10.
+   * - MR-2
+     - With the lighter tap and Cbal left at 0.35 pF the phase error reaches
+       9 degrees.
+     - high
+     - Cbal 0.22 pF and Cc 4.6 pF, balun_core redrawn, orgbal_core at
+       SIGNOFF PASS. The whole circuit reads -1.32 to +1.08 degrees.
+     - Rows phase, imbalance and core_gain at every corner;
+       doc/crossings.rst; design notes, section 11.
+   * - MR-3
+     - CI took 89 minutes on the machine of the margin revision, against the
+       30 minutes aimed at.
+     - high
+     - The CPU time of one run of each bench at tt is in the design notes,
+       and the whole CI time is recorded. The settle counts stay, because
+       the new channel settles no faster (design notes, section 10.7).
+     - Design notes, section 10.8; ci_time in ``signoff/pending`` while it
+       misses.
+   * - MR-4
+     - The out-of-reach case named its own remedy, gain ahead of the
+       detectors, so out_of_reach was not granted.
+     - medium
+     - The rows stayed pending until the tap amplifier met them.
+     - detect_pass_mismatch and detect_low_mismatch.
+
+9 Review of the plan revised for the tap amplifier
+==================================================
+
+The plan revised for the tap amplifier was read against the specification
+and worked through by hand. The table keeps each fault with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - AR-1
+     - With the coupling capacitor in series with the gate, the gain into
+       C_L is at most (C_tap/C_L)*(fT/f), about 2.6 at ss_hot for 40 fF of
+       tap and 165 fF of load.
+     - high
+     - The stage was sized at ss_hot from the bound: 64 fF of tap, 98 fF of
+       load and 17.8 GHz give a bound of 4.25, and the stage reaches 2.54 at
+       ss_hot (60%). The rectifier was held at 12 um2 because each um2 adds
+       about 3.4 fF to the load. The cascode gate sits at 1.34 to 1.45 V.
+     - Design notes, sections 10.2 and 10.3 (hand figures beside
+       simulation); det rows and mv_per_db at ss_hot.
+   * - AR-2
+     - A stage switched off at its gate loses 13 to 16 fF of input in normal
+       mode, which moves the tap ratio by about 0.07 dB.
+     - medium
+     - The input gate stays at VTB in both modes and only the cascode gate
+       switches. The input changes by 2.0 to 3.0 fF, and the tap ratio by
+       0.017 dB at most.
+     - The system bench's ratio_shift_db at every corner; design notes,
+       section 10.3.
+   * - AR-3
+     - The larger detector amplitude lifts HOLD by 50 to 100 mV more, which
+       would leave the comparator's pfet pair too little overdrive.
+     - medium
+     - VBD is one rectifier Vgs above the 0.2 V across Roff, so an idle HOLD
+       sits near 0.2 V and the bleed sinks (W/L 4) stay saturated. The
+       comparator input common mode is at most 348 mV (whole circuit,
+       ss_cold).
+     - cm_mv of the det and system benches at every corner, and at the
+       crossings.

@@ -6,6 +6,7 @@ temperature and passives that lie outside the four locked corners, and write
 doc/crossings.rst.
 
 Run from the project root, outside CI: python3 -m orgbal.crossings
+(--reuse writes the record again from the last runs without simulating)
 """
 
 import re
@@ -52,9 +53,9 @@ FIGURES = {
     "ac":     ["gain_min_db", "imb_worst_db", "phase_worst_deg", "s11_max_db"],
     "noise":  ["nf_db"],
     "offset": ["offset_mv"],
-    "det":    ["code", "decide1_mv", "decide2_mv", "settle_det_ns",
+    "det":    ["code", "decide1_mv", "decide2_mv", "cm_mv", "settle_det_ns",
                "settle_att_ns"],
-    "system": ["code", "decide1_mv", "decide2_mv"],
+    "system": ["code", "decide1_mv", "decide2_mv", "cm_mv"],
 }
 
 CORES = 6
@@ -157,8 +158,11 @@ def printed_figures(folder):
     return figures
 
 
-def run_bench(bench, delta_db):
-    """One signoff sim of a bench at every crossing; figures by crossing."""
+def run_bench(bench, delta_db, reuse=False):
+    """One signoff sim of a bench at every crossing; figures by crossing.
+
+    With reuse the runs and the log of an earlier call are read again.
+    """
     tag = bench if delta_db is None else f"{bench}_{delta_db:+d}"
     out = WORK / "runs" / tag
     command = ["signoff", "sim", str(CONFIG_OUT.relative_to(ROOT)), bench,
@@ -167,8 +171,18 @@ def run_bench(bench, delta_db):
                "--out", str(out.relative_to(ROOT))]
     if delta_db is not None:
         command += ["--at", f"delta_db={delta_db}"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (WORK / f"{tag}.log").write_text(done.stdout + done.stderr)
+    log = WORK / f"{tag}.log"
+    if reuse:
+        if not log.is_file():
+            raise CrossingError(f"{log}: missing, so the runs cannot be reused")
+        first, _, rest = log.read_text().partition("\n")
+        if not re.fullmatch(r"exit -?\d+", first):
+            raise CrossingError(f"{log}: no exit status on its first line")
+        done = subprocess.CompletedProcess(command, int(first.split()[1]), rest, "")
+    else:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        log.write_text(f"exit {done.returncode}\n{done.stdout}")
+        log.with_suffix(".err").write_text(done.stderr)
     lines = done.stdout.strip().splitlines()
     view = lines[-1] if lines else ""
     view = view.removeprefix("Not a sign-off. ").split("; runs in")[0]
@@ -289,14 +303,15 @@ def record(runs, rows):
     return failures
 
 
-def main():
+def main(argv=None):
+    reuse = "--reuse" in (sys.argv[1:] if argv is None else argv)
     project = tomllib.loads(CONFIG.read_text())
     rows = tomllib.loads(LIMITS.read_text()).get("spec", [])
     WORK.mkdir(parents=True, exist_ok=True)
     CONFIG_OUT.write_text(crossings_config(project))
     runs = []
     for bench, delta_db in RUNS:
-        runs.append(run_bench(bench, delta_db))
+        runs.append(run_bench(bench, delta_db, reuse))
         print(f"{bench} {'' if delta_db is None else delta_db} done",
               flush=True)
     failures = record(runs, rows)

@@ -577,6 +577,8 @@ def main(argv=None):
             "flow":       flow_table(flow_log),
             "linearity":  linearity_text(bench_folder(runs, "iip3", "tt")),
             "pending":    pending_list(),
+            "mv_per_db_tt":     f"{det['tt']['mv_per_db']:.2f}",
+            "mv_per_db_ss_hot": f"{det['ss_hot']['mv_per_db']:.2f}",
         }
         text = TEMPLATE.read_text()
         if not text.startswith(TEMPLATE_HEAD):

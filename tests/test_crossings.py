@@ -68,3 +68,20 @@ def test_judge_bounds():
     assert crossings.judge(12.0, 12, None)
     assert not crossings.judge(11.99, 12, None)
     assert not crossings.judge(2.0, 3, 3)
+
+
+def test_reuse_needs_the_exit_status(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "WORK", tmp_path)
+    monkeypatch.setattr(crossings, "CONFIG_OUT", tmp_path / "crossings.toml")
+    (tmp_path / "ac.log").write_text("ac ss_hot_high: gain_min_db=16\n")
+    with pytest.raises(crossings.CrossingError, match="no exit status"):
+        crossings.run_bench("ac", None, reuse=True)
+
+
+def test_reuse_without_a_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "WORK", tmp_path)
+    monkeypatch.setattr(crossings, "CONFIG_OUT", tmp_path / "crossings.toml")
+    with pytest.raises(crossings.CrossingError, match="missing"):
+        crossings.run_bench("det", 3, reuse=True)
