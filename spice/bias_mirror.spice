@@ -75,14 +75,14 @@ XMboff IBLEED DET_EN VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0
 * Tap amplifier bias, always on
 * ------------------------------------------------------------------------------
 * Input device replica at the amplifier's density on Rs, so that the
-* amplifier's source node sits near the 0.17 V across Rs
+* amplifier's source node sits near the 0.2 V across Rs
 XMttb  VTB    PBAL   VDD  VDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 XMrin  VTB    VTB    SR   VSS sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.39 as=0.39 pd=3.26 ps=3.26
 XRs    SR     VSS    VSS  sky130_fd_pr__res_high_po w=1 l=25
 XCtb   VTB    VSS    sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * One 10 um finger of the 36-finger current source under a second input
 * replica, so it sees the amplifier's own drain voltage and the mirror
-* ratio holds at 0.17 V
+* ratio holds at about 0.2 V
 XMtcs  VCS    PBAL   VDD  VDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
 XMric  VCS    VTB    SC   VSS sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.39 as=0.39 pd=3.26 ps=3.26
 XMrcs  SC     VCS    VSS  VSS sky130_fd_pr__nfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58
@@ -91,7 +91,7 @@ XMrcs  SC     VCS    VSS  VSS sky130_fd_pr__nfet_01v8 w=10  l=0.5  ad=2.9   as=2
 * Tap amplifier cascode bias, test mode only
 * ------------------------------------------------------------------------------
 * Cascode replica at the amplifier's density on Rx puts the cascode source
-* near 0.37 V. 50 uA charges VCAS and its decoupling within about 20 ns.
+* near 0.4 V. 50 uA charges VCAS and its decoupling within about 20 ns.
 XMtca  VCAS   PTEST  VDD  VDD sky130_fd_pr__pfet_01v8 w=50  l=1 nf=5 ad=7.25 as=8.7 pd=31.45 ps=37.74
 XMrc   VCAS   VCAS   XR   VSS sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.37  as=0.37  pd=3.14  ps=3.14
 XRx    XR     VSS    VSS  sky130_fd_pr__res_high_po w=1 l=25

@@ -21,7 +21,7 @@ XMsw   SW   ATT  VSS  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.3
 XRsw   SW   VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=42
 
 * ------------------------------------------------------------------------------
-* Constant tap load
+* Constant load on the amplifier
 * ------------------------------------------------------------------------------
 * Cb raises the divider's input capacitance by about 25 fF, which on the
 * tap amplifier's output would take about 0.2 dB more in the attenuated
@@ -36,7 +36,7 @@ XRswc  SWC  VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=42
 * ------------------------------------------------------------------------------
 * Gate bias
 * ------------------------------------------------------------------------------
-* 15 kohm, about 12 ns with Ca, Cb and the detector gate
+* 15 kohm, about 4 ns with Ca, Cb and the rectifier gate
 XRb    VBD  OUT  VSS  sky130_fd_pr__res_high_po w=0.35 l=15.4
 
 * ------------------------------------------------------------------------------

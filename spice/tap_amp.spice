@@ -31,12 +31,12 @@ XCs    S    VSS  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * ------------------------------------------------------------------------------
 * Cascode and load
 * ------------------------------------------------------------------------------
-* VCAS at VSS turns the stage off in normal mode
-* 6 x 4 um, narrow to keep its drain off the output
+* 6 x 4 um, narrow to keep its drain off the output. VCAS at VSS turns the
+* stage off in normal mode.
 XMc    OUT  VCAS X    VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6
 +      ad=3.48 as=4.64 pd=25.74 ps=34.32
-* res_high_po matches to 0.26% at 57 um2, where res_generic_po would need
-* about 2000 um2 and its substrate capacitance
+* res_high_po matches to 0.23% at 80 um2, where res_generic_po would need
+* about 2700 um2 and its substrate capacitance
 XRL    VDD  OUT  VSS sky130_fd_pr__res_high_po w=5.73 l=14
 
 * ------------------------------------------------------------------------------

@@ -14,7 +14,10 @@ balance is referred to the pin voltage here, because the article's eq. (13)
 equates a source-referred with a gate-referred gain and so carries a spurious
 factor of 2. A production test mode compares the two output amplitudes with
 matched peak detectors and a StrongARM comparator, under a SystemVerilog
-sequencer, and returns PASS, HIGH or LOW. Nothing is trimmed.
+sequencer, and returns PASS, HIGH or LOW. A small cascoded tap amplifier on
+each output, on in test mode only, drives each detector's switchable divider,
+so the detectors see about three times the tap amplitude while each output
+carries only about 64 fF of self-test load. Nothing is trimmed.
 
 ```
             +---------------------- balun_core ----------------------+
@@ -28,11 +31,12 @@ sequencer, and returns PASS, HIGH or LOW. Nothing is trimmed.
             |  +-- Cc --+-- M2 (CS) ---+                             |
             |           Rb from VG2                                  |
             +--------------------------------------------------------+
-     OUTP --+-- quad load             OUTN --+-- quad load
-            +-- cap_div A -- peak_det A --+  +-- cap_div B -- peak_det B --+
-                                          |                                |
-                                          +-------- sa_comp (INP, INN) ----+--> CMP_OUT
-  bias_mirror: IREF -> VG1, VG2, and VBD, IBLEED while DET_EN is high
+     OUTP --+-- quad load                 OUTN --+-- quad load
+            +-- tap_amp A -- cap_div A --+       +-- tap_amp B -- cap_div B --+
+                             peak_det A -+       |                peak_det B -+
+                                         |       |                            |
+                                         +-------+---- sa_comp (INP, INN) ----+--> CMP_OUT
+  bias_mirror: IREF -> VG1, VG2, VTB, VCS, and VCAS, VBD, IBLEED while DET_EN is high
   orgbal_seq (d_cosim): clk rst_n test_en cmp -> det_en att_a att_b cmp_en done verdict[1:0]
 ```
 
@@ -212,13 +216,13 @@ layout` writes their GDS under build/layout. The pictures below are written by
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit per analog block, and the levels orgbal_selftest and orgbal_afe |
+| spice/ | one hand-written subcircuit per analog block (balun_core, bias_mirror, tap_amp, cap_div, peak_det, sa_comp), and the levels orgbal_selftest and orgbal_afe |
 | layout/ | Magic Tcl scripts that draw balun_core and bias_mirror, and the picture script |
 | rtl/, tb/ | the sequencer, its Icarus testbench and reset test, and its d_cosim wrapper |
 | model/ | the Verilog-A model of the balun |
 | flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
 | benches/ | ngspice decks named as the specification rows name them, and the application fixtures |
-| orgbal/ | hand equations, sizing, tracking, crossings, operating-point table generator, the measurement code and its wrdata reader, the corner list, the model fit, the gate resistance estimate, the seq and flow figures and the datasheet generator |
+| orgbal/ | hand equations, sizing, tracking, crossings, window edges, operating-point table generator, the measurement code and its wrdata reader, the corner list, the model fit, the gate resistance estimate, the seq and flow figures and the datasheet generator |
 | tests/ | tests of the measurement, the hand equations and the crossings record, test cases, and the planted faults |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| doc/ | datasheet and its template, design review, design notes, crossings record, plots and layout pictures |
+| doc/ | datasheet and its template, design review, design notes, crossings record, window edges record, plots and layout pictures |
