@@ -1602,7 +1602,7 @@ the detector pair and the comparator. Each detector gives its pedestal plus
 0.39 times its gate amplitude, with the 0.841 step while its divider is on,
 and a seeded threshold draw (1.25 mV sigma for the pair). The comparator has
 0.37 mV of offset, 0.3 mV of noise at each firing from seeded draws, and a
-regeneration time that grows as ln(1/|input|), with its output unknown until
+regeneration time that grows as ln(1/abs(input)), with its output unknown until
 it decides. The expected verdict of each case is worked out from the part's
 own values. The cases cover PASS, HIGH and LOW, the code 00, slow
 regeneration, one and two wrong firings, 240 seeded parts across ±4 dB,
@@ -1677,13 +1677,13 @@ Over 200 ns every mixing product has a bin of its own, and the bins at
 figures at each level (``make iip3``, which runs ``signoff sim
 signoff/orgbal.toml iip3 --corner tt``).
 
-===================  ================  ====================  ===========  =====================
-Level (dBm/tone)     Fundamental (dBV) IM3 low, high (dBV)   Floor (dBV)  IIP3, worse side (dBm)
-===================  ================  ====================  ===========  =====================
-−35                  −30.31            −119.28, −121.21      −154.4       +9.49
-−27.5                −22.81            −96.16, −98.05        −129.9       +9.17
-−20                  −15.33            −73.30, −75.16        −106.5       +8.98
-===================  ================  ====================  ===========  =====================
+===================  ==================  ====================  ===========  =====================
+Level (dBm/tone)     Fundamental (dBV)   IM3 low, high (dBV)   Floor (dBV)  IIP3, worse side (dBm)
+===================  ==================  ====================  ===========  =====================
+−35                  −30.31              −119.28, −121.21      −154.4       +9.49
+−27.5                −22.81              −96.16, −98.05        −129.9       +9.17
+−20                  −15.33              −73.30, −75.16        −106.5       +8.98
+===================  ==================  ====================  ===========  =====================
 
 The fitted IIP3 is +9.21 dBm at 2.485 GHz and +10.15 dBm at 2.515 GHz, against
 the stretch limit of −5 dBm. IM3 rises 3.07 dB per dB and the fundamentals
@@ -2007,3 +2007,1546 @@ The det bench's 102 runs took about 60 minutes of the 89. The 19 ps step costs
 5% and the ss_hot samples of system_pass_mismatch about 8 minutes, so most of
 the rise comes from the machine, and CI misses the 30 minutes that it aims at
 (``signoff/pending``, ci_time).
+
+10 Tap amplifier revision
+=========================
+
+A tap amplifier now sits between each balun output and its divider, so the
+detector sees about three times the tap amplitude while the tap carries only
+the amplifier's input. Section 9 showed that a divider and a gate-driven
+rectifier on the tap could not decide with margin at a load that the gain
+allows, because the margin grew only as the root of the tap load. With the
+amplifier the margin comes from gm and the load behind it instead. balun_core
+was re-tuned and redrawn for the lighter load (section 11), and bias_mirror,
+which now biases the amplifiers, was redrawn (section 12).
+
+Unless a paragraph names another run, the figures of this section come from
+``signoff sim signoff/orgbal.toml ac noise stab idd idd_test main ac_pchoke
+model det system --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 8``, with
+balun_core and bias_mirror extracted and the self-test blocks as schematics.
+Figures called hand-run come from short plain-ngspice decks with the kit's
+models at the corner, ``ngbehavior=hsa`` and one thread. They are not kept.
+
+10.1 Tap amplifier
+------------------
+
+Each amplifier is a cascoded common-source stage. The tap drives the gate of
+the input device through a MIM coupling capacitor, and the gate is biased
+from VTB through 28 kohm. The input device's source is fed by a current
+source and held at RF ground by 5 pF, so its current, and with it gm, is set
+by the mirror. The kit gives nfet_01v8 a threshold mismatch and no current
+factor mismatch, so a threshold step of the input device moves its source
+node and leaves gm alone. The cascode gate (VCAS) is at VSS in normal mode,
+which stops the stage, while the input gate stays at VTB in both modes. The
+table gives the sizes and their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Device
+     - Size
+     - Reason
+   * - Cc
+     - MIM 11.8 um square (285 fF)
+     - In series with about 77 fF of gate side, 61 fF at the tap plus 3 fF
+       of wiring, under the 65 fF of the tap budget
+   * - Rg
+     - res_high_po 0.35 x 30 um (28 kohm)
+     - 44 times the gate reactance at 2.5 GHz
+   * - Min
+     - 12 x 4 um, L = 0.15 um, 0.90 mA
+     - 18.7 uA/um, where gm over gate capacitance is highest for the
+       headroom that the load leaves at ss_cold
+   * - Mcs
+     - 36 x 10 um, L = 0.5 um
+     - 36 times the 25 uA feed. 180 um2 keeps the current mismatch of the
+       pair near 0.7%, which is 0.5% of gm
+   * - Cs
+     - MIM 50 um square (5 pF)
+     - The source moves by 10% of the gate at 2.5 GHz, in quadrature, which
+       costs 1% of the gain
+   * - Mc
+     - 6 x 4 um, L = 0.15 um
+     - Narrow, so that its drain adds little to the output node
+   * - RL
+     - res_high_po 5.73 x 14 um (860 ohm)
+     - 0.23% matching at 80 um2. res_generic_po, which the plan named, needs
+       about 2700 um2 for the same matching, and that area's substrate
+       capacitance would be twice the whole output load
+
+The bias comes from bias_mirror, not from a local mirror, so that one set of
+replicas sets both amplifiers and the two paths differ only by their own
+devices. Two always-on 25 uA feeds from the balun's pfet mirror make VTB (an
+input-device replica on Rs) and VCS (a second input replica over a 10 um
+finger of the current source). The second replica puts the current source's
+replica at the amplifier's own source voltage, so the 36:1 ratio holds at
+0.2 V of drain voltage. A 50 uA feed from the self-test reference makes VCAS
+(a cascode replica on Rx) in test mode only. The table gives the amplifier's
+operating point at each corner (hand-run, test mode, the self-test level with
+its bias).
+
+=========  ==========  =========  =========  ===========  ========  ==========
+Corner     Current     Source     Cascode    Output DC    VCAS      gm
+           (mA)        S (V)      source     (V)          (V)       (mS)
+                                  X (V)
+=========  ==========  =========  =========  ===========  ========  ==========
+tt         0.90        0.192      0.426      1.022        1.379     9.88
+ss_hot     0.89        0.165      0.368      0.943        1.341     8.49
+ss_cold    0.87        0.208      0.420      0.794        1.445     10.46
+ff_cold    0.97        0.160      0.402      1.330        1.279     11.42
+=========  ==========  =========  =========  ===========  ========  ==========
+
+The current source keeps 44 mV above its saturation voltage at ss_hot, the
+input device 58 mV, and the cascode 0.25 V for the output swing at ss_cold.
+The replicas of the input device and the cascode use 1.34 um and 1.28 um
+fingers, which the kit models in another bin than the amplifier's 4 um
+fingers, so S sits 21 to 33 mV above the drop across Rs. The operating points
+above include that offset.
+
+10.2 Gain, load and compression
+-------------------------------
+
+With the coupling capacitor in series with the gate, the output current is
+2*pi*fT*C_tap times the tap voltage, so the gain into the output load C_L is
+at most (C_tap/C_L)*(fT/f). The table sets the hand figures beside simulation
+at tt and ss_hot (hand-run, one amplifier with its divider and detector, tap
+driven by an ideal source). fT is gm over the gate side of the coupling
+divider, and the hand gain uses the simulated output admittance.
+
+==========================================  =========  =========  =========  =========
+Quantity                                    tt, hand   tt, sim    ss_hot,    ss_hot,
+                                                                  hand       sim
+==========================================  =========  =========  =========  =========
+Gate side of the coupling divider (fF)      74         77         74         76
+Tap input, test mode (fF)                   61.7       63.8       60.2       61.4
+fT from the operating point (GHz)           20.4                  17.8
+Output load C_L, through state (fF)                    104.7                 97.8
+Output resistance (ohm)                                774                   693
+Bound (C_tap/C_L)*(fT/f)                    4.74                  4.25
+Gain to the output, operating-point gm      3.72       3.18       3.09       2.54
+Gain to the output, AC transconductance     3.13       3.18       2.52       2.54
+Gain at 63 mV over 10 mV (dB)               -0.16      -0.20      -0.12      -0.40
+Gain at 100 mV over 10 mV (dB)              -0.43      -0.65      -0.30      -0.90
+==========================================  =========  =========  =========  =========
+
+The hand gate side is 1.44 fF/um of gate (an AC run of the bare device,
+overlap and fringe included), 3 fF of wiring and 2 fF of Rg. With gm from the
+operating point the hand gain reads 17% high at tt and 22% at ss_hot. The
+transconductance that an AC run measures at 2.5 GHz (drain current over vgs)
+is 8.3 mS against 9.9 mS at tt, and with it the hand gain lands within 2%.
+The stage reaches 67% of its bound at tt and 60% at ss_hot. The rest goes to
+that lower transconductance and to the load resistance, which holds the
+output impedance to 79% of 1/(2*pi*f*C_L) at tt. The compression follows the
+fixed source current. A large swing lowers the average overdrive, which must
+still carry the fixed current, so the gain falls as sqrt(1 - A^2/(2*Vov^2))
+with Vov = 2/(gm/Id), 0.18 V at tt and 0.21 V at ss_hot. That holds at tt and
+63 mV and reads 0.2 to 0.6 dB low elsewhere, where the moderate-inversion law
+departs from the square law. Compression acts on both paths alike at the
+0 dB pair, and its difference at the window edges is in the edges record
+(section 10.6).
+
+10.3 Divider and detector
+-------------------------
+
+The tap amplifier drives the divider, so the divider's input capacitance is
+the amplifier's load and every fF of it costs gain. The amplitude at the gate
+per unit of amplifier current is r/C_L, where r is the through ratio. With the
+load trim of the compensating capacitor counted, r/C_L is flat within 5% from
+r = 0.6 to 0.7 and falls above, so r is near 0.69. The gate side no longer
+carries the rectifier's load trim of the margin revision, because the
+amplifier isolates the tap from the detector's bias state. Ccomp holds the
+amplifier's load equal in both states to 0.5 fF at tt (104.7 fF through and
+105.2 fF attenuated), so the step is set by the capacitors alone.
+
+The rectifier is 12 um2 (24 um by 0.5 um). A hand-run AC of the biased device
+gives 5 fF per um2 of gate against its source, so each um2 adds about 3.4 fF
+to the amplifier's load through the divider. With 16 um2 the offset sigma fell
+from 1.6 to 1.4 mV (30 seeds of a hand-run pair deck), but mv_per_db at ss_hot
+fell from 5.7 to 4.6, under the target of 5, so 12 um2 was kept. The bleed is
+8 uA per detector. Half of that gave 8% more deciding voltage at ss_hot but
+settled 40% slower, and 12 uA settled only 10% faster for 5% less. The bleed
+sinks are 32 by 8 um, so their share of the offset is near 0.1 mV each and
+they stay saturated down to 0.12 V.
+
+VBD is now one rectifier Vgs above the drop across Roff: 40 uA feeds Roff in
+series with a diode-connected replica of five rectifiers at the bleed density.
+An idle HOLD then sits near the 0.2 V across Roff at every corner (0.19 to
+0.22 V), and a tone lifts it by about its amplitude less n*UT*ln(I0(A/(n*UT))).
+The self-test reference was raised from 10 uA to 50 uA, because its diode had
+to charge about 1 pF of feed gates, which delayed VBD and VCAS by 40 ns.
+
+The table gives the tap load and the step of the divider at each corner
+(hand-run AC of the self-test level with its bias, without the mixer quad).
+
+=========  ===========  ===========  ============  ==============  ===========
+Corner     Tap, normal  Tap, test    Tap, test at  Gate over tap,  Step (dB)
+           (fF)         (fF)         3.5 GHz (fF)  through
+=========  ===========  ===========  ============  ==============  ===========
+tt         61.4         64.1         63.6          2.11            -1.530
+ss_hot     58.7         61.7         61.3          1.62            -1.377
+ss_cold    63.1         66.0         65.5          2.32            -1.638
+ff_cold    60.4         62.4         62.0          2.08            -1.379
+=========  ===========  ===========  ============  ==============  ===========
+
+The tap load changes by 2.0 to 3.0 fF when test mode starts, mostly from the
+Miller capacitance that the running stage adds. The step spreads by 0.26 dB
+over the corners because the MIM capacitors move by up to 13% with their
+corner while the rectifier's gate capacitance does not. Section 10.6 gives the
+window edges that follow.
+
+10.4 Offset
+-----------
+
+The offset at the comparator has four shares: the threshold mismatch of the
+two rectifiers, the bleed sinks, the gain mismatch of the two amplifier paths
+times the detector's response to its amplitude, and the comparator. The table
+gives them. The first two come from 30 seeds of a hand-run pair deck with no
+tone, the amplifier share from the same seeds with 63 mV tones (the sample by
+sample difference), and the comparator share from compos_mv of the offset
+bench.
+
+=======================================  =================  ===================
+Share                                    Sigma (mV)         Kit formula (mV)
+=======================================  =================  ===================
+Rectifiers and bleed sinks               1.51               1.38
+Amplifier gain mismatch at 63 mV         0.41               0.44
+Comparator                               0.36
+Offset bench, 30 samples at tt           1.36
+=======================================  =================  ===================
+
+The formula figure for the amplifiers takes the current mismatch of the two
+current sources (0.5% of gm), the load resistors (0.33% of the ratio, reduced
+to 0.13% because the output pole carries 62% of the load), and the coupling
+capacitors (0.04%), for a path ratio of 0.55% (0.05 dB) against the 0.1 dB of
+the budget. The offset bench (``signoff sim`` on a copy of
+signoff/orgbal.toml without the bias_mirror layout, before bias_mirror was
+redrawn, ``offset --corner tt,ss_hot,ss_cold,ff_cold``) gives 1.36, 1.36,
+1.33 and 1.43 mV of sigma over 30 samples at tt, ss_hot, ss_cold and ff_cold,
+so 4.1 mV at 3 sigma at tt against the 6 mV of the row and the 1.5 mV sigma
+of the target.
+
+10.5 Figures of the revision
+----------------------------
+
+The table gives the det bench at each corner: the decisions that set the
+margin of each pair, the deciding voltage per dB at the window edges, the
+highest comparator input common mode, the settling after DET_EN and after the
+attenuator change, and the largest change between firings.
+
+=========  ===============  ==========  ==========  =======  ======  ============  =======
+Corner     0 dB (mV)        +3 dB (mV)  -3 dB (mV)  mV/dB    CM      Settling      Kick
+                                                             (mV)    (ns)          (mV)
+=========  ===============  ==========  ==========  =======  ======  ============  =======
+tt         -15.20, +17.21   +14.32      -9.00       10.80    291     270, 194      1.00
+ss_hot     -8.29, +9.57     +10.44      -6.02       5.96     231     248, 173      0.48
+ss_cold    -20.06, +22.07   +12.47      -9.42       14.04    313     310, 196      1.87
+ff_cold    -14.62, +17.51   +18.11      -10.79      10.71    269     221, 181      1.03
+=========  ===============  ==========  ==========  =======  ======  ============  =======
+
+Every pair returns its code at every corner. The least decision is the -3 dB
+pair at Decide 2 at every corner, 6.02 mV at ss_hot. Against the 1.36 mV of
+offset sigma that is 6.6 sigma at tt and 4.4 sigma at ss_hot, against targets
+of 5 and 4. The deciding voltage per dB meets its targets of 6 at tt and 5 at
+ss_hot. The change between firings reaches 1.87 mV in the far decisions (the
++3 dB pair's Decide 2 at 65 mV), and stays at 0.5 mV or under in the
+decisions within 10 mV of zero.
+
+The 30 mismatch samples of each det row at tt all return their code
+(``signoff sim signoff/orgbal.toml det --corner tt --schematic``, on the
+schematic before bias_mirror was redrawn). The -3 dB pair's Decide 2 has a
+mean of -8.49 mV and a sigma of 1.47 mV, its least sample -4.91 mV, so the
+weakest decision sits 5.8 sigma from zero.
+
+The table gives the system bench at -20 dBm at each corner.
+
+=========  ======  =============  =============  ========  =================  ============
+Corner     Code    Decide 1 (mV)  Decide 2 (mV)  CM (mV)   Tap ratio, normal  Shift (dB)
+                                                           (dB)
+=========  ======  =============  =============  ========  =================  ============
+tt         1       -30.05         +24.91         314       -0.149             +0.006
+ss_hot     1       -15.02         +11.97         236       -0.150             +0.004
+ss_cold    1       -38.91         +34.86         348       -0.044             -0.007
+ff_cold    1       -25.49         +26.73         290       +0.041             +0.017
+=========  ======  =============  =============  ========  =================  ============
+
+The least whole-circuit decision is 11.97 mV at ss_hot, against the 8 mV
+target. The tap ratio moves by 0.017 dB at most when test mode starts, against
+0.05 dB. The comparator input common mode is highest in the whole circuit at
+ss_cold (348 mV), under the 0.37 V limit of the comparator's overdrive.
+
+The supply current added in test mode is 2.13 mA at tt and 2.08 to 2.12 mA at
+the other corners (idd_test), against the 6 mA budget, and the normal-mode
+current is 11.04 mA at tt (idd), against 12 mA aimed at.
+
+The model bench's die now holds the tap amplifiers, off as in normal mode,
+with the dividers and detectors behind them, so their input is inside the
+fitted output admittances. The model's gain at 2.5 GHz lies -0.035 to
+-0.077 dB from the transistors' at the four corners (model bench).
+
+10.6 Window edges
+-----------------
+
+``make edges`` steps the A tap against the B tap across both edges of the
+PASS window at every corner, without mismatch, and finds the tap ratio at
+which each decision flips (doc/edges.rst). The table gives the edges with a
+63 mV B tone, as in the det rows, and with 100 mV, about the tap amplitude of
+the whole circuit at -20 dBm.
+
+=========  ==================  ====================  ==========================
+Corner     Edges at 63 mV      Edges at 100 mV       Step of the divider (dB)
+           (dB)                (dB)
+=========  ==================  ====================  ==========================
+tt         +1.79, -1.70        beyond +2.11, -1.89   -1.53
+ss_hot     +1.60, -1.54        +1.85, -1.70          -1.38
+ss_cold    +2.06, -1.86        beyond +2.11, -1.89   -1.64
+ff_cold    +1.58, -1.58        +1.91, -1.77          -1.38
+=========  ==================  ====================  ==========================
+
+The target of 0.2 dB from +-1.5 dB is met at ss_hot and ff_cold at 63 mV and
+missed at tt (0.29 dB) and ss_cold (0.56 dB), and at every corner at 100 mV.
+Two causes were found. The step itself spreads from -1.38 to -1.64 dB with the
+MIM corner (section 10.3). The larger part is the tap amplifier. At an edge
+the two detectors see equal gate amplitudes, but the amplifier of the larger
+tap carries 1.5 dB more signal, so it compresses more and, because the
+common-source stage flattens its positive peaks by its second harmonic (about
+7% at 63 mV and tt), the positive-peak detector behind it reads less. Both
+push each edge outward, by 0.1 to 0.4 dB at 63 mV and by 0.3 to more than
+0.6 dB at 100 mV, most at ss_cold, where the gain and the input swing are
+largest. A linear stand-in for the amplifier in the same deck puts the edges
+at +1.66 and -1.65 dB at ss_cold, which is the step alone (hand-run pair
+deck). The window is therefore closest to +-1.5 dB at the det level (63 mV
+at the taps, about -24 dBm at the pin), and at -20 dBm it widens to about
++-1.9 to +-2.1 dB. The amplifier's share would go if the attenuation came
+ahead of the amplifiers, so that both saw the same amplitude at an edge.
+That changes the architecture, so it is left to the review of the next plan,
+and the target stays in ``signoff/pending``.
+
+10.7 Sequencer
+--------------
+
+The settle counts of orgbal_seq stay at 28 and 16 cycles, because the new
+channel settles no faster than the old one. The det bench's settling to
+within 0.2 mV of the value at the first firing is at most 310 ns after DET_EN
+(ss_cold, -3 dB pair) against the 362 ns that Settle A leaves, and at most
+196 ns after the attenuator change (ss_cold) against the 212 ns of Settle B.
+At the crossings the same figures reach 307 ns and 202 ns (doc/crossings.rst).
+The tap amplifiers and their bias are settled within about 60 ns of DET_EN.
+What remains is the approach of each hold node, whose bleed of 8 uA charges
+about 4 pF of hold capacitor, output capacitor and comparator input. Three
+cycles could come off Settle A, which would shorten each det and system run
+by 4%, and none off Settle B, so the signed-off sequencer, its flow and its
+benches were left as they are.
+
+10.8 CPU time
+-------------
+
+The table gives the CPU time of one run of each bench at tt (user time of
+``signoff sim signoff/orgbal.toml BENCH --corner tt --samples 0 -j 1``), and
+the number of runs that the sign-off run makes of it.
+
+=========  ==================  ===========================================
+Bench      CPU per run (s)     Runs in the sign-off run
+=========  ==================  ===========================================
+ac         5.5                 34 (4 corners, 30 samples)
+noise      6.5                 4
+idd        23.0                1
+idd_test   37.4                1
+stab       5.3                 4
+main       18.7                4
+ac_pchoke  5.3                 4
+model      8.9                 4
+offset     75.9                34 (4 corners, 30 samples)
+det        91.4                102 (12 at the corners, 90 samples)
+system     142.9               20 (4 corners, 16 samples)
+=========  ==================  ===========================================
+
+The det and system runs were timed two at a time on an otherwise idle
+machine, the others one at a time. The det and system benches take about 80%
+of the CPU time of the sign-off run, about 260 CPU minutes in all. The offset bench now
+takes 76 s against 33 s in the margin revision, because its tone settle
+carries the two tap amplifiers with their 5 pF source capacitors.
+
+10.9 Design failures
+--------------------
+
+Each failure met while the tap amplifier channel was built is listed with its
+cause and its fix. The figures are from hand-run decks of the self-test level
+at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - Gain 1.17 at tt instead of 1.73 with the first bias
+     - The cascode gate hung on its replica diode, about 3 kohm at 2.5 GHz,
+       so the cascode did not hold its source
+     - MIM decoupling on VCAS and on VTB
+   * - Amplifier current 10 to 15% under the mirror ratio, and lower still
+       at ss_hot once the source node was lowered to 0.12 V
+     - The current-source replica sat at its own gate voltage (0.7 V) while
+       the current source saw 0.12 to 0.19 V, and at ss_hot its saturation
+       voltage (0.12 V) reached the source node, so gm followed the input
+       device's threshold again
+     - Rs raised so the source node sits at 0.16 to 0.21 V, and the replica
+       placed under a second input-device replica, so it sees the
+       amplifier's own drain voltage
+   * - VBD and VCAS 40 ns late after DET_EN, and settling 260 ns at tt
+     - The 10 uA self-test reference charged about 1 pF of feed gates
+     - 50 uA reference
+   * - Tap load 69.8 fF at tt with a 14 x 5 um input device
+     - The gate side of 111 fF needed a 162 fF coupling capacitor for the
+       gain
+     - 12 x 4 um at a higher density (19 uA/um), coupling capacitor 285 fF,
+       64.1 fF at the tap
+   * - 3.2 mV per dB at ss_hot with the first channel
+     - 140 fF on the amplifier's output: a 20 um2 rectifier, a 40 um cascode,
+       a 2.6 pF source capacitor and a divider at r = 0.74
+     - 12 um2 rectifier, r near 0.69, 24 um cascode, 5 pF source capacitor,
+       RL 860 ohm; 5.96 mV per dB
+   * - Step of the divider -1.40 dB at tt, with 3.3 fF more load in the
+       attenuated state
+     - Cb and Ccomp sized for the gate side estimated by hand
+     - Cb 4.9 um and Ccomp 3.2 um square; -1.53 dB and 0.5 fF
+   * - Offset sigma 1.6 mV over 30 seeds, over the 1.5 mV target
+     - The 64 um2 bleed sinks at W/L 4 added about 0.5 mV for the pair
+     - Bleed sinks of 32 x 8 um; 1.36 mV on the offset bench
+   * - ``make hand`` stopped with an unknown subcircuit
+     - The hand check's netlist list lacked tap_amp
+     - tap_amp added to the list in orgbal/handcheck.py
+
+11 Balun core for the tap amplifier load
+========================================
+
+In the tap amplifier revision each balun output drives a tap amplifier
+instead of a divider and a gate-driven rectifier. The load per output falls
+from 152 fF to the amplifier's input, a MIM coupling capacitor in series with
+an nfet gate of 40 to 65 fF in both modes. balun_core was re-tuned for that
+load and redrawn, with a plain 55 fF capacitor standing for the amplifier's
+input beside the mixer quad, before the amplifier's subcircuit was joined.
+The core bench (``benches/core.sp``) now loads each output with the tap
+amplifier itself, and section 10 gives the figures of the joined circuit.
+
+Every figure below is from the extracted balun_core and bias_mirror
+(capacitance only) with the quad and the 55 fF stand-in on each output,
+unless a paragraph says otherwise. The corner figures come from
+``signoff sim CONFIG core wide noise --corner C -j 2``, where CONFIG is a
+configuration outside the project that holds the core bench, a copy of it
+swept from 2.2 to 3.9 GHz (wide) with the upper band measured from the same
+``ac.txt``, a noise bench built from the core bench, and the crossings of the
+crossings record as extra corners. Figures called hand-run come from plain
+ngspice decks built from the same extracted netlists and kit headers, with
+``ngbehavior=hsa``. They reproduce the ``signoff sim`` figures to the last
+printed digit and are not kept.
+
+11.1 Sizes
+----------
+
+The table gives what changed in balun_core. M1, M1C, the M1 replica, RP, CP,
+RF, CG1, R1, R2 and Rb keep their sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Device
+     - Size
+     - Reason
+   * - M2, M2C
+     - 52 x 5 um, L = 0.15 um each, gates contacted at both ends
+     - The fingers keep the width of the M2 replica in bias_mirror, because
+       the kit bins its models by finger width (section 11.2). Contacting both
+       ends cuts M2's gate resistance from 17.7 to 5.5 ohm at tt
+   * - Cc
+     - MIM 48 um square (4.6 pF)
+     - Raises k from about 0.90 to 0.92, which centres the gain balance over
+       the corners once the light tap load lets OUTP rise more than OUTN
+       (section 11.3)
+   * - Cbal
+     - MIM 10.4 um square (0.22 pF)
+     - Centres the phase error over the corners and between the extracted
+       core with and without its estimated gate resistance (section 11.4)
+
+11.2 Gate contacts and finger width
+-----------------------------------
+
+Below L = 0.26 um the kit's generator contacts each finger at one end, so
+a third of the finger's poly is in series with its gate. Narrower fingers at
+the same total width were weighed first, against the model bins.
+
+11.2.1 Model bins
+~~~~~~~~~~~~~~~~~
+
+The kit's nfet_01v8 models are binned at L = 0.15 um by finger width (1 to
+3 um, 3 to 5 um and 5 to 7 um), and within the 3 to 5 um bin the fast corner
+at -40 C depends strongly on the width. M2's current is set by a two-finger
+replica of 5 um fingers in bias_mirror. A hand-run deck mirrored 325 uA from
+that replica into one finger of each width at 1.0 V of drain voltage and
+read the current and gm. The table gives them relative to a 5 um finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finger width
+     - tt
+     - ss, 85 C
+     - ss, -40 C
+     - ff, -40 C
+     - ff, 85 C
+   * - 4.48 um, gm
+     - 0.99
+     - 0.99
+     - 0.98
+     - 1.06
+     - 1.04
+   * - 4 um, gm
+     - 0.98
+     - 0.97
+     - 0.97
+     - 0.84
+     - 1.04
+   * - 2.5 um, current
+     - 0.91
+     - 0.97
+     - 0.89
+     - 0.53
+     - 0.80
+   * - 2.5 um, gm
+     - 0.91
+     - 0.90
+     - 0.91
+     - 0.62
+     - 0.90
+
+With a replica of the same narrow finger the current tracks again, but the
+narrow bin gives less gm at the same current density than the 5 um finger
+(gm/Id 4% lower at tt, 9% at ss, 85 C and 8% at ff, -40 C for 2.5 um), while
+M1 stays on 5 um fingers. The balance then moves with the corner.
+
+11.2.2 Attempts with narrow fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt recut the extracted 5 um fingers of the named devices into two
+fingers of 2.5 um with their junctions scaled, in hand-run decks with the
+55 fF stand-in and the drawn revision's Cbal (0.35 pF) and Cc (3.6 pF). The
+table gives the signed worst imbalance over 2.3 to 2.7 GHz. The phase is left
+out because that Cbal is not tuned for the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices at 2.5 um
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff, 85 C, 1.62 V, low
+     - Gain at ss_hot
+   * - None (5 um fingers)
+     - +0.65
+     - +0.53
+     - +0.93
+     - +0.63
+     - +0.84
+     - 14.48 dB
+   * - M2 and M2C
+     - +1.47
+     - +1.80
+     - +2.19
+     - +3.90
+     - +0.53
+     - 13.88 dB
+   * - M2, M2C and the M2 replica in bias_mirror
+     - +1.14
+     - +1.64
+     - +1.67
+     - +1.71
+     - -0.28
+     - 13.95 dB
+   * - Every nfet of the balun and the M2 replica
+     - +0.74
+     - +0.72
+     - +1.10
+     - +0.41
+     - +0.51
+     - 13.46 dB
+
+Narrowing M2 alone spreads the imbalance by 3.4 dB over the corners and takes
+about half of M2's current at ff_cold. Recutting the replica as well still
+spreads it by 2 dB, because M1 and M2 then sit in different bins. Recutting
+every device holds the spread to 0.7 dB but costs 1 dB of gain at ss_hot,
+where the narrow bin has the least gm/Id. Narrow fingers were therefore not drawn.
+
+11.2.3 Both ends contacted
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The generator takes ``min_allc`` from its parameters, and with it at zero
+every finger gets a poly pad at both ends. The pads of neighbouring fingers
+are 0.15 um apart, below the 0.21 um poly spacing, so ``mos_row_both_ends``
+in ``layout/draw.tcl`` merges each row of pads into one poly bar and one local
+interconnect bar. The bars would take end dummies onto the gate, so the M2
+and M2C rows end in live fingers. Each metal1 strap carries a metal2 strap on
+a row of 77 via1 cuts, and the metal2 strap runs into the gate column, so no
+single via1 sits in the gate path. The table compares the candidates at tt
+(typical kit figures, 27 C) from ``orgbal.gateres``. Row length includes
+dummies where the row has them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M2 row
+     - Fingers
+     - Straps, via and column
+     - Total at tt
+     - Total at ss_hot
+     - Row length
+     - Model bin as the replica
+   * - 52 x 5 um, one end (drawn revision)
+     - 13.9 ohm
+     - 3.8 ohm
+     - 17.7 ohm
+     - 14.5 ohm
+     - 25.9 um
+     - yes
+   * - 65 x 4 um, one end
+     - 9.5 ohm
+     - 3.9 ohm
+     - 13.5 ohm
+     - 10.9 ohm
+     - 32.2 um
+     - no
+   * - 104 x 2.5 um, one end
+     - 4.4 ohm
+     - 4.5 ohm
+     - 8.9 ohm
+     - 7.2 ohm
+     - 50.9 um
+     - no
+   * - 52 x 5 um, both ends (drawn)
+     - 4.4 ohm
+     - 1.1 ohm
+     - 5.5 ohm
+     - 4.5 ohm
+     - 25.0 um
+     - yes
+   * - 104 x 2.5 um, both ends
+     - 1.6 ohm
+     - 1.7 ohm
+     - 3.2 ohm
+     - 2.8 ohm
+     - 49.9 um
+     - no
+
+Both ends at 5 um give the finger share of one-end fingers of half the
+width, keep the bin of the replica and the drawn source path (section 11.7),
+and keep the row length, so the area grows only by Cc. Narrower fingers
+would double the row length.
+
+11.3 Gain balance
+-----------------
+
+With 55 fF of tap and the drawn revision's Cc, the imbalance sat between
++0.13 dB (tt) and +0.35 dB (ff_cold) at the four corners and at +0.48 dB at
+ff, 85 C, 1.62 V with passives low, flat over the band, so the gains
+themselves were out of balance. The lighter load lets OUTP rise more than
+OUTN, because OUTP's pole sits on R1. Hand-run decks with Cc at 42.4, 44,
+45.5, 47 and 49 um moved the imbalance by about -0.04 dB per um of side at
+every corner, with the noise figure 0.05 dB lower and S11 at ff_cold 0.1 dB
+higher at 49 um. Cc of 48 um centres the four corners.
+
+11.4 Cbal
+---------
+
+Cbal was swept from 9.75 to 10.75 um in steps of 0.25 um at the four corners
+and at ff, 85 C, 1.62 V with passives low, each on the extracted core and on
+the same core with its estimated gate resistances in series with the gates
+(section 11.6). The kit's models carry no gate resistance, and the estimate
+moves the phase error by -1.2 to -2.0 degrees. M1's 59 ohm lowers it by about
+3 degrees, and M2's 5.5 ohm raises it by about 2 degrees. 10.4 um centres the
+phase between the two views, with every phase within 2.3 degrees over 2.3 to
+2.7 GHz and within 3.2 degrees over 3.3 to 3.8 GHz in both. The drawn
+revision with this load gives +7.6 degrees at tt.
+
+The architecture (section 2) expects about 0.16 pF. A sweep on the
+drawn revision's extraction centred near 9 to 9.25 um (0.17 to 0.18 pF), and
+the redraw moved it to 10.4 um. The M2 and M2C rows lost their end dummies,
+and the extraction had put the whole junction area of D2 onto the dummy of
+M2C on top of the fingers' own shares (179 um2 of D2 junction against 87 um2
+drawn). The lighter D2 node lags less, and Cbal makes up the difference.
+
+11.5 Figures
+------------
+
+11.5.1 Corners
+~~~~~~~~~~~~~~
+
+The table gives the rows of the core at the four corners. The least gain,
+the signed worst imbalance and phase error and the greatest S11 are taken
+over 2.3 to 2.7 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Target
+     - Limit
+   * - Gain (dB)
+     - 16.41
+     - 14.79
+     - 17.05
+     - 17.75
+     - 14.0 at ss_hot
+     - 12
+   * - Imbalance (dB)
+     - -0.05
+     - -0.08
+     - +0.09
+     - +0.12
+     - +-0.3
+     - +-1.5
+   * - Phase error (deg)
+     - +0.60
+     - -1.08
+     - +1.78
+     - -0.26
+     - +-5
+     - +-10
+   * - S11 (dB)
+     - -15.1
+     - -15.7
+     - -15.0
+     - -11.4
+     - -10
+     - -7
+   * - Noise figure at 2.5 GHz (dB)
+     - 3.41
+     - 4.31
+     - 2.82
+     - 2.84
+     -
+     - 6
+   * - Noise figure with the gate resistance estimate (dB)
+     - 3.71
+     - 4.54
+     - 3.14
+     - 3.11
+     - 5.0 at ss_hot
+     - 6
+   * - Phase error with the gate resistance estimate (deg)
+     - -0.95
+     - -2.30
+     - -0.21
+     - -1.51
+     - +-5
+     - +-10
+
+The noise figures with the gate resistance estimate are hand-run (section 11.6).
+The whole circuit draws 10.99 mA at tt (``signoff sim signoff/orgbal.toml idd
+--corner tt``), against 12 mA aimed at and the 13 mA limit.
+
+The table gives the same core over 3.3 to 3.8 GHz, for information. The
+noise figure is taken at 3.5 GHz in hand-run decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 3.3 to 3.8 GHz
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain (dB)
+     - 15.64
+     - 14.10
+     - 16.14
+     - 17.22
+   * - Imbalance (dB)
+     - -0.07
+     - -0.18
+     - +0.14
+     - +0.08
+   * - Phase error (deg)
+     - +0.77
+     - -1.32
+     - +2.06
+     - -0.28
+   * - S11 (dB)
+     - -11.2
+     - -11.1
+     - -11.1
+     - -9.7
+   * - Noise figure at 3.5 GHz, with the gate resistance estimate (dB)
+     - 3.96
+     - 4.87
+     - 3.40
+     - 3.14
+
+11.5.2 Crossings
+~~~~~~~~~~~~~~~~
+
+The table gives the crossings of the crossings record, named as there, from
+the same command with each crossing as a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (dB)
+     - Imbalance (dB)
+     - Phase (deg)
+     - S11 (dB)
+     - NF (dB)
+     - Gain, 3.3 to 3.8 GHz (dB)
+     - Imbalance, 3.3 to 3.8 GHz (dB)
+     - Phase, 3.3 to 3.8 GHz (deg)
+     - S11, 3.3 to 3.8 GHz (dB)
+   * - ff_hot_lv_low
+     - 13.84
+     - +0.26
+     - +0.04
+     - -15.3
+     - 4.23
+     - 13.18
+     - +0.21
+     - +0.18
+     - -10.9
+   * - ff_hot_lv_high
+     - 15.55
+     - +0.42
+     - +2.84
+     - -14.9
+     - 3.88
+     - 14.52
+     - +0.50
+     - +3.40
+     - -10.6
+   * - ss_hot_high
+     - 16.64
+     - +0.03
+     - +1.91
+     - -15.4
+     - 3.98
+     - 15.56
+     - +0.09
+     - +2.13
+     - -10.9
+   * - ss_cold_hv_high
+     - 17.97
+     - +0.03
+     - +1.60
+     - -14.0
+     - 2.72
+     - 17.07
+     - +0.08
+     - +1.86
+     - -10.9
+   * - ff_hot_hv_high
+     - 17.18
+     - +0.38
+     - +2.76
+     - -14.7
+     - 3.53
+     - 16.14
+     - +0.47
+     - +3.24
+     - -10.8
+   * - sf_typical
+     - 16.63
+     - -0.04
+     - +1.28
+     - -15.3
+     - 3.37
+     - 15.91
+     - -0.03
+     - +1.64
+     - -11.4
+   * - fs_typical
+     - 16.18
+     - -0.07
+     - -0.03
+     - -15.0
+     - 3.45
+     - 15.36
+     - -0.12
+     - -0.03
+     - -11.0
+
+The least gain is 13.84 dB at ff_hot_lv_low (13.5 dB aimed at), and 13.18 dB
+over the upper band there. The worst imbalance is +0.42 dB at ff_hot_lv_high,
++0.50 dB over the upper band, where fast devices at 85 C with high passives
+raise OUTP most.
+
+11.5.3 Tap load
+~~~~~~~~~~~~~~~
+
+The tap amplifier's input may land anywhere between 40 and 65 fF, so the
+stand-in was swept with ``signoff sim CONFIG wide --corner tt,ss_hot --at
+ctap=40f,50f,55f,60f,65f``. The table gives the change per fF of tap load on
+each output, from the 40 and 65 fF runs at 2.5 and 3.5 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Per fF of tap load
+     - tt, 2.5 GHz
+     - ss_hot, 2.5 GHz
+     - tt, 3.5 GHz
+     - ss_hot, 3.5 GHz
+   * - Imbalance (dB)
+     - -0.0055
+     - -0.0049
+     - -0.0093
+     - -0.0085
+   * - Phase error (deg)
+     - -0.086
+     - -0.081
+     - -0.106
+     - -0.100
+   * - Gain (dB)
+     - -0.0055
+     - -0.0049
+     - -0.0094
+     - -0.0085
+
+At 40 fF the phase error reads +1.87 degrees at tt and +0.21 at ss_hot
+(2.5 GHz), and at 65 fF -0.28 and -1.82 degrees. The Cbal sweep gives about
++0.045 degrees per fF of Cbal near 10.4 um, where one um of side is 42 fF, so
+Cbal is trimmed by about 2 fF (0.05 um of side) for each fF of tap load away
+from 55 fF, in the same direction. The imbalance moves by 0.14 dB over the
+whole 40 to 65 fF range and needs no trim.
+
+11.6 Gate resistance
+--------------------
+
+``python3 -m orgbal.gateres CORNER TEMP`` gives the lumped gate resistance of
+each row. For the rows of ``mos_row_both_ends`` each finger is contacted at
+both ends (a twelfth of its poly in series, half of its neck, licon and mcon),
+both straps feed every finger, and each strap is metal1 with metal2 on top.
+The table gives the shares at tt (typical figures, 27 C).
+
+======  ===========  ============  ==========  ========  ===========  ===========
+Device  Contacts     Fingers       Straps      Via1      Column       Total
+======  ===========  ============  ==========  ========  ===========  ===========
+M1      one end      55.8 ohm      0.5 ohm     2.3 ohm   0.2 ohm      58.7 ohm
+M1C     one end      55.8 ohm      0.5 ohm     2.3 ohm   0.7 ohm      59.2 ohm
+M2      both ends    4.4 ohm       0.7 ohm     0.0 ohm   0.4 ohm      5.5 ohm
+M2C     both ends    4.4 ohm       0.7 ohm     0.0 ohm   0.6 ohm      5.8 ohm
+======  ===========  ============  ==========  ========  ===========  ===========
+
+At ss_hot (low figures, 85 C) the totals are 47.9, 48.4, 4.5 and 4.8 ohm, and
+with the high figures at 85 C 79.6, 80.2, 7.5 and 7.8 ohm.
+
+Each resistor was put in series with its gate in hand-run copies of the noise
+deck on the extracted core, with every finger moved to the new gate node. A
+copy with 1 mohm resistors gives back 3.41 dB at tt and 4.31 dB at ss_hot.
+The table gives the rise of the noise figure at 2.5 GHz with each resistor
+alone and with all four.
+
+========  ======  =====  =====  =====  =====  ==============
+Corner    M1      M1C    M2     M2C    All    NF with Rg
+========  ======  =====  =====  =====  =====  ==============
+tt        0.005   0.001  0.293  0.006  0.307  3.71 dB
+ss_hot    0.008   0.004  0.215  0.004  0.232  4.54 dB
+========  ======  =====  =====  =====  =====  ==============
+
+With the kit's high figures at 85 C the noise figure at ss_hot is 4.69 dB,
+against 5.58 dB for the drawn revision. M2's gate resistance now adds 0.29 dB
+at tt, against 0.87 dB before. The same copies move the phase error by
++1.9 degrees for M2 alone and -3.2 degrees for M1 alone at tt, and lower S11
+by 0.4 to 1.6 dB, because M1's gate resistance adds to its input resistance.
+
+11.7 Drawn resistance
+---------------------
+
+The rows of M1 and M2 keep their stripes, plates and bands, so the source
+paths are those of the drawn revision. The cut counts were taken again from
+``build/layout/balun_core.gds``. The M2 source plate carries 372 via2 cuts
+(390 with the end dummies) and 27 stripes of 8 via1 cuts. The figures use the
+kit's Magic extraction values (metal1 and metal2 0.125 ohm/sq, metal3 and
+metal4 0.047 ohm/sq, via1 4.5 ohm, via2 and via3 3.41 ohm per cut).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Part
+     - Resistance (ohm)
+   * - M2 source to the VSS port
+     - metal1 stripes above the vias (26.5 stripes in parallel)
+     - 0.003
+   * -
+     - via1, 8 per stripe
+     - 0.021
+   * -
+     - via2 field, 372 cuts
+     - 0.009
+   * -
+     - metal3 band to the bus beside via3 and metal4
+     - 0.006
+   * -
+     - total (limit 0.1)
+     - 0.039
+   * - M1 source to the RFIN port
+     - metal1 stripes above the vias (6.8 stripes)
+     - 0.011
+   * -
+     - via1, 8 per stripe
+     - 0.083
+   * -
+     - via2 field, 108 cuts
+     - 0.032
+   * -
+     - metal3 band to the port (0.70 sq)
+     - 0.033
+   * -
+     - total (limit 0.2)
+     - 0.160
+   * - R1 straps, VDD port to OUTP
+     - joins, lanes, OUTP drop and VDD lane
+     - 3.0 (1.8% of 170 ohm)
+   * - R2 straps, VDD port to OUTN
+     - VDD lane, one join and the OUTN drop
+     - 0.9 (1.6% of 57 ohm)
+
+The resistor row moved 0.83 um down with the smaller Cbal, which shortens
+both output drops by that much (0.03 ohm each).
+
+11.8 Layout
+-----------
+
+``layout/balun_core.tcl`` draws M2 and M2C with ``mos_row_both_ends``, a new
+helper of ``layout/draw.tcl``, and the other rows as before. Cc (48 um) and
+Cbal (10.4 um) keep their places, and the block is 11516 um2 (10640 um2
+before), from ``signoff run signoff/orgbal_core.toml``. That run ends
+``SIGNOFF PASS``, with DRC clean in KLayout and Magic, LVS matched, core_gain
+14.79 dB at ss_hot, the least of the four corners, and the layout
+fault caught by LVS. ``signoff run`` took 16 s on 8 cores (26 s of CPU).
+
+Both fault patches were written again by their scripts. The replica fault
+still leaves the replica's source off RFIN. With the R1 fault applied to a
+copy, the core bench reads +3.83, +4.17, +3.91 and +4.04 dB of imbalance at
+tt, ss_hot, ss_cold and ff_cold, and the whole circuit's ac bench, which
+still carries the 152 fF self-test taps, reads +2.02, +2.59, +1.75 and
++2.74 dB (``signoff sim signoff/orgbal.toml ac --corner C --samples 0`` in
+the copy).
+
+11.9 Failures
+-------------
+
+Each failure met in this revision is listed with its cause and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Narrow M2 fingers move the imbalance by up to 3.4 dB over the corners
+     - The kit bins its models by finger width, and M2's replica and M1 use
+       5 um fingers (section 11.2.2)
+     - Fingers kept at 5 um and contacted at both ends
+   * - poly.2, li.3 and met1.6 errors with both contacts from the generator
+     - Pads of neighbouring fingers 0.15 um apart, and small metal1 pads
+     - Pads merged into poly and local interconnect bars, metal1 straps over
+       them
+   * - LVS found 7 nfet_01v8 in the layout and 5 in the schematic
+     - The pad bars took the end dummies onto G2 and VDD, and a dummy with
+       its gate on another net is not dropped as shorted
+     - M2 and M2C rows end in live fingers
+   * - Imbalance +0.35 dB at ff_cold after the Cbal sweep
+     - With the light load OUTP rises more than OUTN, and Cbal moves the
+       phase but not the gain ratio
+     - Cc from 3.6 to 4.6 pF
+   * - Cbal of 0.16 pF leaves the phase error near -1.5 degrees after the
+       redraw
+     - The extraction no longer doubles D2's junction area
+     - Cbal 0.22 pF
+
+11.10 CPU time
+--------------
+
+One core bench run at tt takes 1.1 to 1.6 s of user time in ngspice (the
+run's own command, three times), and 4.1 s through ``signoff sim
+signoff/orgbal_core.toml core --corner tt``, extraction included.
+
+11.11 Joining and open points
+-----------------------------
+
+With the 152 fF self-test taps of the margin revision still in the whole
+circuit, the new core read -0.44 to -0.94 dB of imbalance and -6.2 to -7.3
+degrees of phase at the four corners (``signoff sim signoff/orgbal.toml ac
+--corner tt`` and the other corners), so it was joined together with the tap
+amplifier. Joined, the tap amplifier's input is 64.1 fF in test mode and
+61.4 fF in normal mode at tt (section 10.3), 6 to 9 fF over the stand-in,
+which section 11.5.3 prices at about -0.04 dB and -0.7 degrees. The whole
+circuit then reads -0.13 to +0.08 dB of imbalance and -1.32 to +1.08 degrees
+of phase over the corners (section 10.5), so Cbal was left at 0.22 pF. The
+points below stay open.
+
+- S11 over 3.3 to 3.8 GHz is -9.7 dB at ff_cold, against the -10 dB that the
+  upper band aims at.
+- The imbalance at ff_hot_lv_high is +0.42 dB (+0.50 dB over the upper band),
+  outside the +-0.3 dB centring aimed at over the corners.
+- The extraction still puts the whole junction area of D1 and RFIN onto the
+  end dummies of the M1 rows (50 um2 of D1 against about 25 um2 drawn).
+- Narrower M2 fingers would need a replica of the same finger in bias_mirror
+  and M1 on the same finger; section 11.2.2 gives what that costs.
+
+12 Bias mirror for the tap amplifier revision
+=============================================
+
+bias_mirror now also biases the two tap amplifiers, and its detector gate
+bias and bleed bias were resized for the larger detector amplitude.
+``layout/bias_mirror.tcl`` draws the schematic ``spice/bias_mirror.spice`` as
+it stands, from the kit's Magic generators and the helpers of
+``layout/draw.tcl``. No device size was changed for the layout, and every
+finger keeps the schematic's finger width, because the kit bins its MOS
+models by finger width (section 6.7).
+
+Every figure below names the run that made it. Extracted figures are from the
+capacitance-only extraction of ``signoff extract`` and ``signoff sim``, so no
+strap resistance is simulated. The strap drops are computed by hand from the
+drawn geometry in section 12.4.
+
+12.1 Floorplan
+--------------
+
+The block keeps the comb structure of the drawn revision. The pfets form one
+row under the VDD rail and the small nfets one row over the VSS rail, with a
+channel of 18 metal3 tracks between them, one per net. Each source or drain
+stripe leaves as a vertical stub, to its rail or to its net's track, on
+metal2 from the nfets and on metal4 from the pfets, so that the two rows'
+stubs cross the channel without meeting. Three parts do not fit that
+pattern and are placed around it:
+
+- The three MIM capacitors stand on the VSS rail right of the nfet row, with
+  their bottom plates merged into the rail. Each top plate is strapped up on
+  metal4 to its track. The capacitor nets are the three lowest tracks, and
+  each strap is placed clear of the pfet stubs that reach a lower track.
+- The bleed reference Mbd (16 fingers of 8 um at L = 8 um, 134 um long) is a
+  row of its own under the VSS rail. Its sources rise onto the p-tap strap
+  under the rail, and its drains and gate fall to two low tracks (IBLEED,
+  BLDRN), which join their channel tracks through a metal4 spine left of the
+  taps.
+- Rs, Rx and Roff stand in a column right of everything else, top heads under
+  the channel. The VSS heads of Rs and Rx drop onto the VSS rail, which runs
+  across the column. The bottom head of Roff (VBR) rises on metal4 past the
+  top head to its track, and Roff sits low enough that the metal3 at that
+  head stays under the VSS rail.
+
+The table gives the order of each row from the left.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Row
+     - Devices from the left
+   * - pfets
+     - Mbp, Mvp, Mtd, Mtca (PTEST mirror, 10 um mirrors either side of the
+       diode), Menp, Mtoff, Mboff, Mttb, Mtcs, then the balun mirror Mbp2a,
+       Mbp1a, Mbp0, Mbp1b, Mbp2b
+   * - nfets
+     - Mbn, Mref, Mtm (IREF mirror, diode in the middle), M2r, Mrin, Mric,
+       Mrcs, Mrc, Mvd, Menn, Mtsw, Mvoff, Mcoff, Mbsw, then Ctb, Ccas, Cvbd
+   * - under the VSS rail
+     - Mbd
+   * - column
+     - Rs, Rx, Roff
+
+12.2 Matching
+-------------
+
+The balun mirror keeps its drawn arrangement: M2 feed part (7 fingers), M1
+feed half (7), diode (2), M1 feed half (7), M2 feed part (6), all 10 um
+fingers at L = 1 um, so that the three share one centroid. Each part ends in
+dummy fingers shorted to the stripe beside them. The tap amplifier feeds
+Mttb and Mtcs are single 10 um fingers side by side left of the balun mirror,
+with the same stripe order and end dummies, so that the two 25 uA currents
+match each other.
+
+Mrin and Mric set the operating point of both tap amplifiers together. They
+stand side by side in the nfet row, each one live finger of 1.34 um at
+L = 0.15 um between two dummies, with the same stripe order (drain left,
+source right), the same orientation and the gate strap on the same side.
+Below L = 0.26 um the generator contacts alternate fingers at opposite ends,
+so the live middle finger of three is contacted on top alone.
+``comb_row_lone``, a helper added to ``layout/draw.tcl``, draws that case.
+Mrc uses the same helper.
+
+Mbd has no dummies. At L = 8 um an end finger differs from an inner one by
+far less than the mismatch between Mbd and the detector sinks that it
+mirrors into, and two dummies would add 16.6 um to a row that already sets
+the block's width.
+
+12.3 Area
+---------
+
+The block is 147.7 by 70.2 um, 10367 um2 (``signoff run
+signoff/orgbal_core.toml``), against 5253 um2 for the drawn revision. The
+table gives the largest parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size (um)
+     - Area (um2)
+   * - Mbd row
+     - 133.2 x 8.9
+     - 1190
+   * - Balun mirror
+     - 60.9 x 11.0
+     - 670
+   * - Ctb, Ccas, Cvbd
+     - 3 x 17.7 x 16.2
+     - 860
+   * - Channel, 18 tracks
+     - 144 x 18
+     - 2600
+   * - Resistor column
+     - 6.6 x 29.6
+     - 200
+
+The width is set by the Mbd row. About 12 by 17 um right of Cvbd and
+19 by 20 um right of the pfet row are empty, because the resistor column must
+stand clear of the Mbd row.
+
+12.4 Drawn resistance
+---------------------
+
+The extraction is capacitance only, so the straps' drops were computed from
+the drawn geometry with the kit's Magic extraction values (metal1 and metal2
+0.125 ohm/sq, metal3 and metal4 0.047 ohm/sq, via1 4.5 ohm, via2 and via3
+3.41 ohm per cut) and the operating currents. The rails are fed from their
+ports at the left end. The table gives the drops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Path
+     - Current
+     - Drop
+     - Effect
+   * - VG1 track, farthest M1 feed stripe to the port
+     - 350 uA
+     - 2.58 mV
+     - None, the feeds are current sources
+   * - VDD rail, port to the far end, metal3 and metal4 with the n-tap strap
+     - 775 uA (947 uA in test mode)
+     - 1.16 mV (1.22 mV)
+     - Mirror errors, below
+   * - M2r sources to the VSS rail, through a plate and 10 via2 cuts
+     - 325 uA
+     - 0.31 mV
+     - Raises VG2, so M2's current by about 0.3%
+   * - VSS rail, port to M2r
+     - 475 uA (647 uA)
+     - 0.24 mV (0.34 mV)
+     - Raises VG2, so M2's current by about 0.2 to 0.3%
+   * - VSS rail, port to Rs and Rx
+     - 475 uA (647 uA)
+     - 0.33 mV (0.66 mV)
+     - Raises VTB and VCAS by as much
+   * - XRES track, Mrc to Rx
+     - 50 uA
+     - 0.40 mV
+     - Raises VCAS by as much
+   * - VBD track, Mvp to Roff
+     - 40 uA
+     - 0.41 mV
+     - Raises VBD at the port by as much
+   * - VBR track, Roff to Mvd
+     - 40 uA
+     - 0.30 mV
+     - Raises VBD by as much
+   * - SR track, Mrin to Rs
+     - 25 uA
+     - 0.22 mV
+     - Raises VTB by as much
+   * - pfet source stub (4.3 um of metal2 and one via2)
+     - 50 uA per inner stripe
+     - 0.27 mV
+     - 0.13 mV more than the diode's stubs, which carry 25 uA each
+
+The largest drop is 2.58 mV on the VG1 track, where it sets nothing. The
+largest drop that sets a bias is in the VDD rail. Relative to the diode Mbp0
+the feeds' sources sit 0.2 mV higher (Mbp2a) to 0.09 mV lower (Mbp2b), and
+the common centroid leaves 0.07 mV on the M2 feed and 0.01 mV on the M1
+feed. Mttb and Mtcs sit 0.41 and 0.33 mV higher than the diode, which at a
+gm/Id of 7.2 to 8.4 /V (tt and ss_cold, schematic, read from the operating
+point) gives them 0.3% more current than nominal and 0.07% between them.
+Doubling the rail on metal4 cut these errors by about 40%. The inner
+source stubs of the feeds carry twice the diode's current per stub, which
+takes about 0.1% from both feeds.
+
+The M2 replica M2r was first fed from the rail by its two stubs of one via2
+each (3.0 ohm, 0.97 mV, about 0.9% on M2's current). Its sources now reach
+the rail through a metal2 plate and a field of 10 via2 cuts, about 1 ohm.
+M2's own source path in balun_core drops 0.33 mV at 8.25 mA (section
+11.7). With the rail's 0.24 mV, M2r's source
+then sits about 0.2 mV higher than M2's, each against its own block's VSS
+port, which is about 0.2% of M2's current. The drop between the two blocks'
+VSS ports depends on the level above, which is not drawn.
+
+12.5 Extracted against schematic
+--------------------------------
+
+12.5.1 Core bench
+~~~~~~~~~~~~~~~~~
+
+The table gives the core bench at the four corners on three views:
+both blocks extracted (``signoff sim signoff/orgbal_core.toml core --corner
+C``), both schematic (the same with ``--schematic``), and balun_core
+extracted with bias_mirror as schematic. The third view comes from a scratch
+configuration outside the project, a copy of ``signoff/orgbal_core.toml``
+with bias_mirror given ``layout = ""``, so that the difference to the first
+view is bias_mirror's alone. The least gain, the signed worst imbalance and
+phase error and the greatest S11 are taken over 2.3 to 2.7 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - View
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain (dB)
+     - extracted
+     - 16.349
+     - 14.745
+     - 16.965
+     - 17.706
+   * -
+     - schematic
+     - 16.635
+     - 15.054
+     - 17.340
+     - 17.890
+   * -
+     - bias_mirror schematic
+     - 16.349
+     - 14.726
+     - 16.943
+     - 17.716
+   * - Imbalance (dB)
+     - extracted
+     - -0.119
+     - -0.127
+     - +0.004
+     - +0.081
+   * -
+     - schematic
+     - +0.129
+     - +0.136
+     - +0.329
+     - +0.183
+   * -
+     - bias_mirror schematic
+     - -0.119
+     - -0.085
+     - +0.054
+     - +0.057
+   * - Phase error (deg)
+     - extracted
+     - +0.10
+     - -1.32
+     - +1.08
+     - -0.61
+   * -
+     - schematic
+     - +4.70
+     - +3.93
+     - +6.58
+     - +2.71
+   * -
+     - bias_mirror schematic
+     - +0.10
+     - -1.28
+     - +1.13
+     - -0.63
+   * - S11 (dB)
+     - extracted
+     - -15.1
+     - -15.7
+     - -15.0
+     - -11.4
+   * -
+     - schematic
+     - -18.0
+     - -19.8
+     - -17.8
+     - -12.1
+   * -
+     - bias_mirror schematic
+     - -15.1
+     - -15.7
+     - -15.0
+     - -11.4
+
+The extracted bias_mirror moves the least gain by -0.010 to +0.022 dB and
+the imbalance by -0.050 to +0.024 dB against its schematic. The rest of the
+difference to the schematic view, 0.18 to 0.38 dB of gain and 3.3 to 5.5
+degrees of phase, comes from balun_core's extraction.
+The row core_gain reads 14.745 dB at ss_hot, against the 12 dB limit.
+
+12.5.2 Bias voltages
+~~~~~~~~~~~~~~~~~~~~
+
+The bias voltages were compared with a scratch operating-point deck outside
+the project. It holds two copies of the core bench's circuit (balun_core,
+bias_mirror, two tap amplifiers, dividers and detectors, the choke and a
+50 ohm source, and the 50 uA reference fixture), one with DET_EN at VSS and
+one at VDD, and prints the seven outputs after ``op``. It was run through a
+scratch copy of ``signoff/orgbal_core.toml`` that lists it as a bench:
+``signoff sim CONFIG biasop --corner tt,ss_cold``, the same with
+``--schematic``, and the same on the configuration with bias_mirror as
+schematic. The table gives the outputs at ss_cold in mV. At tt the three
+views agree within 0.05 mV (VG1 1183.8, VG2 858.35, VTB 1069.4, VCS 704.56,
+and in test mode VCAS 1378.5, VBD 803.74, IBLEED 648.5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output, ss_cold
+     - Mode
+     - Extracted
+     - Schematic
+     - bias_mirror schematic
+   * - VG1
+     - both
+     - 1239.1
+     - 1238.7
+     - 1239.5
+   * - VG2
+     - both
+     - 910.17
+     - 908.98
+     - 908.98
+   * - VTB
+     - both
+     - 1145.0
+     - 1144.7
+     - 1144.7
+   * - VCS
+     - both
+     - 753.07
+     - 753.02
+     - 753.02
+   * - VCAS
+     - test
+     - 1444.5
+     - 1444.5
+     - 1444.5
+   * - VBD
+     - test
+     - 877.48
+     - 876.28
+     - 876.28
+   * - IBLEED
+     - test
+     - 695.29
+     - 694.75
+     - 694.75
+
+In normal mode VCAS and VBD sit at VSS and IBLEED at VDD in every view, as
+the schematic intends. No output differs by more than 5 mV. The largest
+difference is 1.2 mV (VG2 and VBD at ss_cold). The extraction gives each
+finger as a device of its own, where the schematic writes nf = 2, 12 and 16
+for M2r, Mvd and Mbd, and the kit's models give a slightly different current
+for one device of several fingers at ss_cold. With M2r written as two single
+fingers, the schematic gives VG2 = 910.26 mV, the extracted value.
+
+12.6 Verification
+-----------------
+
+``signoff run signoff/orgbal_core.toml`` ends ``SIGNOFF PASS``: DRC clean in
+KLayout and Magic, LVS matched (36 devices and 11 ports of bias_mirror),
+core_gain 14.745 dB at ss_hot, and the replica_source fault of balun_core
+caught by LVS. The run took 17 s on 8 cores (28 s of CPU). ``signoff extract
+signoff/orgbal_core.toml bias_mirror`` runs the match alone in about 3 s.
+``build/layout/balun_core.gds`` was rebuilt with the new ``layout/draw.tcl``
+and is identical in every layer to the one built before, and
+``doc/balun_core.png`` is unchanged.
+
+12.7 Sizes in the script
+------------------------
+
+Every size is a named value in the tables at the top of
+``layout/bias_mirror.tcl``:
+
+- The lengths of Rs, Rx and Roff are one entry each in the resistor table.
+  The column follows any length, and Roff keeps its bottom head under the
+  VSS rail.
+- Mvd is written as 12 live fingers of 10 um. Another count of 10 um fingers
+  is one edit. A total width that is not a multiple of 10 um needs another
+  finger width, and so another model bin against the detectors.
+- The capacitor sides are one entry each in the capacitor table, and the
+  channel moves up with the largest side.
+
+12.8 Failures
+-------------
+
+Each failure met while drawing is listed with its cause and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Tcl error in gate_straps for Mrin, Mric and Mrc
+     - One live finger of L = 0.15 um between two dummies has its gate
+       contact on one end alone, and gate_straps needs a live gate on every
+       contacted side
+     - ``comb_row_lone`` in ``layout/draw.tcl`` straps the live finger as a
+       one-finger row
+   * - LVS: Mbd as 16 separate devices, sources and drains on nets of
+       their own
+     - comb_row starts each stub at the device edge and ends it at the far
+       side of its rail or track, which leaves 30 nm gaps at the stripes and
+       50 nm at the tracks in a row above its tracks and under its rail
+     - Metal2 over each stripe of the Mbd row and its gate column, over
+       their whole length
+   * - capm.2b (KLayout) and capm.11 (Magic) at the three capacitors
+     - The lowest track sat 0.5 um above the bottom plates, against 1.2 um
+       (1.34 um from the capacitor in Magic)
+     - Channel 1.4 um above the plates
+   * - LVS: VBR shorted to VSS after the channel moved up
+     - The metal3 of Roff's via stack at its bottom head reached the VSS rail
+     - A resistor whose bottom head is not VSS is placed with that head
+       under the rail
+   * - VG2 raised by 0.97 mV by M2r's source stubs (computed, section 12.4)
+     - 325 uA through two stubs of one via2 each
+     - Source plate and a field of 10 via2 cuts, 0.31 mV
+
+12.9 Open points
+----------------
+
+- Mrin and Mric use 1.34 um fingers and Mrc 1.28 um, while the tap
+  amplifier's input device and cascode use 4 um fingers, which the kit
+  models in another bin. At the same current density (18.7 uA/um) a
+  1.34 um diode has 21 mV more Vgs than 12 x 4 um at tt, 23 mV at ss_hot,
+  30 mV at ss_cold and 33 mV at ff_cold (scratch deck of two diodes,
+  ``signoff sim CONFIG bin --corner C``, kit models). The amplifier's source
+  node then sits that much above the 0.17 V across Rs. A replica of the
+  amplifier's own finger is for the schematic to weigh.
+- At ss_cold VCAS leaves Mtca 175 mV of drain-source voltage against a
+  saturation voltage of 138 mV, and Mtca carries 45.3 uA against 48.6 uA in
+  Mtd (``--schematic`` operating point of the scratch deck). At ss_hot the
+  margin is 98 mV.
+- The area doubled, mostly from the Mbd row, the capacitors and the channel.
+  The channel could lose about two tracks to shared spans (SC and DETB on
+  the IREF track), which was not done.

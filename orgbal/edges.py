@@ -8,6 +8,7 @@ Run from the project root, outside CI: python3 -m orgbal.edges
 """
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -67,30 +68,66 @@ def flip(points):
     return crossings[0]
 
 
+def tap_ratio(figures):
+    """OUTP tap over OUTN tap in dB, from the amplitudes that the det bench
+    measures at the taps before test mode starts."""
+    a, b = figures["tapa_mv"], figures["tapb_mv"]
+    if a <= 0 or b <= 0:
+        raise EdgeError(f"tap amplitudes {a:g} and {b:g} mV")
+    return 20 * math.log10(a / b)
+
+
+def edge(points, below):
+    """Flip of one decision, or the last step as a bound when the decision
+    keeps the sign that it has inside the window over every step.
+
+    Returns (ratio_db, beyond): beyond is True where the edge lies past the
+    outermost step and ratio_db is that step.
+    """
+    try:
+        return flip(points), False
+    except EdgeError as error:
+        if "one sign" not in str(error):
+            raise
+    ordered = sorted(points)
+    inside = ordered[0] if below else ordered[-1]
+    outside = ordered[-1] if below else ordered[0]
+    # inside the window Decide 1 is negative and Decide 2 positive
+    if (inside[1] < 0) != below:
+        raise EdgeError("the decision is past its edge at every step")
+    return outside[0], True
+
+
 def edges(runs):
-    """Upper and lower edge from {delta_db: figures} of one corner and tone.
+    """Upper and lower edge, as tap ratios, from {delta_db: figures} of one
+    corner and tone.
 
     Decide 1 weighs A attenuated against B, so it flips at the upper edge.
     Decide 2 weighs A against B attenuated, so it flips at the lower edge.
+    Each edge is (ratio_db, beyond); see edge().
     """
-    upper = [(delta, figures["decide1_mv"]) for delta, figures in runs.items()
-             if delta > 0]
-    lower = [(delta, figures["decide2_mv"]) for delta, figures in runs.items()
-             if delta < 0]
-    return flip(upper), flip(lower)
+    upper = [(tap_ratio(figures), figures["decide1_mv"])
+             for delta, figures in runs.items() if delta > 0]
+    lower = [(tap_ratio(figures), figures["decide2_mv"])
+             for delta, figures in runs.items() if delta < 0]
+    return edge(upper, below=True), edge(lower, below=False)
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(out):
+def command_line(out):
     at = ",".join(f"{step:g}" for step in STEPS)
     tones = ",".join(f"{tone:g}" for tone in TONES)
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "det",
-               "--corner", ",".join(CORNERS), "--samples", "0",
-               "--at", f"delta_db={at}", "--at", f"tone_b={tones}",
-               "-j", str(CORES), "--out", str(out)]
+    return ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "det",
+            "--corner", ",".join(CORNERS), "--samples", "0",
+            "--at", f"delta_db={at}", "--at", f"tone_b={tones}",
+            "-j", str(CORES), "--out", str(out)]
+
+
+def simulate(out):
+    command = command_line(out)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (WORK / "edges.log").write_text(done.stdout + done.stderr)
     if done.returncode not in (0, 1):
@@ -109,7 +146,7 @@ def collect(folder):
         if not match:
             continue
         figures = printed_figures(run)
-        for key in ("code", "decide1_mv", "decide2_mv"):
+        for key in ("code", "decide1_mv", "decide2_mv", "tapa_mv", "tapb_mv"):
             if key not in figures:
                 raise EdgeError(f"{run}: printed no {key}")
         key = (match["corner"], float(match["tone"]))
@@ -143,11 +180,14 @@ def record(found, command):
         "The det bench was run without mismatch at every corner with the A tap",
         "stepped against the B tap, whose tone is 63 mV or 100 mV peak, by",
         ", ".join(f"{step:+g}" for step in STEPS) + " dB,",
-        f"with ``{command}``. Each edge is the tap ratio at which its decision",
-        "voltage crosses zero, interpolated between the two steps that bracket",
-        "it. The upper edge comes from Decide 1 and the lower edge from",
-        "Decide 2. The tap amplifiers, dividers and detectors are schematics,",
-        "so the figures include the amplifiers' compression.",
+        f"with ``{command}``. Each edge is the tap ratio (OUTP tap over OUTN",
+        "tap, as the bench measures the two tap amplitudes) at which its",
+        "decision voltage crosses zero, interpolated between the two steps that",
+        "bracket it. The upper edge comes from Decide 1 and the lower edge from",
+        "Decide 2. Where a decision does not cross zero over the steps, the",
+        "edge lies beyond the outermost step, which is given as a bound. The",
+        "tap amplifiers, dividers and detectors are schematics, so the figures",
+        "include the amplifiers' compression.",
         "",
         "1 Edges",
         "=======",
@@ -168,13 +208,16 @@ def record(found, command):
     misses = 0
     for corner in CORNERS:
         for tone in TONES:
-            upper, lower = edges(found[(corner, tone)])
+            (upper, upper_beyond), (lower, lower_beyond) = edges(found[(corner, tone)])
             worst = max(abs(upper - EDGE_DB), abs(lower + EDGE_DB))
-            met = worst <= TARGET
+            beyond = upper_beyond or lower_beyond
+            met = worst <= TARGET and not beyond
             misses += 0 if met else 1
             lines += [f"   * - {corner}", f"     - {tone * 1000:g}",
-                      f"     - {upper:+.3f}", f"     - {lower:+.3f}",
-                      f"     - {worst:.3f}", f"     - {'met' if met else 'missed'}"]
+                      f"     - {'beyond ' if upper_beyond else ''}{upper:+.3f}",
+                      f"     - {'beyond ' if lower_beyond else ''}{lower:+.3f}",
+                      f"     - {'over ' if beyond else ''}{worst:.3f}",
+                      f"     - {'met' if met else 'missed'}"]
     lines += ["", "2 Codes", "=======", "",
               "The table gives the code returned at each step (1 PASS, 2 HIGH,",
               "3 LOW).", "", ".. list-table::", "   :header-rows: 1", "",
@@ -200,7 +243,7 @@ def main(argv=None):
     WORK.mkdir(parents=True, exist_ok=True)
     if arguments.reuse:
         out = Path(arguments.reuse)
-        command = "signoff sim signoff/orgbal.toml det (earlier run)"
+        command = " ".join(command_line(out))
     else:
         out = WORK / "runs"
         command = simulate(out.relative_to(ROOT))

@@ -55,16 +55,50 @@ def test_repeated_step_fails():
 # Both edges of a corner
 # ------------------------------------------------------------------------------
 
+def taps(step, offset=0.0):
+    """Tap amplitudes whose ratio is the step plus an offset in dB."""
+    return {"tapa_mv": 63 * 10 ** ((step + offset) / 20), "tapb_mv": 63.0}
+
+
 def test_edges_take_decide_1_above_and_decide_2_below():
     runs = {}
     for step in edges.STEPS:
         runs[step] = {"code": 1,
                       # Decide 1 flips at +1.6 dB, Decide 2 at -1.3 dB
                       "decide1_mv": 8 * (step - 1.6),
-                      "decide2_mv": 8 * (step + 1.3)}
-    upper, lower = edges.edges(runs)
+                      "decide2_mv": 8 * (step + 1.3), **taps(step)}
+    (upper, upper_beyond), (lower, lower_beyond) = edges.edges(runs)
     assert upper == pytest.approx(1.6)
     assert lower == pytest.approx(-1.3)
+    assert not upper_beyond and not lower_beyond
+
+
+def test_edges_are_tap_ratios_not_steps():
+    # the taps sit 0.1 dB above the step, so each edge reads 0.1 dB higher
+    runs = {step: {"code": 1, "decide1_mv": 8 * (step - 1.5),
+                   "decide2_mv": 8 * (step + 1.5), **taps(step, 0.1)}
+            for step in edges.STEPS}
+    (upper, _), (lower, _) = edges.edges(runs)
+    assert upper == pytest.approx(1.6)
+    assert lower == pytest.approx(-1.4)
+
+
+def test_edge_past_the_steps_is_a_bound():
+    # Decide 1 stays negative and Decide 2 positive over every step
+    runs = {step: {"code": 1, "decide1_mv": 8 * (step - 2.5),
+                   "decide2_mv": 8 * (step + 2.5), **taps(step)}
+            for step in edges.STEPS}
+    (upper, upper_beyond), (lower, lower_beyond) = edges.edges(runs)
+    assert (upper, upper_beyond) == (pytest.approx(2.0), True)
+    assert (lower, lower_beyond) == (pytest.approx(-2.0), True)
+
+
+def test_decision_past_its_edge_everywhere_fails():
+    runs = {step: {"code": 1, "decide1_mv": 8 * (step - 0.5),
+                   "decide2_mv": 8 * (step + 1.5), **taps(step)}
+            for step in edges.STEPS}
+    with pytest.raises(EdgeError, match="past its edge"):
+        edges.edges(runs)
 
 
 # ------------------------------------------------------------------------------
@@ -84,14 +118,14 @@ def full_folder(tmp_path):
             for step in edges.STEPS:
                 write_run(tmp_path, corner, step, tone,
                           {"code": 1, "decide1_mv": step - 1.5,
-                           "decide2_mv": step + 1.5})
+                           "decide2_mv": step + 1.5, **taps(step)})
     return tmp_path
 
 
 def test_collect_reads_every_run(tmp_path):
     found = edges.collect(full_folder(tmp_path))
     assert len(found) == len(edges.CORNERS) * len(edges.TONES)
-    upper, lower = edges.edges(found[("tt", 0.063)])
+    (upper, _), (lower, _) = edges.edges(found[("tt", 0.063)])
     assert (upper, lower) == (pytest.approx(1.5), pytest.approx(-1.5))
 
 
