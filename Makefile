@@ -134,7 +134,7 @@ iip3: build
 
 # Record runs of the datasheet beside the sign-off run, two cores each
 DATASHEET := $(BUILD)/datasheet
-SCHEMATIC_BENCHES := ac ac_pchoke noise idd stab main offset det system
+SCHEMATIC_BENCHES := ac ac_pchoke noise idd idd_test stab main offset det system
 SWEEP_STEPS := -3,-2,-1.5,-1,0,1,1.5,2,3
 # The supply current row holds at tt alone, so its bench runs nowhere else
 # unless the corners are named. signoff sim then exits 1 on a corner above

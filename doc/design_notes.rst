@@ -2021,9 +2021,9 @@ was re-tuned and redrawn for the lighter load (section 11), and bias_mirror,
 which now biases the amplifiers, was redrawn (section 12).
 
 Unless a paragraph names another run, the figures of this section come from
-``signoff sim signoff/orgbal.toml ac noise stab idd idd_test main ac_pchoke
-model det system --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 8``, with
-balun_core and bias_mirror extracted and the self-test blocks as schematics.
+the sign-off run ``signoff run signoff/orgbal.toml`` (which ended SIGNOFF
+PASS), with balun_core and bias_mirror extracted and the self-test blocks as
+schematics.
 Figures called hand-run come from short plain-ngspice decks with the kit's
 models at the corner, ``ngbehavior=hsa`` and one thread. They are not kept.
 
@@ -2211,20 +2211,24 @@ Share                                    Sigma (mV)         Kit formula (mV)
 =======================================  =================  ===================
 Rectifiers and bleed sinks               1.51               1.38
 Amplifier gain mismatch at 63 mV         0.41               0.44
-Comparator                               0.36
-Offset bench, 30 samples at tt           1.36
+Comparator                               0.36 to 0.53
+Offset bench, 30 samples at tt           1.36 to 1.50
 =======================================  =================  ===================
 
 The formula figure for the amplifiers takes the current mismatch of the two
 current sources (0.5% of gm), the load resistors (0.33% of the ratio, reduced
 to 0.13% because the output pole carries 62% of the load), and the coupling
 capacitors (0.04%), for a path ratio of 0.55% (0.05 dB) against the 0.1 dB of
-the budget. The offset bench (``signoff sim`` on a copy of
-signoff/orgbal.toml without the bias_mirror layout, before bias_mirror was
-redrawn, ``offset --corner tt,ss_hot,ss_cold,ff_cold``) gives 1.36, 1.36,
-1.33 and 1.43 mV of sigma over 30 samples at tt, ss_hot, ss_cold and ff_cold,
-so 4.1 mV at 3 sigma at tt against the 6 mV of the row and the 1.5 mV sigma
-of the target.
+the budget. On the draw of the sign-off run (``signoff run
+signoff/orgbal.toml``, bias_mirror extracted) the offset bench gives 1.50 mV
+of sigma and a mean of +0.61 mV over the 30 samples at tt, of which the
+comparator gives 0.53 mV, so -3.89 to +5.11 mV at 3 sigma against the 6 mV of
+the row, and just inside the 1.5 mV sigma of the target. Before bias_mirror
+was redrawn, the same bench on other draws (``signoff sim`` on a copy of
+signoff/orgbal.toml without the bias_mirror layout, ``offset --corner
+tt,ss_hot,ss_cold,ff_cold``, 30 samples at each corner) gave 1.36, 1.36, 1.33
+and 1.43 mV, with 0.36 mV from the comparator at tt. Thirty samples fix a
+sigma to about 13%, so the two draws agree.
 
 10.5 Figures of the revision
 ----------------------------
@@ -2245,18 +2249,21 @@ ff_cold    -14.62, +17.51   +18.11      -10.79      10.71    269     221, 181   
 =========  ===============  ==========  ==========  =======  ======  ============  =======
 
 Every pair returns its code at every corner. The least decision is the -3 dB
-pair at Decide 2 at every corner, 6.02 mV at ss_hot. Against the 1.36 mV of
-offset sigma that is 6.6 sigma at tt and 4.4 sigma at ss_hot, against targets
-of 5 and 4. The deciding voltage per dB meets its targets of 6 at tt and 5 at
+pair at Decide 2 at every corner, 6.02 mV at ss_hot. Against the 1.50 mV of
+offset sigma of the sign-off draw that is 6.0 sigma at tt and 4.0 sigma at
+ss_hot, against targets of 5 and 4. The deciding voltage per dB meets its targets of 6 at tt and 5 at
 ss_hot. The change between firings reaches 1.87 mV in the far decisions (the
 +3 dB pair's Decide 2 at 65 mV), and stays at 0.5 mV or under in the
 decisions within 10 mV of zero.
 
-The 30 mismatch samples of each det row at tt all return their code
-(``signoff sim signoff/orgbal.toml det --corner tt --schematic``, on the
-schematic before bias_mirror was redrawn). The -3 dB pair's Decide 2 has a
-mean of -8.49 mV and a sigma of 1.47 mV, its least sample -4.91 mV, so the
-weakest decision sits 5.8 sigma from zero.
+The 30 mismatch samples of each det row at tt all return their code in the
+sign-off run. The -3 dB pair's Decide 2 has a mean of -9.56 mV and a sigma of
+1.58 mV, its least sample -5.40 mV, so the weakest decision sits 6.0 sigma
+from zero. On the schematic before bias_mirror was redrawn (``signoff sim
+signoff/orgbal.toml det --corner tt --schematic``, another draw) every sample
+returned its code too, with -8.49 mV of mean and 1.47 mV of sigma there. In
+the 16 samples of system_pass_mismatch every sample returns PASS, and the
+least decision is 8.76 mV (ss_hot, Decide 2).
 
 The table gives the system bench at -20 dBm at each corner.
 
@@ -2362,8 +2369,14 @@ system     142.9               20 (4 corners, 16 samples)
 =========  ==================  ===========================================
 
 The det and system runs were timed two at a time on an otherwise idle
-machine, the others one at a time. The det and system benches take about 80%
-of the CPU time of the sign-off run, about 260 CPU minutes in all. The offset bench now
+machine, the others one at a time. The sign-off run of signoff/orgbal.toml
+took 36.5 minutes on 8 cores and 276 minutes of CPU, of which its spec check
+took 2171 s, so CI misses the 30 minutes that it aims at (``signoff/pending``,
+ci_time) and stays well inside the 120 minutes past which nothing lands. The
+det and system benches take about 80% of that CPU time. A 19 ps step in the
+offset bench's tone settle (10 ps today) and det and system runs cut at
+950 ns would save about 9%, which would not reach 30 minutes, so neither was
+made. The offset bench now
 takes 76 s against 33 s in the margin revision, because its tone settle
 carries the two tap amplifiers with their 5 pF source capacitors.
 

@@ -503,7 +503,9 @@ revision.
      - high
      - A tap amplifier between each tap and its divider, 64 fF at the tap
        at tt, with the divider and the rectifier resized behind it. The
-       least decision is 6.6 sigma at tt and 4.4 sigma at ss_hot.
+       least decision is 6.0 sigma at tt and 4.0 sigma at ss_hot on the
+       sign-off draw, and every det and whole-circuit mismatch sample
+       returns its code.
      - Rows detect_pass_mismatch, detect_high_mismatch and
        detect_low_mismatch (30 samples); rows gain, imbalance and phase at
        every corner; design notes, section 10.

@@ -48,84 +48,88 @@ crossings record (doc/crossings.rst) hold the rest of the design record.
 
 balun_core and bias_mirror are drawn (section 4), and every bench of
 `signoff/orgbal.toml` simulates their extracted netlists, with capacitance only.
-The other blocks are schematics with estimated wiring capacitance. The table
-gives each row at each corner as two figures: first the extracted core, from
-the sign-off run `signoff run signoff/orgbal.toml`, then the schematic of the
-same revision, from `signoff sim signoff/orgbal.toml ac ac_pchoke noise idd stab
-main offset det system --schematic --samples 0`. The schematic figures carry no
-wiring estimate for the two drawn blocks, because the extraction replaced it,
-so they read slightly better than a schematic with Cw.
+The self-test blocks (tap_amp, cap_div, peak_det, sa_comp) are schematics with
+estimated wiring capacitance. The table gives each row at each corner as two
+figures: first the extracted core, from the sign-off run `signoff run
+signoff/orgbal.toml`, which ends `SIGNOFF PASS`, then the schematic of the
+same revision, from the record run of `make datasheet-runs` (`signoff sim
+signoff/orgbal.toml ac ac_pchoke noise idd stab main offset det system
+--schematic --samples 0`). The schematic figures carry no wiring estimate for
+the two drawn blocks, because the extraction replaced it, so they read
+slightly better than a schematic with Cw. Cbal was set for the extracted
+core, so the schematic's phase sits 3 to 5 degrees higher.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Differential gain, least over the band (dB) | at least 12 | 15.24 / 15.65 | 13.82 / 14.25 | 15.59 / 16.10 | 16.96 / 17.23 |
-| Gain imbalance, signed worst (dB) | within 1.5 | -0.15 / 0.09 | -0.12 / 0.12 | -0.07 / 0.23 | 0.15 / 0.25 |
-| Phase error, signed worst (deg) | within 10 | -0.25 / 1.96 | -1.01 / 1.40 | 0.87 / 3.25 | -1.17 / 0.44 |
-| S11, greatest over the band (dB) | at most -7 | -15.7 / -18.1 | -16.4 / -20.1 | -15.5 / -17.9 | -11.5 / -12.1 |
-| Noise figure at 2.5 GHz (dB) | at most 6 | 3.46 / 3.40 | 4.39 / 4.28 | 2.88 / 2.81 | 2.89 / 2.89 |
-| Supply current, normal mode (mA) | at most 13, tt only | 11.12 / 11.13 | (10.32 / 10.44) | (9.41 / 9.57) | (13.73 / 13.54) |
-| Stability, least mu from 0.1 to 20 GHz | at least 1 | 1.22 / 1.33 | 1.24 / 1.38 | 1.21 / 1.32 | 1.25 / 1.34 |
-| Offset, detector pair and comparator (mV) | within 6 | -0.01 / 0.00 | 0.00 / 0.00 | 0.01 / 0.02 | -0.01 / -0.01 |
+| Differential gain, least over the band (dB) | at least 12 | 16.35 / 16.64 | 14.74 / 15.05 | 16.96 / 17.34 | 17.71 / 17.89 |
+| Gain imbalance, signed worst (dB) | within 1.5 | -0.12 / 0.13 | -0.13 / 0.14 | 0.00 / 0.33 | 0.08 / 0.18 |
+| Phase error, signed worst (deg) | within 10 | 0.10 / 4.70 | -1.32 / 3.93 | 1.08 / 6.58 | -0.61 / 2.71 |
+| S11, greatest over the band (dB) | at most -7 | -15.1 / -18.0 | -15.7 / -19.8 | -15.0 / -17.8 | -11.4 / -12.1 |
+| Noise figure at 2.5 GHz (dB) | at most 6 | 3.41 / 3.36 | 4.31 / 4.22 | 2.83 / 2.78 | 2.85 / 2.85 |
+| Supply current, normal mode (mA) | at most 13, tt only | 11.04 / 11.08 | (10.34) | (9.08) | (13.75) |
+| Supply current added in test mode (mA, project row) | at most 6, tt only | 2.13 | (2.08) | (2.11) | (2.12) |
+| Stability, least mu from 0.1 to 20 GHz | at least 1 | 1.28 / 1.48 | 1.31 / 1.56 | 1.24 / 1.44 | 1.36 / 1.55 |
+| Offset, detector pair and comparator (mV) | within 6 | 0.01 / 0.03 | 0.01 / 0.02 | -0.03 / -0.02 | 0.03 / 0.05 |
 | det code at 0, +3 and -3 dB | 1, 2, 3 | 1, 2, 3 / 1, 2, 3 | 1, 2, 3 / 1, 2, 3 | 1, 2, 3 / 1, 2, 3 | 1, 2, 3 / 1, 2, 3 |
-| det deciding voltage per dB at the window edges (mV/dB) | target 3.5 (tt), 3.0 (ss_hot) | 1.90 / 1.90 | 1.49 / 1.49 | 2.29 / 2.29 | 2.03 / 2.03 |
+| det deciding voltage per dB at the window edges (mV/dB) | target 6 (tt), 5 (ss_hot) | 10.80 / 10.80 | 5.95 / 5.96 | 14.04 / 14.07 | 10.71 / 10.70 |
 | Whole circuit self-test at -20 dBm (code) | 1 (PASS) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| Whole circuit gain of the fundamental at -30 dBm (dB) | at least 12 | 15.48 / 15.84 | 14.01 / 14.40 | 15.86 / 16.33 | 17.12 / 17.35 |
-| Imbalance with the choke loss in parallel (dB) | within 1.5 | 0.04 / 0.23 | 0.07 / 0.25 | 0.10 / 0.37 | 0.43 / 0.52 |
-| Phase error with the choke loss in parallel (deg) | within 10 | -0.20 / 2.00 | -0.96 / 1.44 | 0.95 / 3.32 | -1.13 / 0.48 |
-| Core alone, gain (dB), `signoff run signoff/orgbal_core.toml` | at least 12 | 15.25 | 13.81 | 15.59 | 16.96 |
-| Model gain less the transistors' at 2.5 GHz (dB) | within 0.5 | -0.03 / -0.04 | -0.03 / -0.03 | -0.03 / -0.03 | -0.07 / -0.08 |
+| Whole circuit gain of the fundamental at -30 dBm (dB) | at least 12 | 16.47 / 16.73 | 14.85 / 15.13 | 17.11 / 17.45 | 17.79 / 17.95 |
+| Imbalance with the choke loss in parallel (dB) | within 1.5 | 0.04 / 0.27 | 0.04 / 0.26 | 0.15 / 0.47 | 0.35 / 0.46 |
+| Phase error with the choke loss in parallel (deg) | within 10 | 0.15 / 4.74 | -1.27 / 3.97 | 1.16 / 6.65 | -0.59 / 2.73 |
+| Core alone, gain (dB), `signoff run signoff/orgbal_core.toml` | at least 12 | 16.35 | 14.75 | 16.97 | 17.71 |
+| Model gain less the transistors' at 2.5 GHz (dB) | within 0.5 | -0.04 | -0.03 | -0.04 | -0.08 |
 
-The supply current outside tt is informative, in parentheses, from the idd
-record runs of `make datasheet-runs`, because its row holds at tt only. The
-deciding voltage per dB is mv_per_db of the det bench at the 0 dB pair.
-
-The model row comes from the model bench (`python3 -m orgbal.model bench`),
-which fits the Verilog-A model to the blocks' AC runs at each corner and
-compares the two gains; its figures here are from `signoff sim
-signoff/orgbal.toml model -j 2`, with and without `--schematic`. The
-sequencer rows hold at tt alone: the seq bench counts 0 failures and 0
-unknown outputs after reset, and the flow bench routes orgbal_seq with 0
-violations, +6.26 ns of setup slack (slow corner) and +0.16 ns of hold slack
-(fast corner), from `signoff sim signoff/orgbal.toml seq flow --corner tt`.
-The two-tone IIP3 of the extracted core at tt is +9.21 dBm (stretch row, at
-least -5 dBm), from `make iip3`, which runs the iip3 bench of the sign-off.
+The supply currents in parentheses hold no row, because their rows hold at
+tt only. The normal-mode figures come from the idd record runs of `make
+datasheet-runs` and the test-mode figures from `signoff sim
+signoff/orgbal.toml idd_test` at each corner. The deciding voltage per dB is
+mv_per_db of the det bench at the 0 dB pair. The model row comes from the
+model bench of the sign-off run (`python3 -m orgbal.model bench`), which fits
+the Verilog-A model to the blocks' AC runs at each corner and compares the
+two gains. The sequencer rows hold at tt alone: the seq bench counts 0
+failures and 0 unknown outputs after reset, and the flow bench routes
+orgbal_seq with 0 violations, +6.26 ns of setup slack (slow corner) and
++0.16 ns of hold slack (fast corner). The two-tone IIP3 of the extracted core
+at tt is +9.17 dBm (stretch row, at least -5 dBm), from the iip3 bench of the
+sign-off run, which `make iip3` runs alone.
 
 The mismatch rows run at tt with 30 fixed-seed samples, and the whole
 circuit at tt and ss_hot with 8 each. The table gives each over its samples.
 
 | Row | Limit | Extracted core (sign-off run) | Schematic |
 |---|---|---|---|
-| Imbalance under mismatch (dB) | within 1.5 | -0.60 to +0.49 | -0.38 to +0.73 |
-| Phase error under mismatch (deg) | within 10 | -1.11 to +1.26 | +1.26 to +2.52 |
-| Offset at 3 sigma (mV) | within 6 | -3.89 to +4.28 | -3.84 to +3.98 |
-| det at 0 dB, PASS in every sample | 1 | 29 of 30 (sample 9 HIGH) | not run |
+| Imbalance under mismatch (dB) | within 1.5 | -0.57 to +0.29 | -0.40 to +0.80 |
+| Phase error under mismatch (deg) | within 10 | -0.60 to +0.85 | +4.15 to +5.17 |
+| Offset at 3 sigma (mV) | within 6 | -3.89 to +5.11 | -4.07 to +4.11 |
+| det at 0 dB, PASS in every sample | 1 | 30 of 30 | not run |
 | det at +3 dB, HIGH in every sample | 2 | 30 of 30 | not run |
-| det at -3 dB, LOW in every sample | 3 | 27 of 30 (samples 9, 24, 30 PASS) | not run |
+| det at -3 dB, LOW in every sample | 3 | 30 of 30 | not run |
 | Whole circuit PASS in every sample, tt and ss_hot (project row) | 1 | 16 of 16 | not run |
 
 The schematic mismatch figures come from `signoff sim signoff/orgbal.toml ac
-offset --schematic --samples 30 --corner tt`. The det rows were not rerun on the
-schematic at this revision, because their only drawn block, bias_mirror,
-sets common bias alone. In the whole circuit at -20 dBm the least deciding
-voltage at the comparator is 2.74 mV (ss_hot, Decide 2) and at least 4.19 mV at
-the other corners. Under mismatch it falls to 0.58 mV in sample 1 at ss_hot,
-which still returns PASS. The OUTP to OUTN ratio at
-the taps moves by 0.035 dB at most when test mode starts. The stretch noise
-figure is met at tt (3.46 dB against 4.5 dB). With the estimated resistance of
-the drawn gate fingers, which the kit's models leave out, it is 4.37 dB at tt
-and 5.07 dB at ss_hot (design notes, section 6.8). Every crossing of the
-corners meets every row (doc/crossings.rst, from `make crossings`).
+offset --schematic --samples 30 --corner tt`. The offset sigma of the
+sign-off draw is 1.50 mV. The weakest det decision is the -3 dB pair at
+Decide 2: -9.56 mV of mean and 1.58 mV of sigma over the 30 samples at tt,
+least -5.40 mV, and -6.02 mV without mismatch at ss_hot, so the self-test
+decides by 6.0 offset sigma at tt and 4.0 at ss_hot. In the whole circuit at
+-20 dBm the least deciding voltage is 11.97 mV (ss_hot, Decide 2), and 8.76 mV
+in the samples of system_pass_mismatch. The OUTP to OUTN ratio at the taps
+moves by 0.017 dB at most when test mode starts, and the comparator's input
+common mode is at most 348 mV at the corners. Without mismatch the PASS
+window's edges lie at +1.58 to +2.06 dB and -1.54 to -1.86 dB with 63 mV
+taps, and at about +-1.9 to +-2.1 dB with 100 mV taps (doc/edges.rst, `make
+edges`), because the tap amplifier of the larger tap compresses more. The
+stretch noise figure is met at tt (3.41 dB against 4.5 dB). With the
+estimated resistance of the drawn gate fingers, which the kit's models leave
+out, it is 3.71 dB at tt and 4.54 dB at ss_hot (design notes, section 11.6).
+Every crossing of the corners meets every row (doc/crossings.rst, from `make
+crossings`).
 
-Two det mismatch rows fail. The weakest decision at tt is 2.34 mV (the -3 dB
-pair) against 1.36 mV of offset sigma on the sign-off draw, so one to three
-samples of 30 fall over. The drawn detector channel sits at the optimum of
-decision over sigma for its tap load, and the target of 3.3 sigma is out of
-reach in this architecture (design notes, section 9, with the figure of merit
-and five recorded attempts). The rows stand in `signoff/pending` with the
-other open items, so `signoff run signoff/orgbal.toml` ends `SIGNOFF OPEN`. `signoff run
-signoff/orgbal_core.toml` ends `SIGNOFF PASS`: DRC (KLayout and Magic) and LVS
-are clean for both blocks, core_gain is met at every corner, and the layout
-fault is caught by LVS.
+`signoff run signoff/orgbal.toml` and `signoff run signoff/orgbal_core.toml`
+end `SIGNOFF PASS`. For orgbal_core, DRC (KLayout and Magic) and LVS are
+clean for both blocks, core_gain is met at every corner, and the layout fault
+is caught by LVS. The design targets that are still missed, and the CI time,
+are listed in `signoff/pending`.
 
 ## 2 Set-up
 
@@ -160,53 +164,60 @@ impedance and the balance is R1/Rin = k*gm2*R2 to within the cascodes' small
 output conductance. The tables below are its output (schematic, in which the
 two drawn blocks no longer carry wiring estimates).
 
-Operating point: gm1 19.70 mS, gmb1 3.00 mS, gds1 1.114 mS, gm2 77.62 mS, gds2 4.219 mS, gm of the cascodes 19.7 and 76.3 mS, R1 170.2 ohm, R2 56.7 ohm, replica path 1.05 mS, k 0.903, C(OUTP) 220 fF, C(OUTN) 696 fF, G(OUTP) 0.11 mS, G(OUTN) 0.29 mS beyond R1, R2 and the cascodes.
+Operating point: gm1 19.70 mS, gmb1 3.00 mS, gds1 1.114 mS, gm2 77.62 mS, gds2 4.219 mS, gm of the cascodes 19.7 and 76.3 mS, R1 170.2 ohm, R2 56.7 ohm, replica path 1.05 mS, k 0.922, C(OUTP) 129 fF, C(OUTN) 477 fF, G(OUTP) 0.01 mS, G(OUTN) 0.18 mS beyond R1, R2 and the cascodes.
 
 | Quantity at 2.5 GHz              | Unit     |     Hand | Simulated |
 |----------------------------------|----------|----------|-----------|
-| OUTP over the pin                | dB       |    10.26 |      9.86 |
-| OUTN over the pin                | dB       |     9.97 |      9.78 |
-| Differential gain                | dB       |    16.14 |     15.84 |
-| Imbalance                        | dB       |     0.29 |      0.08 |
-| Phase error                      | deg      |     1.27 |      1.83 |
-| Input resistance                 | ohm      |    41.89 |     41.75 |
-| S11                              | dB       |   -21.08 |    -19.11 |
-| M1 channel noise at OUTP         | nV/rtHz  |     1.27 |      1.48 |
-| M1 channel noise at OUTP-OUTN    | nV/rtHz  |     0.16 |      0.29 |
-| M1 noise cancelled at OUTP-OUTN  | dB       |   -17.87 |    -14.14 |
-| Noise figure                     | dB       |     2.48 |      3.40 |
+| OUTP over the pin                | dB       |    11.16 |     10.77 |
+| OUTN over the pin                | dB       |    10.86 |     10.67 |
+| Differential gain                | dB       |    17.03 |     16.73 |
+| Imbalance                        | dB       |     0.30 |      0.10 |
+| Phase error                      | deg      |     3.73 |      4.44 |
+| Input resistance                 | ohm      |    41.89 |     41.77 |
+| S11                              | dB       |   -21.08 |    -19.01 |
+| M1 channel noise at OUTP         | nV/rtHz  |     1.41 |      1.64 |
+| M1 channel noise at OUTP-OUTN    | nV/rtHz  |     0.17 |      0.40 |
+| M1 noise cancelled at OUTP-OUTN  | dB       |   -18.52 |    -12.19 |
+| Noise figure                     | dB       |     2.47 |      3.36 |
 
-The gains agree within 0.4 dB, the imbalance within 0.3 dB, the phase within
-0.6 degree and the input resistance within 0.2 ohm. The hand model takes the
-input node as real, while the simulated node keeps some reactance (S11 of
--19 dB rather than -21 dB), so M1's noise reaches OUTN a few degrees off its
-path to OUTP and cancels by 14 dB rather than 18 dB. The noise factor above 1
-splits by source as follows.
+The gains agree within 0.4 dB, the imbalance within 0.2 dB, the phase within
+0.8 degree and the input resistance within 0.2 ohm. On the schematic the
+phase sits near 4 degrees, and the extracted core near 0 degrees, because
+Cbal was set for the extracted core. The hand model takes the input node as
+real, while the simulated node keeps some reactance (S11 of -19 dB rather
+than -21 dB), so M1's noise reaches OUTN a few degrees off its path to OUTP
+and cancels by 12 dB rather than 18 dB. The noise factor above 1 splits by
+source as follows.
 
 | Noise factor above 1, 2.5 GHz    |     Hand | Simulated |
 |----------------------------------|----------|-----------|
-| M2 channel                       |    0.343 |     0.543 |
-| M2 flicker                       |    0.000 |     0.080 |
-| R1                               |    0.264 |     0.312 |
-| R2                               |    0.086 |     0.099 |
-| M1                               |    0.003 |     0.015 |
-| Replica path and choke loss      |    0.074 |     0.080 |
-| Everything else                  |    0.000 |     0.058 |
-| Total                            |    0.770 |     1.188 |
+| M2 channel                       |    0.336 |     0.524 |
+| M2 flicker                       |    0.000 |     0.077 |
+| R1                               |    0.271 |     0.313 |
+| R2                               |    0.084 |     0.095 |
+| M1                               |    0.003 |     0.024 |
+| Replica path and choke loss      |    0.074 |     0.081 |
+| Everything else                  |    0.000 |     0.052 |
+| Total                            |    0.768 |     1.165 |
 
 The kit's nfet makes about 1.6 times the channel noise of the hand model
 (gamma of 1), and its flicker terms still add at 2.5 GHz (M2 flicker). The hand
 noise figure also leaves out the bias devices and the self-test taps. Every
 poly resistor makes noise in `.noise`, and the same run prints each resistor's
-share at the differential output (R1 units and R2 about 0.81 nV/rtHz each).
+share at the differential output (R1 units about 0.91 nV/rtHz each, R2 0.87).
 
 ## 4 Layout
 
-balun_core (10640 um2) and bias_mirror (5253 um2) are drawn by layout/balun_core.tcl
-and layout/bias_mirror.tcl from the kit's Magic device generators, and `make
-layout` writes their GDS under build/layout. The pictures below are written by
-`make layout-pictures` (layout/picture.py). The drawn source path of M2 to VSS is
-0.040 ohm and that of M1 to RFIN 0.160 ohm (design notes, section 6.4).
+balun_core (11516 um2) and bias_mirror (10367 um2) are drawn by
+layout/balun_core.tcl and layout/bias_mirror.tcl from the kit's Magic device
+generators, and `make layout` writes their GDS under build/layout. The areas
+are those of `signoff run signoff/orgbal_core.toml`. M2 and M2C keep 5 um
+fingers, now contacted at both ends, and bias_mirror also holds the tap
+amplifiers' bias (design notes, sections 11 and 12). The pictures below are
+written by `make layout-pictures` (layout/picture.py). The drawn source path
+of M2 to VSS is 0.039 ohm and that of M1 to RFIN 0.160 ohm (design notes,
+section 11.7). The self-test blocks are still schematics with estimated
+wiring capacitance.
 
 ![balun_core](doc/balun_core.png)
 
