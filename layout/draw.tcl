@@ -68,6 +68,28 @@ proc ntap {x1 y1 x2 y2} {
 }
 
 # ------------------------------------------------------------------------------
+# Gate strap geometry
+# ------------------------------------------------------------------------------
+# x span of the metal2 gate column beside a row, on the given side
+proc gate_column_x {side xa xb} {
+    if {$side eq "left"} {
+        return [list [expr {$xa - 1.0}] [expr {$xa - 0.4}]]
+    }
+    return [list [expr {$xb + 0.4}] [expr {$xb + 1.0}]]
+}
+
+# Poly pad edge p0 and metal1 strap span b0 b1 above (top) or below (bottom)
+# a row of fingers from ylo to yhi
+proc strap_span {s ylo yhi pad} {
+    if {$s eq "top"} {
+        set p0 [expr {$yhi + $pad}]
+        return [list $p0 [expr {$p0 + 0.39}] [expr {$p0 + 0.71}]]
+    }
+    set p0 [expr {$ylo - $pad - 0.23}]
+    return [list $p0 [expr {$p0 - 0.48}] [expr {$p0 - 0.16}]]
+}
+
+# ------------------------------------------------------------------------------
 # Generated devices
 # ------------------------------------------------------------------------------
 
@@ -156,27 +178,13 @@ proc gate_straps {x y w l nf first last pad xa xb side} {
     set ylo [expr {$y - $w / 2.0}]
     set yhi [expr {$y + $w / 2.0}]
     set sides [expr {$l < 0.26 && $nf > 1 ? {top bottom} : {top}}]
-    if {$side eq "left"} {
-        set cx1 [expr {$xa - 1.0}]
-        set cx2 [expr {$xa - 0.4}]
-    } else {
-        set cx1 [expr {$xb + 0.4}]
-        set cx2 [expr {$xb + 1.0}]
-    }
+    lassign [gate_column_x $side $xa $xb] cx1 cx2
     foreach s $sides {
         set gx {}
         for {set i $first} {$i <= $last} {incr i} {
             if {[gate_side $l $nf $i] eq $s} {lappend gx [gate_x $x $l $nf $i]}
         }
-        if {$s eq "top"} {
-            set p0 [expr {$yhi + $pad}]
-            set b0 [expr {$p0 + 0.39}]
-            set b1 [expr {$p0 + 0.71}]
-        } else {
-            set p0 [expr {$ylo - $pad - 0.23}]
-            set b0 [expr {$p0 - 0.48}]
-            set b1 [expr {$p0 - 0.16}]
-        }
+        lassign [strap_span $s $ylo $yhi $pad] p0 b0 b1
         set ga [expr {[lindex $gx 0] - 0.145}]
         set gb [expr {[lindex $gx end] + 0.145}]
         rect m1 $ga [expr {min($p0, $b0)}] $gb [expr {max($p0 + 0.23, $b1)}]
@@ -193,6 +201,24 @@ proc gate_straps {x y w l nf first last pad xa xb side} {
 # ------------------------------------------------------------------------------
 # Strapped MOS row
 # ------------------------------------------------------------------------------
+# Source and drain plates of a row
+# ------------------------------------------------------------------------------
+# A metal2 plate for the sources and one for the drains, split at y + split,
+# each with a via2 field into its metal3 band. Returns xa xb ylo yhi ys.
+proc row_plates {x y w l nf split} {
+    set ylo [expr {$y - $w / 2.0}]
+    set yhi [expr {$y + $w / 2.0}]
+    set ys  [expr {$y + $split}]
+    set xa  [expr {[stripe_x $x $l $nf 0] - 0.13}]
+    set xb  [expr {[stripe_x $x $l $nf $nf] + 0.13}]
+    rect m2 $xa $ylo $xb [expr {$ys - 0.15}]
+    rect m2 $xa [expr {$ys + 0.15}] $xb $yhi
+    via2 [expr {$xa + 0.1}] [expr {$ylo + 0.1}] [expr {$xb - 0.1}] [expr {$ys - 0.35}]
+    via2 [expr {$xa + 0.1}] [expr {$ys + 0.35}] [expr {$xb - 0.1}] [expr {$yhi - 0.1}]
+    return [list $xa $xb $ylo $yhi $ys]
+}
+
+# ------------------------------------------------------------------------------
 # roles holds one entry per stripe: S or D (to the source or drain plate),
 # G (drain tied to the gate strap, a diode), XS or XD (outer stripe of an end
 # dummy, tied with the dummy gate to the S or D plate). Source and drain each
@@ -203,17 +229,7 @@ proc mos_row {top cell generator x y w l roles side split} {
     set pad [expr {[string match *pfet* $generator] ? 0.205 : 0.16}]
     place $top $cell $generator [list w $w l $l nf $nf guard 0] $x $y
 
-    set ylo [expr {$y - $w / 2.0}]
-    set yhi [expr {$y + $w / 2.0}]
-    set ys  [expr {$y + $split}]
-    set xa  [expr {[stripe_x $x $l $nf 0] - 0.13}]
-    set xb  [expr {[stripe_x $x $l $nf $nf] + 0.13}]
-
-    # plates and bands
-    rect m2 $xa $ylo $xb [expr {$ys - 0.15}]
-    rect m2 $xa [expr {$ys + 0.15}] $xb $yhi
-    via2 [expr {$xa + 0.1}] [expr {$ylo + 0.1}] [expr {$xb - 0.1}] [expr {$ys - 0.35}]
-    via2 [expr {$xa + 0.1}] [expr {$ys + 0.35}] [expr {$xb - 0.1}] [expr {$yhi - 0.1}]
+    lassign [row_plates $x $y $w $l $nf $split] xa xb ylo yhi ys
 
     # stripes
     for {set k 0} {$k <= $nf} {incr k} {
@@ -250,17 +266,7 @@ proc mos_row_both_ends {top cell x y w l roles side split} {
     set pad 0.16
     place $top $cell sky130_fd_pr__nfet_01v8 [list w $w l $l nf $nf guard 0 min_allc 0] $x $y
 
-    set ylo [expr {$y - $w / 2.0}]
-    set yhi [expr {$y + $w / 2.0}]
-    set ys  [expr {$y + $split}]
-    set xa  [expr {[stripe_x $x $l $nf 0] - 0.13}]
-    set xb  [expr {[stripe_x $x $l $nf $nf] + 0.13}]
-
-    # plates and bands
-    rect m2 $xa $ylo $xb [expr {$ys - 0.15}]
-    rect m2 $xa [expr {$ys + 0.15}] $xb $yhi
-    via2 [expr {$xa + 0.1}] [expr {$ylo + 0.1}] [expr {$xb - 0.1}] [expr {$ys - 0.35}]
-    via2 [expr {$xa + 0.1}] [expr {$ys + 0.35}] [expr {$xb - 0.1}] [expr {$yhi - 0.1}]
+    lassign [row_plates $x $y $w $l $nf $split] xa xb ylo yhi ys
 
     # stripes
     for {set k 0} {$k <= $nf} {incr k} {
@@ -284,23 +290,9 @@ proc mos_row_both_ends {top cell x y w l roles side split} {
     }
 
     # straps on metal1 and metal2, joined along their length and at the column
-    if {$side eq "left"} {
-        set cx1 [expr {$xa - 1.0}]
-        set cx2 [expr {$xa - 0.4}]
-    } else {
-        set cx1 [expr {$xb + 0.4}]
-        set cx2 [expr {$xb + 1.0}]
-    }
+    lassign [gate_column_x $side $xa $xb] cx1 cx2
     foreach s {top bottom} {
-        if {$s eq "top"} {
-            set p0 [expr {$yhi + $pad}]
-            set b0 [expr {$p0 + 0.39}]
-            set b1 [expr {$p0 + 0.71}]
-        } else {
-            set p0 [expr {$ylo - $pad - 0.23}]
-            set b0 [expr {$p0 - 0.48}]
-            set b1 [expr {$p0 - 0.16}]
-        }
+        lassign [strap_span $s $ylo $yhi $pad] p0 b0 b1
         rect m1 $ga [expr {min($p0, $b0)}] $gb [expr {max($p0 + 0.23, $b1)}]
         rect m1 [expr {min($ga, $cx1)}] $b0 [expr {max($gb, $cx2)}] $b1
         rect m2 [expr {min($ga, $cx1)}] $b0 [expr {max($gb, $cx2)}] $b1
@@ -311,6 +303,59 @@ proc mos_row_both_ends {top cell x y w l roles side split} {
     rect m2 $cx1 $yc0 $cx2 $yc1
 
     return [dict create xa $xa xb $xb ylo $ylo yhi $yhi ys $ys cx1 $cx1 cx2 $cx2 yc0 $yc0 yc1 $yc1]
+}
+
+# ------------------------------------------------------------------------------
+# Stubs and gate column of a comb row
+# ------------------------------------------------------------------------------
+# Each stripe leaves as a vertical stub to the rail at rail_y (R, XR) or to
+# its net's track; see comb_row.
+proc comb_stubs {x l nf roles pfet ylo yhi rail_y tracks} {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set role [lindex $roles $k]
+        set sx [stripe_x $x $l $nf $k]
+        set x1 [expr {$sx - 0.14}]
+        set x2 [expr {$sx + 0.14}]
+        via1 [expr {$sx - 0.13}] [expr {$ylo + 0.06}] [expr {$sx + 0.13}] [expr {$yhi - 0.06}]
+        if {$role in {R XR}} {
+            if {$pfet} {
+                rect m2 $x1 $ylo $x2 [expr {$rail_y + 0.4}]
+                via2 $x1 [expr {$rail_y + 0.05}] $x2 [expr {$rail_y + 0.35}]
+            } else {
+                rect m2 $x1 [expr {$rail_y - 0.4}] $x2 $yhi
+                via2 $x1 [expr {$rail_y - 0.35}] $x2 [expr {$rail_y - 0.05}]
+            }
+            continue
+        }
+        lassign [dict get $tracks $role] t0 t1
+        if {$pfet} {
+            # stacked to metal4 at the stripe's lower end
+            set v0 [expr {$ylo + 0.06}]
+            via2 $x1 $v0 $x2 [expr {$v0 + 0.3}]
+            via3 [expr {$sx - 0.16}] $v0 [expr {$sx + 0.16}] [expr {$v0 + 0.32}]
+            rect m3 [expr {$sx - 0.21}] [expr {$v0 - 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.6}]
+            rect m4 [expr {$sx - 0.21}] [expr {$t0 + 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.37}]
+            via3 [expr {$sx - 0.16}] [expr {$t0 + 0.1}] [expr {$sx + 0.16}] [expr {$t1 - 0.1}]
+        } else {
+            rect m2 $x1 $ylo $x2 $t1
+            via2 $x1 [expr {$t0 + 0.1}] $x2 [expr {$t1 - 0.1}]
+        }
+    }
+}
+
+# The gate column runs into the gate's track, on metal4 over the channel and
+# metal2 under it.
+proc comb_gate_column {pfet track cx1 cx2 yc0 yc1} {
+    lassign $track t0 t1
+    if {$pfet} {
+        via2 $cx1 [expr {$yc0 + 0.05}] $cx2 [expr {$yc0 + 0.4}]
+        via3 [expr {$cx1 + 0.05}] [expr {$yc0 + 0.05}] [expr {$cx2 - 0.05}] [expr {$yc0 + 0.4}]
+        rect m4 $cx1 [expr {$t0 + 0.05}] $cx2 [expr {$yc0 + 0.45}]
+        via3 [expr {$cx1 + 0.05}] [expr {$t0 + 0.1}] [expr {$cx2 - 0.05}] [expr {$t1 - 0.1}]
+    } else {
+        rect m2 $cx1 $yc1 $cx2 $t1
+        via2 $cx1 [expr {$t0 + 0.1}] $cx2 [expr {$t1 - 0.1}]
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -344,51 +389,8 @@ proc comb_row {top cell generator x y w l roles gate side rail_y tracks} {
         rect m1 [expr {$x - 0.145}] [expr {$ylo - $pad - 0.32}] [expr {$x + 0.145}] [expr {$ylo - $pad}]
     }
 
-    # stripes
-    for {set k 0} {$k <= $nf} {incr k} {
-        set role [lindex $roles $k]
-        set sx [stripe_x $x $l $nf $k]
-        set x1 [expr {$sx - 0.14}]
-        set x2 [expr {$sx + 0.14}]
-        if {$role in {R XR}} {
-            via1 [expr {$sx - 0.13}] [expr {$ylo + 0.06}] [expr {$sx + 0.13}] [expr {$yhi - 0.06}]
-            if {$pfet} {
-                rect m2 $x1 $ylo $x2 [expr {$rail_y + 0.4}]
-                via2 $x1 [expr {$rail_y + 0.05}] $x2 [expr {$rail_y + 0.35}]
-            } else {
-                rect m2 $x1 [expr {$rail_y - 0.4}] $x2 $yhi
-                via2 $x1 [expr {$rail_y - 0.35}] $x2 [expr {$rail_y - 0.05}]
-            }
-            continue
-        }
-        lassign [dict get $tracks $role] t0 t1
-        if {$pfet} {
-            # stacked to metal4 at the stripe's lower end
-            set v0 [expr {$ylo + 0.06}]
-            via1 [expr {$sx - 0.13}] $v0 [expr {$sx + 0.13}] [expr {$yhi - 0.06}]
-            via2 $x1 $v0 $x2 [expr {$v0 + 0.3}]
-            via3 [expr {$sx - 0.16}] $v0 [expr {$sx + 0.16}] [expr {$v0 + 0.32}]
-            rect m3 [expr {$sx - 0.21}] [expr {$v0 - 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.6}]
-            rect m4 [expr {$sx - 0.21}] [expr {$t0 + 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.37}]
-            via3 [expr {$sx - 0.16}] [expr {$t0 + 0.1}] [expr {$sx + 0.16}] [expr {$t1 - 0.1}]
-        } else {
-            via1 [expr {$sx - 0.13}] [expr {$ylo + 0.06}] [expr {$sx + 0.13}] [expr {$yhi - 0.06}]
-            rect m2 $x1 $ylo $x2 $t1
-            via2 $x1 [expr {$t0 + 0.1}] $x2 [expr {$t1 - 0.1}]
-        }
-    }
-
-    # gate column into the channel
-    lassign [dict get $tracks $gate] t0 t1
-    if {$pfet} {
-        via2 $cx1 [expr {$yc0 + 0.05}] $cx2 [expr {$yc0 + 0.4}]
-        via3 [expr {$cx1 + 0.05}] [expr {$yc0 + 0.05}] [expr {$cx2 - 0.05}] [expr {$yc0 + 0.4}]
-        rect m4 $cx1 [expr {$t0 + 0.05}] $cx2 [expr {$yc0 + 0.45}]
-        via3 [expr {$cx1 + 0.05}] [expr {$t0 + 0.1}] [expr {$cx2 - 0.05}] [expr {$t1 - 0.1}]
-    } else {
-        rect m2 $cx1 $yc1 $cx2 $t1
-        via2 $cx1 [expr {$t0 + 0.1}] $cx2 [expr {$t1 - 0.1}]
-    }
+    comb_stubs $x $l $nf $roles $pfet $ylo $yhi $rail_y $tracks
+    comb_gate_column $pfet [dict get $tracks $gate] $cx1 $cx2 $yc0 $yc1
     return [dict create xa $xa xb $xb x0 [expr {$side eq "left" ? $cx1 : $xa}] \
         x1 [expr {$side eq "left" ? $xb : $cx2}] ylo $ylo yhi $yhi yc0 $yc0 yc1 $yc1]
 }
@@ -417,48 +419,8 @@ proc comb_row_lone {top cell generator x y w l roles gate side rail_y tracks} {
     set roles [lmap role $roles {regsub {^X:} $role ""}]
     lassign [gate_straps [gate_x $x $l 3 1] $y $w $l 1 0 0 $pad $xa $xb $side] cx1 cx2 yc0 yc1
 
-    # stripes
-    for {set k 0} {$k <= 3} {incr k} {
-        set role [lindex $roles $k]
-        set sx [stripe_x $x $l 3 $k]
-        set x1 [expr {$sx - 0.14}]
-        set x2 [expr {$sx + 0.14}]
-        via1 [expr {$sx - 0.13}] [expr {$ylo + 0.06}] [expr {$sx + 0.13}] [expr {$yhi - 0.06}]
-        if {$role in {R XR}} {
-            if {$pfet} {
-                rect m2 $x1 $ylo $x2 [expr {$rail_y + 0.4}]
-                via2 $x1 [expr {$rail_y + 0.05}] $x2 [expr {$rail_y + 0.35}]
-            } else {
-                rect m2 $x1 [expr {$rail_y - 0.4}] $x2 $yhi
-                via2 $x1 [expr {$rail_y - 0.35}] $x2 [expr {$rail_y - 0.05}]
-            }
-            continue
-        }
-        lassign [dict get $tracks $role] t0 t1
-        if {$pfet} {
-            set v0 [expr {$ylo + 0.06}]
-            via2 $x1 $v0 $x2 [expr {$v0 + 0.3}]
-            via3 [expr {$sx - 0.16}] $v0 [expr {$sx + 0.16}] [expr {$v0 + 0.32}]
-            rect m3 [expr {$sx - 0.21}] [expr {$v0 - 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.6}]
-            rect m4 [expr {$sx - 0.21}] [expr {$t0 + 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.37}]
-            via3 [expr {$sx - 0.16}] [expr {$t0 + 0.1}] [expr {$sx + 0.16}] [expr {$t1 - 0.1}]
-        } else {
-            rect m2 $x1 $ylo $x2 $t1
-            via2 $x1 [expr {$t0 + 0.1}] $x2 [expr {$t1 - 0.1}]
-        }
-    }
-
-    # gate column into the channel
-    lassign [dict get $tracks $gate] t0 t1
-    if {$pfet} {
-        via2 $cx1 [expr {$yc0 + 0.05}] $cx2 [expr {$yc0 + 0.4}]
-        via3 [expr {$cx1 + 0.05}] [expr {$yc0 + 0.05}] [expr {$cx2 - 0.05}] [expr {$yc0 + 0.4}]
-        rect m4 $cx1 [expr {$t0 + 0.05}] $cx2 [expr {$yc0 + 0.45}]
-        via3 [expr {$cx1 + 0.05}] [expr {$t0 + 0.1}] [expr {$cx2 - 0.05}] [expr {$t1 - 0.1}]
-    } else {
-        rect m2 $cx1 $yc1 $cx2 $t1
-        via2 $cx1 [expr {$t0 + 0.1}] $cx2 [expr {$t1 - 0.1}]
-    }
+    comb_stubs $x $l 3 $roles $pfet $ylo $yhi $rail_y $tracks
+    comb_gate_column $pfet [dict get $tracks $gate] $cx1 $cx2 $yc0 $yc1
     return [dict create xa $xa xb $xb x0 [expr {$side eq "left" ? $cx1 : $xa}] \
         x1 [expr {$side eq "left" ? $xb : $cx2}] ylo $ylo yhi $yhi yc0 $yc0 yc1 $yc1]
 }
