@@ -2371,8 +2371,12 @@ system     142.9               20 (4 corners, 16 samples)
 The det and system runs were timed two at a time on an otherwise idle
 machine, the others one at a time. The sign-off run of signoff/orgbal.toml
 took 36.5 minutes on 8 cores and 276 minutes of CPU, of which its spec check
-took 2171 s, so CI misses the 30 minutes that it aims at (``signoff/pending``,
-ci_time) and stays well inside the 120 minutes past which nothing lands. The
+took 2171 s. The whole CI run (``.ci/run`` on a clean clone of main, empty
+HOME, 8 cores) took 34.1 minutes and 255 minutes of CPU, of which the spec
+check of signoff/orgbal.toml took 1994 s, and ended SIGNOFF PASS for both
+configurations. CI therefore misses the 30 minutes that it aims at
+(``signoff/pending``, ci_time) and stays well inside the 120 minutes past
+which nothing lands. The
 det and system benches take about 80% of that CPU time. A 19 ps step in the
 offset bench's tone settle (10 ps today) and det and system runs cut at
 950 ns would save about 9%, which would not reach 30 minutes, so neither was
