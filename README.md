@@ -79,14 +79,16 @@ core, so the schematic's phase sits 3 to 5 degrees higher.
 | Core alone, gain (dB), `signoff run signoff/orgbal_core.toml` | at least 12 | 16.35 | 14.75 | 16.97 | 17.71 |
 | Model gain less the transistors' at 2.5 GHz (dB) | within 0.5 | -0.04 | -0.03 | -0.04 | -0.08 |
 
-The supply currents in parentheses hold no row, because their rows hold at
-tt only. The normal-mode figures come from the idd record runs of `make
-datasheet-runs` and the test-mode figures from `signoff sim
-signoff/orgbal.toml idd_test` at each corner. The deciding voltage per dB is
-mv_per_db of the det bench at the 0 dB pair. The model row comes from the
-model bench of the sign-off run (`python3 -m orgbal.model bench`), which fits
-the Verilog-A model to the blocks' AC runs at each corner and compares the
-two gains. The sequencer rows hold at tt alone: the seq bench counts 0
+Rows with one figure give the extracted core alone. The supply currents in
+parentheses hold no row, because their rows hold at tt only; they are
+extracted figures from the idd record runs of `make datasheet-runs` (normal
+mode) and from `signoff sim signoff/orgbal.toml idd_test` at each corner
+(test mode). The deciding voltage per dB is mv_per_db of the det bench at the
+0 dB pair. The core-alone row comes from `signoff run
+signoff/orgbal_core.toml` on the extracted blocks. The model row is the
+model's gain less the extracted transistors' gain, from the model bench of
+the sign-off run (`python3 -m orgbal.model bench`), which fits the Verilog-A
+model to the extracted blocks' AC runs at each corner. The sequencer rows hold at tt alone: the seq bench counts 0
 failures and 0 unknown outputs after reset, and the flow bench routes
 orgbal_seq with 0 violations, +6.26 ns of setup slack (slow corner) and
 +0.16 ns of hold slack (fast corner). The two-tone IIP3 of the extracted core
