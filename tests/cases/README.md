@@ -29,10 +29,14 @@ The flow_* files are OpenROAD and KLayout output of orgbal_seq, written by `make
 | flow_check_setup_unclocked.txt | check_setup output with the clock left out of the SDC |
 | flow_report.json | the size metrics of the final report |
 
-## 3 Layout
+## 3 Extraction case
+
+fingers_extracted.spice is written by hand in the form of Magic's flat extraction: two fingers of one nfet drawn with their source and drain swapped, two fingers of other widths that must stay apart, a shorted pfet dummy, two MIM units and one wiring capacitor. test_fingers.py merges it with orgbal.fingers.
+
+## 4 Layout
 
 An ac file has one header line, the scale `frequency`, and two columns (real and imaginary) for each vector. The header repeats each vector name, so five vectors give 11 names and 11 columns. A stab file pair holds one AC run with port 1 driven (`_1`) and one with port 2 driven (`_2`), each with the pin voltage and current, the differential output voltage and the current into OUTP. The model_network folder holds one file for each drive of the model bench (the pin, OUTP or OUTN at 1 V AC with the other two pins at AC ground), each with the currents into the three pins, and op.txt with the output levels of the application copy. A transient file has the scale `time` and one column for each vector, and a noise file has `frequency`, `inoise_spectrum` and `onoise_spectrum`. Every data line ends in a space.
 
-## 4 Resistor temperature
+## 5 Resistor temperature
 
 In ngspice-45 a resistor given the instance parameter `temp=16.85` makes thermal noise at 317 K (the instance temperature plus the nominal 27 C) at every circuit temperature. The benches therefore make the port resistor noiseless (`noisy=0`), and the measurement adds the source's noise at 290 K. matched_load.sp does the same, and sets the load to 290 K with `dtemp=-10.15` from the default 27 C.
