@@ -6,11 +6,11 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
-.PHONY: all build logic model layout layout-pictures test test-python test-logic test-reset signoff hand optable sizing tracking fault-patch crossings edges datasheet-runs datasheet flow flow-picture iip3 clean
+.PHONY: all build logic model layout extracted layout-pictures test test-python test-logic test-reset signoff hand optable sizing tracking fault-patch crossings edges datasheet-runs datasheet flow flow-picture iip3 clean
 
 all: build
 
-build: logic layout model
+build: logic layout extracted model
 
 # ------------------------------------------------------------------------------
 # Layout of the drawn blocks (Magic in batch, from the kit's generators)
@@ -34,6 +34,23 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 layout-pictures: layout
 	for cell in $(LAYOUTS); do \
 	  $(PYTHON_EXE) layout/picture.py $(BUILD)/layout/$$cell.gds doc/$$cell.png || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Extracted netlists of the drawn blocks for the long benches
+# ------------------------------------------------------------------------------
+# signoff/orgbal.toml simulates Magic's extraction with the parallel fingers
+# of each device merged back into one, because a device for every finger
+# triples the CPU time of the det and system transients.
+
+CORE_CELLS     := balun_core bias_mirror
+SELFTEST_CELLS := cap_div
+
+extracted: layout
+	signoff extract signoff/orgbal_core.toml $(CORE_CELLS)
+	signoff extract signoff/orgbal_selftest.toml $(SELFTEST_CELLS)
+	for cell in $(CORE_CELLS) $(SELFTEST_CELLS); do \
+	  $(PYTHON) -m orgbal.fingers $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------

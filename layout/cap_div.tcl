@@ -7,18 +7,11 @@ source [file join [file dirname [info script]] draw.tcl]
 # ------------------------------------------------------------------------------
 # Devices (equal to spice/cap_div.spice)
 # ------------------------------------------------------------------------------
-set unit 2.1
+set unit 2.37
 
-# Ca (A) and Cb (B) units in rows from the bottom. Cb's centroid sits 0.1 row
-# below the array's centre and on its centre column, and four of its five
-# units are edge units, as 14 of the 20 are.
-set array {
-    {A B A A A}
-    {B A B A A}
-    {A A A A B}
-    {A A A B A}
-}
-set comp_units 4
+# Columns of two units, from the left: C for Ccomp, A for Ca, B for Cb.
+# Ca's two halves flank Cb, so both share one centroid.
+set columns {C A A A B B A A A}
 
 # name  generator  finger width  length  stripes  gate
 set pfets {
@@ -52,14 +45,10 @@ set track_w    0.6
 set track_step 1.0
 set res_pitch  2.6
 
-# A unit's metal3 spans 3.96 x 2.5 um about its origin, with the bottom plate
-# strap on metal4 at its right and the top contact on metal4 left of centre.
-# Each column has an IN track on metal4 at its left, reached through the
-# bottom plate's metal3, and an SW track at its right, reached from the
-# strap, so that a pitch of 7.2 um keeps 2.2 um between bottom plates and
-# 1.45 um between the SW and IN tracks of neighbouring columns.
-set pitch_x 7.2
-set pitch_y 4.0
+# A generated column of two units keeps its top plate strap on metal4 over
+# the capacitors and its bottom plate strap on metal4 at its right; 5.45 um
+# columns keep 1.2 um between bottom plates.
+set pitch_x 5.45
 
 load $top
 
@@ -176,88 +165,49 @@ set x_end [expr {$x - $res_pitch + 1.2}]
 # ------------------------------------------------------------------------------
 # Capacitor array
 # ------------------------------------------------------------------------------
-# The array stands over the VDD rail. Top plates of Ca and Cb meet on metal5
-# strips, one a row, joined by a spine on the left; the IN tracks end on a
-# metal4 bus over the array and the SW tracks on one under it.
-set rows [llength $array]
-set cols [llength [lindex $array 0]]
-set x_a0 9.0
-set y_a0 [expr {$y_vdd + 1.2 + 3.5 + 1.25}]
-set y_sw_bus [expr {$y_a0 - 1.25 - 1.2}]
-set y_in_bus [expr {$y_a0 + ($rows - 1) * $pitch_y + 3.1}]
+# The array stands over the VDD rail. Top plates of Ca and Cb rise to a
+# metal5 bus over the array, and Ca and Ccomp bottom plates drop to the IN
+# bus under it. Cb's bottom plate straps rise past the top plate cuts to an
+# SW bus over the array and Ccomp's top plate turns left just over its
+# capacitor, so that both come down the left edge, SW outermost.
+set ncol [llength $columns]
+set x_a0 10.0
+set y_a0 [expr {$y_vdd + 2.6 + 4.6}]
+set x_last [expr {$x_a0 + ($ncol - 1) * $pitch_x}]
+set y_in  [expr {$y_a0 - 5.0}]
+set y_out [expr {$y_a0 + 3.2}]
+set y_sw  [expr {$y_a0 + 5.2}]
 
-proc unit_at {top name x y} {
-    global unit
-    if {[cellname list exists ${top}_unit] eq 0} {
-        place $top ${top}_unit sky130_fd_pr__cap_mim_m3_1 [list w $unit l $unit] $x $y
-    } else {
-        box position [q $x]um [q $y]um
-        getcell ${top}_unit child 0 0
-    }
-}
-
-# Bottom plate to the IN track at the unit's left, or strap to the SW track
-proc bottom_in {x y} {
-    rect m3 [expr {$x - 2.95}] [expr {$y - 0.3}] [expr {$x - 1.9}] [expr {$y + 0.3}]
-    via3 [expr {$x - 2.86}] [expr {$y - 0.16}] [expr {$x - 2.54}] [expr {$y + 0.16}]
-}
-proc bottom_sw {x y} {
-    rect m4 [expr {$x + 1.9}] [expr {$y - 0.3}] [expr {$x + 2.85}] [expr {$y + 0.3}]
-}
-# via4 may not land on the plate contacts, so the top plate rises on metal4
-# to a cut over the gap above its unit
-proc top_via {x y} {
-    rect m4 [expr {$x - 1.55}] $y [expr {$x - 0.05}] [expr {$y + 2.65}]
-    via4 [expr {$x - 1.4}] [expr {$y + 1.3}] [expr {$x - 0.2}] [expr {$y + 2.5}]
+place $top ${top}_unit sky130_fd_pr__cap_mim_m3_1 [list w $unit l $unit ny 2] $x_a0 $y_a0
+for {set c 1} {$c < $ncol} {incr c} {
+    box position [q [expr {$x_a0 + $c * $pitch_x}]]um [q $y_a0]um
+    getcell ${top}_unit child 0 0
 }
 
-for {set r 0} {$r < $rows} {incr r} {
-    set y [expr {$y_a0 + $r * $pitch_y}]
-    for {set c 0} {$c < $cols} {incr c} {
-        set x [expr {$x_a0 + $c * $pitch_x}]
-        unit_at $top $r$c $x $y
-        top_via $x $y
-        if {[lindex $array $r $c] eq "A"} {
-            bottom_in $x $y
-        } else {
-            bottom_sw $x $y
-        }
-    }
-    rect m5 [expr {$x_a0 - 5.2}] [expr {$y + 1.0}] [expr {$x_a0 + ($cols - 1) * $pitch_x}] \
-        [expr {$y + 2.8}]
-}
-
-# Ccomp units right of the array on its bottom row, bottom plates on IN
-# tracks and top plates down to an SWC bus under the array
-set y_c $y_a0
-for {set c 0} {$c < $comp_units} {incr c} {
-    set x [expr {$x_a0 + ($cols + $c) * $pitch_x}]
-    unit_at $top c$c $x $y_c
-    bottom_in $x $y_c
-    rect m4 [expr {$x - 1.585}] $y_sw_bus [expr {$x + 0.125}] $y_c
-}
-set x_last [expr {$x_a0 + ($cols + $comp_units - 1) * $pitch_x}]
-
-# Column tracks and buses
-set y_col0 [expr {$y_a0 - 1.25}]
-set y_col1 [expr {$y_a0 + ($rows - 1) * $pitch_y + 1.25}]
-for {set c 0} {$c < $cols + $comp_units} {incr c} {
+set x_sw_end $x_a0
+for {set c 0} {$c < $ncol} {incr c} {
     set x [expr {$x_a0 + $c * $pitch_x}]
-    rect m4 [expr {$x - 2.9}] $y_col0 [expr {$x - 2.5}] [expr {$y_in_bus + 0.6}]
-    if {$c >= $cols} continue
-    rect m4 [expr {$x + 2.45}] $y_sw_bus [expr {$x + 2.85}] $y_col1
+    set kind [lindex $columns $c]
+    # via4 may not land on the plate contacts, so the cut sits past the capacitor
+    if {$kind in {A B}} {
+        rect m4 [expr {$x - 1.72}] [expr {$y_a0 + 3.9}] [expr {$x + 0.26}] [expr {$y_a0 + 4.85}]
+        via4 [expr {$x - 1.33}] [expr {$y_a0 + 3.5}] [expr {$x - 0.13}] [expr {$y_a0 + 4.7}]
+    } else {
+        rect m4 [expr {$x - 1.72}] [expr {$y_a0 + 3.9}] [expr {$x + 0.26}] [expr {$y_a0 + 4.6}]
+    }
+    if {$kind in {A C}} {
+        rect m4 [expr {$x + 1.595}] $y_in [expr {$x + 2.115}] [expr {$y_a0 - 3.9}]
+    } else {
+        rect m4 [expr {$x + 1.595}] [expr {$y_a0 + 3.9}] [expr {$x + 2.115}] [expr {$y_sw + 0.6}]
+        set x_sw_end [expr {$x + 2.115}]
+    }
 }
-rect m4 [expr {$x_a0 - 2.9}] $y_in_bus [expr {$x_last - 2.5}] [expr {$y_in_bus + 0.6}]
-rect m4 [expr {$x_a0 - 2.9 + 0.9}] $y_sw_bus [expr {$x_a0 + ($cols - 1) * $pitch_x + 2.85}] \
-    [expr {$y_sw_bus + 0.6}]
-rect m4 [expr {$x_a0 + $cols * $pitch_x - 1.585}] $y_sw_bus [expr {$x_last + 0.125}] \
-    [expr {$y_sw_bus + 0.6}]
+rect m4 [expr {$x_a0 + 1.595}] $y_in [expr {$x_last + 2.115}] [expr {$y_in + 0.6}]
+rect m5 [expr {$x_a0 - 6.0}] $y_out [expr {$x_last + 0.26}] [expr {$y_out + 1.8}]
 
 # ------------------------------------------------------------------------------
 # Array to channel
 # ------------------------------------------------------------------------------
-# Risers on metal4 left of the rows, SW innermost because its bus is lowest,
-# and SWC down the right of the array
 proc riser {x y_from net} {
     global tracks
     lassign [dict get $tracks $net] t0 t1
@@ -266,22 +216,22 @@ proc riser {x y_from net} {
     rect m4 $x $t0 [expr {$x + 0.6}] $y_from
     via3 [expr {$x + 0.1}] [expr {$t0 + 0.1}] [expr {$x + 0.5}] [expr {$t1 - 0.1}]
 }
-set x_sw -2.0
-set x_in -3.0
-rect m4 $x_sw $y_sw_bus [expr {$x_a0 - 2.0}] [expr {$y_sw_bus + 0.6}]
-riser $x_sw [expr {$y_sw_bus + 0.6}] SW
-# OUT's spine comes down on metal5 over the pfet row to its track
+set x_sw  [expr {$x_a0 - 4.0}]
+set x_swc [expr {$x_a0 - 2.7}]
+rect m4 $x_sw $y_sw $x_sw_end [expr {$y_sw + 0.6}]
+riser $x_sw [expr {$y_sw + 0.6}] SW
+rect m4 $x_swc [expr {$y_a0 + 4.0}] [expr {$x_a0 + 0.26}] [expr {$y_a0 + 4.6}]
+riser $x_swc [expr {$y_a0 + 4.6}] SWC
+
+# OUT's spine comes down on metal5 left of the array to its track
 lassign [dict get $tracks OUT] o0 o1
-rect m5 [expr {$x_a0 - 5.2}] [expr {$o0 - 0.6}] [expr {$x_a0 - 3.6}] \
-    [expr {$y_a0 + ($rows - 1) * $pitch_y + 2.8}]
-via4 [expr {$x_a0 - 5.0}] [expr {$o0 - 0.4}] [expr {$x_a0 - 3.8}] [expr {$o0 + 0.8}]
-via3 [expr {$x_a0 - 4.7}] [expr {$o0 + 0.1}] [expr {$x_a0 - 4.1}] [expr {$o1 - 0.1}]
-reach OUT [expr {$x_a0 - 5.0}]
-reach OUT [expr {$x_a0 - 3.8}]
-set x_swc [expr {$x_last + 1.0}]
-rect m4 [expr {$x_last - 1.585}] $y_sw_bus [expr {$x_swc + 0.6}] [expr {$y_sw_bus + 0.6}]
-riser $x_swc [expr {$y_sw_bus + 0.6}] SWC
-set x_end [expr {max($x_end, $x_swc + 1.2)}]
+set x_spine [expr {$x_a0 - 6.0}]
+rect m5 $x_spine [expr {$o0 - 0.6}] [expr {$x_spine + 1.8}] [expr {$y_out + 1.8}]
+via4 [expr {$x_spine + 0.3}] [expr {$o0 - 0.4}] [expr {$x_spine + 1.5}] [expr {$o0 + 0.8}]
+via3 [expr {$x_spine + 0.4}] [expr {$o0 + 0.1}] [expr {$x_spine + 1.4}] [expr {$o1 - 0.1}]
+reach OUT $x_spine
+reach OUT [expr {$x_spine + 1.8}]
+set x_in $x_spine
 
 # ------------------------------------------------------------------------------
 # Tracks, rails and taps
@@ -321,7 +271,7 @@ foreach net $ports {
     lassign [dict get $tracks $net] t0 t1
     label_on $net m3 [expr {$x_in - 0.2}] $t0 [expr {$x_in + 0.8}] $t1
 }
-label_on IN m4 [expr {$x_a0 - 2.9}] $y_in_bus [expr {$x_a0 - 1.9}] [expr {$y_in_bus + 0.6}]
+label_on IN m4 [expr {$x_a0 + 1.595}] $y_in [expr {$x_a0 + 2.6}] [expr {$y_in + 0.6}]
 label_on VDD m3 -0.5 $y_vdd 0.5 [expr {$y_vdd + 1.2}]
 label_on VSS m3 -0.5 [expr {$y_vss - 1.2}] 0.5 $y_vss
 

@@ -7,30 +7,26 @@
 * ------------------------------------------------------------------------------
 * Series and shunt capacitors
 * ------------------------------------------------------------------------------
-* Ca and Cb are 15 and 5 equal units, so their ratio holds at every MIM
-* corner. 2.1 um units give Ca about 153 fF, 2.2 times the gate side, for a
+* Ca and Cb are 12 and 4 equal units, so their ratio holds at every MIM
+* corner. 2.37 um units give Ca about 153 fF, 2.2 times the gate side, for a
 * through ratio near 0.69; Cb at a third of Ca sets 0.841 against the through
 * state with the rectifier's gate on OUT.
-XCa1   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCa2   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCa3   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCa4   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCa5   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCa6   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCa7   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCa8   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCa9   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCa10  OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCa11  OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCa12  OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCa13  OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCa14  OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCa15  OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCb1   OUT  SW   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCb2   OUT  SW   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCb3   OUT  SW   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCb4   OUT  SW   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCb5   OUT  SW   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XCa1   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCa2   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCa3   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCa4   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCa5   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCa6   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCa7   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCa8   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCa9   OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCa10  OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCa11  OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCa12  OUT  IN   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCb1   OUT  SW   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCb2   OUT  SW   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCb3   OUT  SW   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCb4   OUT  SW   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
 
 * ------------------------------------------------------------------------------
 * Shunt switch
@@ -49,10 +45,8 @@ XRsw   SW   VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=42
 * at 0.841.
 XMinp  ATTB ATT  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinn  ATTB ATT  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCc1   SWC  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCc2   SWC  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCc3   SWC  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-XCc4   SWC  IN   sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XCc1   SWC  IN   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
+XCc2   SWC  IN   sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
 XMswc  SWC  ATTB VSS  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRswc  SWC  VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=42
 
