@@ -33,7 +33,7 @@ set pitch    1.0
 set s_w      1.5
 set cap_keep 1.3
 set cs_gap   1.6
-set g_gap    1.2
+set g_gap    2.0
 set out_gap  1.0
 set stub_w   0.4
 
@@ -263,7 +263,8 @@ foreach s {-1 1} t [list $t_ga $t_gb] {
 # Rg rises from the G track end to the VTB track over the VDD rail
 set rg_in  [expr {$rg_l / 2.0 - 0.055}]
 set rg_out [expr {$rg_l / 2.0 + 2.05}]
-set y_rg [expr {[lindex $t_gb 1] + 0.6 + $rg_out}]
+# The top head holds the VTB track 0.45 um over the VDD rail
+set y_rg [expr {max([lindex $t_gb 1] + 0.6 + $rg_out, $rl_top1 + 0.45 - $rg_in - 0.7)}]
 place $top ${top}_rga sky130_fd_pr__res_high_po_0p35 [list w $rg_w l $rg_l guard 0] [expr {-$rg_x}] $y_rg
 place $top ${top}_rgb sky130_fd_pr__res_high_po_0p35 [list w $rg_w l $rg_l guard 0] $rg_x $y_rg
 set t_vtb [list [expr {$y_rg + $rg_in + 0.7}] [expr {$y_rg + $rg_in + 1.3}]]
