@@ -16,33 +16,31 @@ set out_side   31.6
 set rlp_w      0.35
 set rlp_l      4.65
 
-# Rectifier pockets from the left, and the bleed row's stripes. Every pocket
-# holds one half of its rectifier between two dummies tied to its source.
-set pockets    {A B B A}
+# Rectifier pockets from the left, the stripes of each, and the bleed row's
+# stripes. Each pocket holds one whole rectifier between two dummies tied to
+# its source, and B is the mirror image of A. Halves in four pockets (A B B A)
+# were drawn first, but the gate wiring between the halves put 8 fF on each
+# gate, which took 7% of the gate tone at tt, while the gradient that the
+# common centroid cancels is negligible over the 6.8 um pocket pitch.
+set pockets     {A B}
+set det_roles   {XS S D S D S XS}
 set bleed_roles {XS S DA S DB S DB S DA S XS}
 
 # ------------------------------------------------------------------------------
 # Floorplan constants
 # ------------------------------------------------------------------------------
 set top         peak_det_pair
-set pocket_hx   2.1
+set pocket_hx   2.9
 set bar_w       1.0
 set ring_in     1.5
 set ring_out    0.4
 set track_w     1.2
 set track_gap   0.8
-set in_w        0.5
-set in_gap      1.5
 set ibleed_w    0.5
 set rlp_x       13.5
 set hold_gap    1.5
 
 load $top
-
-# Mirror image of the last placed device about its own centre
-proc mirror_last {} {
-    sideways
-}
 
 # Plain label on a net that is not a port
 proc net_label {text layer x1 y1 x2 y2} {
@@ -53,12 +51,11 @@ proc net_label {text layer x1 y1 x2 y2} {
 # ------------------------------------------------------------------------------
 # Rectifier pockets
 # ------------------------------------------------------------------------------
-# Stripes XS S D S XS: the drain stripe carries via1 over the upper half onto
-# a drain plate, the source and dummy stripes over the lower half onto a
-# source plate, which runs down over the pocket's p-tap and out of the ring.
+# The drain stripes carry via1 over the upper half onto a drain plate, the
+# source and dummy stripes over the lower half onto a source plate, which
+# runs down over the pocket's p-tap and out of the ring.
 set y_det 0.0
-set det_nf 4
-set det_pitch [mos_pitch $det_l $det_nf]
+set det_nf [expr {[llength $det_roles] - 1}]
 set pocket_pitch [expr {2 * $pocket_hx + $bar_w}]
 set n_pockets [llength $pockets]
 set det_ylo [expr {$y_det - $det_w / 2.0}]
@@ -67,47 +64,48 @@ set hole_y1 [expr {$det_yhi + 0.75}]
 set ptap_y1 [expr {$det_ylo - 0.9}]
 set ptap_y0 [expr {$ptap_y1 - 0.6}]
 set hole_y0 [expr {$ptap_y0 - 0.2}]
+set det_x1 [expr {[stripe_x 0 $det_l $det_nf $det_nf] + 0.13}]
 
 set pocket_x {}
 for {set i 0} {$i < $n_pockets} {incr i} {
     lappend pocket_x [expr {($i - ($n_pockets - 1) / 2.0) * $pocket_pitch}]
 }
 
-set i 0
 foreach side $pockets xk $pocket_x {
-    place $top ${top}_det[string tolower $side]$i sky130_fd_pr__nfet_01v8 \
+    place $top ${top}_det[string tolower $side] sky130_fd_pr__nfet_01v8 \
         [list w $det_w l $det_l nf $det_nf guard 0] $xk $y_det
 
     # stripes onto the plates
-    foreach k {0 1 3 4} {
-        stripe_via $xk $det_l $det_nf $k [expr {$det_ylo + 0.06}] [expr {$y_det - 0.2}]
+    for {set k 0} {$k <= $det_nf} {incr k} {
+        if {[lindex $det_roles $k] eq "D"} {
+            stripe_via $xk $det_l $det_nf $k [expr {$y_det + 0.2}] [expr {$det_yhi - 0.06}]
+        } else {
+            stripe_via $xk $det_l $det_nf $k [expr {$det_ylo + 0.06}] [expr {$y_det - 0.2}]
+        }
     }
-    stripe_via $xk $det_l $det_nf 2 [expr {$y_det + 0.2}] [expr {$det_yhi - 0.06}]
-    set xa [expr {[stripe_x $xk $det_l $det_nf 0] - 0.13}]
-    set xb [expr {[stripe_x $xk $det_l $det_nf $det_nf] + 0.13}]
+    set xa [expr {$xk - $det_x1}]
+    set xb [expr {$xk + $det_x1}]
     rect m2 $xa [expr {$y_det + 0.15}] $xb $det_yhi
     via2 [expr {$xa + 0.1}] [expr {$y_det + 0.35}] [expr {$xb - 0.1}] [expr {$det_yhi - 0.1}]
 
     # dummies and gate strap
     dummy_tie $xk $y_det $det_w $det_l $det_nf 0 0.16
-    dummy_tie $xk $y_det $det_w $det_l $det_nf 3 0.16
+    dummy_tie $xk $y_det $det_w $det_l $det_nf [expr {$det_nf - 1}] 0.16
     set g0 [expr {[gate_x $xk $det_l $det_nf 1] - 0.23}]
-    set g1 [expr {[gate_x $xk $det_l $det_nf 2] + 0.23}]
+    set g1 [expr {[gate_x $xk $det_l $det_nf [expr {$det_nf - 2}]] + 0.23}]
     rect m1 $g0 [expr {$det_yhi + 0.16}] $g1 [expr {$det_yhi + 0.95}]
     via1 [expr {$xk - 0.13}] [expr {$det_yhi + 0.6}] [expr {$xk + 0.13}] [expr {$det_yhi + 0.86}]
 
     # p-well tie on HOLD
-    ptap [expr {$xk - 1.8}] $ptap_y0 [expr {$xk + 1.8}] $ptap_y1
-    via1 [expr {$xk - 1.6}] [expr {$ptap_y0 + 0.15}] [expr {$xk + 1.6}] [expr {$ptap_y1 - 0.15}]
-    incr i
+    ptap [expr {$xa + 0.1}] $ptap_y0 [expr {$xb - 0.1}] $ptap_y1
+    via1 [expr {$xa + 0.3}] [expr {$ptap_y0 + 0.15}] [expr {$xb - 0.3}] [expr {$ptap_y1 - 0.15}]
 }
 
 # ------------------------------------------------------------------------------
 # Isolated p-wells
 # ------------------------------------------------------------------------------
-# One deep n-well under the four pockets, with an n-well ring and a bar of
-# n-well between neighbouring pockets, so that HOLD_A and HOLD_B are separate
-# p-wells.
+# One deep n-well under both pockets, with an n-well ring and a bar of n-well
+# between them, so that HOLD_A and HOLD_B are separate p-wells.
 set hole_x0 [expr {[lindex $pocket_x 0] - $pocket_hx}]
 set hole_x1 [expr {[lindex $pocket_x end] + $pocket_hx}]
 set dn_x0 [expr {$hole_x0 - $ring_in}]
@@ -152,30 +150,26 @@ foreach {x0 x1} [list [expr {$rt0 + 0.16}] [expr {$rt1 - 0.16}] \
 }
 
 # ------------------------------------------------------------------------------
-# Tracks
+# Gate stubs and HOLD tracks
 # ------------------------------------------------------------------------------
-# Gate tracks over the ring with A outermost, HOLD tracks under it with A
-# nearest. The gate tracks are narrow and apart, because A and B are driven
-# in antiphase and their coupling counts twice on each gate.
-set ina_y1  [expr {$nw_y1 + 0.6 + 2 * $in_w + $in_gap}]
-set ina_y0  [expr {$ina_y1 - $in_w}]
-set inb_y1  [expr {$ina_y0 - $in_gap}]
-set inb_y0  [expr {$inb_y1 - $in_w}]
+# Each fF on a gate takes about 0.7% of its tone, so each gate leaves on one
+# short metal2 stub over the ring, where its port is. The HOLD tracks run
+# under the ring, A nearest.
 set holda_y1 [expr {$nw_y0 - 0.6}]
 set holda_y0 [expr {$holda_y1 - $track_w}]
 set holdb_y1 [expr {$holda_y0 - $track_gap}]
 set holdb_y0 [expr {$holdb_y1 - $track_w}]
+set tracks [dict create A [list $holda_y0 $holda_y1] B [list $holdb_y0 $holdb_y1]]
 
-set tracks [dict create A [list $ina_y0 $ina_y1 $holda_y0 $holda_y1] \
-                        B [list $inb_y0 $inb_y1 $holdb_y0 $holdb_y1]]
-
-# Gate columns up and source plates down to the side's tracks
+set in_y1 [expr {$nw_y1 + 0.6}]
 foreach side $pockets xk $pocket_x {
-    lassign [dict get $tracks $side] in0 in1 hd0 hd1
-    rect m2 [expr {$xk - 0.14}] [expr {$det_yhi + 0.57}] [expr {$xk + 0.14}] $in1
-    via2 [expr {$xk - 0.14}] [expr {$in0 + 0.1}] [expr {$xk + 0.14}] [expr {$in1 - 0.1}]
-    set xa [expr {[stripe_x $xk $det_l $det_nf 0] - 0.13}]
-    set xb [expr {[stripe_x $xk $det_l $det_nf $det_nf] + 0.13}]
+    lassign [dict get $tracks $side] hd0 hd1
+    rect m2 [expr {$xk - 0.14}] [expr {$det_yhi + 0.57}] [expr {$xk + 0.14}] $in_y1
+    label_on IN$side m2 [expr {$xk - 0.14}] [expr {$in_y1 - 0.5}] [expr {$xk + 0.14}] $in_y1
+
+    # source plate down to the side's HOLD track
+    set xa [expr {$xk - $det_x1}]
+    set xb [expr {$xk + $det_x1}]
     rect m2 $xa $hd0 $xb [expr {$y_det - 0.15}]
     via2 [expr {$xa + 0.1}] [expr {$hd0 + 0.1}] [expr {$xb - 0.1}] [expr {$hd1 - 0.1}]
 }
@@ -210,7 +204,7 @@ for {set k 0} {$k <= $bleed_nf} {incr k} {
         }
         DA - DB {
             set side [string index [lindex $bleed_roles $k] 1]
-            lassign [dict get $tracks $side] in0 in1 hd0 hd1
+            lassign [dict get $tracks $side] hd0 hd1
             stripe_via 0 $bleed_l $bleed_nf $k [expr {$y_bleed + 0.2}] [expr {$bl_yhi - 0.06}]
             rect m2 [expr {$sx - 0.14}] [expr {$y_bleed + 0.2}] [expr {$sx + 0.14}] $hd1
             via2 [expr {$sx - 0.14}] [expr {$hd0 + 0.1}] [expr {$sx + 0.14}] [expr {$hd1 - 0.1}]
@@ -255,13 +249,13 @@ set out_y   [expr {$vt0 - 0.2 - [mim_half_h $out_side]}]
 set x_edge  [expr {max($hold_x + [mim_half_w $hold_side], $bl_x1 + 0.3) + 1.5}]
 
 foreach side {A B} sign {-1 1} {
-    lassign [dict get $tracks $side] in0 in1 hd0 hd1
+    lassign [dict get $tracks $side] hd0 hd1
     set s [string tolower $side]
 
     # hold capacitor, top plate down to the side's HOLD track on metal4
     set cx [expr {$sign * $hold_x}]
     place $top ${top}_hold$s sky130_fd_pr__cap_mim_m3_1 [list w $hold_side l $hold_side] $cx $hold_y
-    if {$sign > 0} {mirror_last}
+    if {$sign > 0} {sideways}
     set sx [expr {$cx - $sign * 6.0}]
     set top_y0 [expr {$hold_y - $hold_side / 2.0 + 0.195}]
     rect m4 [expr {$sx - 1.0}] $hd0 [expr {$sx + 1.0}] [expr {$top_y0 + 1.0}]
@@ -293,7 +287,7 @@ foreach side {A B} sign {-1 1} {
     # output capacitor under the VSS rail, top plate up to the resistor
     set ox [expr {$sign * $out_x}]
     place $top ${top}_out$s sky130_fd_pr__cap_mim_m3_1 [list w $out_side l $out_side] $ox $out_y
-    if {$sign > 0} {mirror_last}
+    if {$sign > 0} {sideways}
     set top_y1 [expr {$out_y + $out_side / 2.0 - 0.195}]
     rect m4 [expr {$rx - 0.4}] [expr {$top_y1 - 1.0}] [expr {$rx + 0.4}] $h1
     label_on OUT$side m4 [expr {$rx - 0.4}] [expr {$top_y1 - 0.9}] [expr {$rx + 0.4}] [expr {$top_y1 - 0.1}]
@@ -306,15 +300,11 @@ set tr_x [expr {[stripe_x 0 $bleed_l $bleed_nf [lsearch $bleed_roles DA]] - 0.8}
 rect m3 $tr_x $holda_y0 [expr {-$tr_x}] $holda_y1
 rect m3 $tr_x $holdb_y0 [expr {-$tr_x}] $holdb_y1
 rect m3 [expr {-$ibl_x}] $ibl_y0 $ibl_x $ibl_y1
-rect m3 $nw_x0 $ina_y0 $nw_x1 $ina_y1
-rect m3 $nw_x0 $inb_y0 $nw_x1 $inb_y1
 rect m3 [expr {-$x_edge}] $vss_y0 $x_edge $vss_y1
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
-label_on INA m3 $nw_x0 $ina_y0 [expr {$nw_x0 + 1.0}] $ina_y1
-label_on INB m3 [expr {$nw_x1 - 1.0}] $inb_y0 $nw_x1 $inb_y1
 label_on VDD m3 [expr {-1.0}] $vdd_y0 1.0 $vdd_y1
 label_on IBLEED m3 -1.0 $ibl_y0 1.0 $ibl_y1
 label_on VSS m3 -1.0 $vss_y0 1.0 [expr {$vss_y0 + 1.0}]

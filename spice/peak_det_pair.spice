@@ -10,13 +10,12 @@
 * 12 um2 each, about 1.4 mV sigma for the pair. Each fF of gate costs the tap
 * amplifier gain, and the amplitude it gives back outweighs the offset.
 * Body on its source in an isolated p-well; W/L 48 keeps 8 uA near weak
-* inversion. Each is drawn as two halves of two 6 um fingers, one per p-well
-* pocket in the order A B B A, so its drain is one stripe per half and its
-* source four end stripes, each shared with a dummy tied to the source.
+* inversion. Each is drawn whole in a p-well of its own, drains on the two
+* inner stripes, between two dummies tied to its source.
 XMdetA VDD  INA    HOLD_A HOLD_A sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4
-+      ad=3.48 as=6.96 pd=25.16 ps=50.32
++      ad=3.48 as=5.22 pd=25.16 ps=37.74
 XMdetB VDD  INB    HOLD_B HOLD_B sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4
-+      ad=3.48 as=6.96 pd=25.16 ps=50.32
++      ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * ------------------------------------------------------------------------------
 * Hold capacitors
