@@ -34,7 +34,7 @@ set pocket_hx   2.9
 set bar_w       1.0
 set ring_in     1.5
 set ring_out    0.4
-set track_w     1.2
+set track_w     1.6
 set track_gap   0.8
 set ibleed_w    0.5
 set rlp_x       13.5
@@ -177,8 +177,8 @@ foreach side $pockets xk $pocket_x {
 # ------------------------------------------------------------------------------
 # Bleed row
 # ------------------------------------------------------------------------------
-# Drain stripes rise to their HOLD track, and the sources fall to the p-tap
-# under the row. The gates are strapped at the bottom onto the IBLEED track,
+# Drain stripes rise to their HOLD track, and the sources fall on wide
+# metal2 to the p-tap strap under the row. The gates are strapped at the bottom onto the IBLEED track,
 # which keeps it away from both HOLD tracks.
 set bleed_nf [expr {[llength $bleed_roles] - 1}]
 set y_bleed [expr {$holdb_y0 - 0.8 - $bleed_w / 2.0}]
@@ -198,9 +198,7 @@ for {set k 0} {$k <= $bleed_nf} {incr k} {
     switch [lindex $bleed_roles $k] {
         S - XS {
             stripe_via 0 $bleed_l $bleed_nf $k [expr {$bl_ylo + 0.06}] [expr {$y_bleed - 0.2}]
-            rect m2 [expr {$sx - 0.14}] [expr {$vt0 + 0.06}] [expr {$sx + 0.14}] [expr {$y_bleed - 0.2}]
-            via1 [expr {$sx - 0.13}] [expr {$vt0 + 0.15}] [expr {$sx + 0.13}] [expr {$vt1 - 0.15}]
-            via2 [expr {$sx - 0.14}] [expr {$vt0 + 0.1}] [expr {$sx + 0.14}] [expr {$vt1 - 0.1}]
+            rect m2 [expr {$sx - 1.0}] $vt0 [expr {$sx + 1.0}] [expr {$y_bleed - 0.2}]
         }
         DA - DB {
             set side [string index [lindex $bleed_roles $k] 1]
@@ -227,9 +225,12 @@ for {set i 2} {$i < $bleed_nf - 2} {incr i} {
     set ibl_x [expr {max($ibl_x, abs($gx) + 0.8)}]
 }
 
-# p-tap under the row, VSS rail over it
+# p-tap under the row, strapped on metal2 along its length to the VSS rail
 set bl_x1 [expr {[stripe_x 0 $bleed_l $bleed_nf $bleed_nf] + 0.3}]
 ptap [expr {-$bl_x1}] $vt0 $bl_x1 $vt1
+rect m2 [expr {-$bl_x1 + 0.3}] $vt0 [expr {$bl_x1 - 0.3}] $vt1
+via1 [expr {-$bl_x1 + 0.3}] [expr {$vt0 + 0.15}] [expr {$bl_x1 - 0.3}] [expr {$vt1 - 0.15}]
+via2 [expr {-$bl_x1 + 0.3}] [expr {$vt0 + 0.1}] [expr {$bl_x1 - 0.3}] [expr {$vt1 - 0.1}]
 
 # ------------------------------------------------------------------------------
 # Hold capacitors and low-pass resistors
@@ -258,8 +259,8 @@ foreach side {A B} sign {-1 1} {
     if {$sign > 0} {sideways}
     set sx [expr {$cx - $sign * 6.0}]
     set top_y0 [expr {$hold_y - $hold_side / 2.0 + 0.195}]
-    rect m4 [expr {$sx - 1.0}] $hd0 [expr {$sx + 1.0}] [expr {$top_y0 + 1.0}]
-    via3 [expr {$sx - 0.9}] [expr {$hd0 + 0.1}] [expr {$sx + 0.9}] [expr {$hd1 - 0.1}]
+    rect m4 [expr {$sx - 1.5}] $hd0 [expr {$sx + 1.5}] [expr {$top_y0 + 1.0}]
+    via3 [expr {$sx - 1.4}] [expr {$hd0 + 0.1}] [expr {$sx + 1.4}] [expr {$hd1 - 0.1}]
 
     # bottom plate out to the cell edge and down to the VSS rail
     set ex [expr {$sign * $x_edge}]
