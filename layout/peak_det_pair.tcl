@@ -181,7 +181,7 @@ foreach side $pockets xk $pocket_x {
 # metal2 to the p-tap strap under the row. The gates are strapped at the bottom onto the IBLEED track,
 # which keeps it away from both HOLD tracks.
 set bleed_nf [expr {[llength $bleed_roles] - 1}]
-set y_bleed [expr {$holdb_y0 - 0.8 - $bleed_w / 2.0}]
+set y_bleed [expr {$holdb_y0 - 2.0 - $bleed_w / 2.0}]
 set bl_ylo [expr {$y_bleed - $bleed_w / 2.0}]
 set bl_yhi [expr {$y_bleed + $bleed_w / 2.0}]
 place $top ${top}_bleed sky130_fd_pr__nfet_01v8 \
