@@ -53,7 +53,7 @@ XCcmpB  OUTB     0        sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 set num_threads=1
 save v(outa) v(outb) v(gate_a) v(gate_b)
 * The outputs approach with a time constant near 65 ns at tt, so 400 ns
-* leaves them within about 0.25% of the conversion.
+* leaves them within about 0.4% of the conversion at every corner.
 tran 10p 400n 0 10p
 
 * Idle outputs before the tones start

@@ -19,9 +19,9 @@ set rlp_l      4.65
 # Rectifier pockets from the left, the stripes of each, and the bleed row's
 # stripes. Each pocket holds one whole rectifier between two dummies tied to
 # its source, and B is the mirror image of A. Halves in four pockets (A B B A)
-# were drawn first, but the gate wiring between the halves put 8 fF on each
-# gate, which took 7% of the gate tone at tt, while the gradient that the
-# common centroid cancels is negligible over the 6.8 um pocket pitch.
+# would put about 4 fF more wiring on each gate, near 3% of its tone, while
+# the gradient that a common centroid cancels is negligible over the 6.8 um
+# pocket pitch.
 set pockets     {A B}
 set det_roles   {XS S D S D S XS}
 set bleed_roles {XS S DA S DB S DB S DA S XS}
@@ -152,7 +152,7 @@ foreach {x0 x1} [list [expr {$rt0 + 0.16}] [expr {$rt1 - 0.16}] \
 # ------------------------------------------------------------------------------
 # Gate stubs and HOLD tracks
 # ------------------------------------------------------------------------------
-# Each fF on a gate takes about 0.7% of its tone, so each gate leaves on one
+# Each fF on a gate takes about 0.75% of its tone, so each gate leaves on one
 # short metal2 stub over the ring, where its port is. The HOLD tracks run
 # under the ring, A nearest.
 set holda_y1 [expr {$nw_y0 - 0.6}]
@@ -178,8 +178,8 @@ foreach side $pockets xk $pocket_x {
 # Bleed row
 # ------------------------------------------------------------------------------
 # Drain stripes rise to their HOLD track, and the sources fall on wide
-# metal2 to the p-tap strap under the row. The gates are strapped at the bottom onto the IBLEED track,
-# which keeps it away from both HOLD tracks.
+# metal2 to the p-tap strap under the row. The gates are strapped at the
+# bottom onto the IBLEED track, which keeps it away from both HOLD tracks.
 set bleed_nf [expr {[llength $bleed_roles] - 1}]
 set y_bleed [expr {$holdb_y0 - 2.0 - $bleed_w / 2.0}]
 set bl_ylo [expr {$y_bleed - $bleed_w / 2.0}]
@@ -306,7 +306,7 @@ rect m3 [expr {-$x_edge}] $vss_y0 $x_edge $vss_y1
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
-label_on VDD m3 [expr {-1.0}] $vdd_y0 1.0 $vdd_y1
+label_on VDD m3 -1.0 $vdd_y0 1.0 $vdd_y1
 label_on IBLEED m3 -1.0 $ibl_y0 1.0 $ibl_y1
 label_on VSS m3 -1.0 $vss_y0 1.0 [expr {$vss_y0 + 1.0}]
 net_label HOLD_A m3 $tr_x $holda_y0 [expr {$tr_x + 1.0}] $holda_y1
