@@ -19,7 +19,7 @@ build: logic layout extracted model
 MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-LAYOUTS    := balun_core bias_mirror tap_amp_pair cap_div
+LAYOUTS    := balun_core bias_mirror tap_amp_pair cap_div peak_det_pair
 
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
