@@ -44,7 +44,7 @@ layout-pictures: layout
 # triples the CPU time of the det and system transients.
 
 CORE_CELLS     := balun_core bias_mirror
-SELFTEST_CELLS := cap_div
+SELFTEST_CELLS := tap_amp_pair cap_div peak_det_pair
 
 extracted: layout
 	signoff extract signoff/orgbal_core.toml $(CORE_CELLS)

@@ -47,8 +47,9 @@ let through_ratio = abs(ac1.v(out))
 let step_db = 20*log10(abs(v(out))/through_ratio)
 let cin_through_ff = abs(imag(ac1.i(vin)))/w*1e15
 let cin_att_ff = abs(imag(i(vin)))/w*1e15
+let cin_diff_ff = cin_att_ff - cin_through_ff
 let bare_step_db = 20*log10(abs(v(bare))/abs(ac1.v(bare)))
-print step_db through_ratio bare_step_db cin_through_ff cin_att_ff
+print step_db through_ratio bare_step_db cin_through_ff cin_att_ff cin_diff_ff
 .endc
 
 .end

@@ -18,12 +18,16 @@ orgbal model: port admittances of the blocks and their application gain
 XIREF  VDD  IREF iref
 XCORE  VDD 0 RFIN OUTP OUTN VG1 VG2 balun_core
 XBIAS  VDD 0 IREF 0 VG1 VG2 VBD IBLEED VTB VCS VCAS bias_mirror
-XAMPA  VDD 0 OUTP DRIVE_A VTB VCS VCAS tap_amp
+XAMP   VDD 0 OUTP OUTN DRIVE_A DRIVE_B VTB VCS VCAS tap_amp_pair
 XDIVA  VDD 0 DRIVE_A GATE_A 0 VBD cap_div
-XDETA  VDD 0 GATE_A HOLD_A IBLEED peak_det
-XAMPB  VDD 0 OUTN DRIVE_B VTB VCS VCAS tap_amp
 XDIVB  VDD 0 DRIVE_B GATE_B 0 VBD cap_div
-XDETB  VDD 0 GATE_B HOLD_B IBLEED peak_det
+XDET   VDD 0 GATE_A GATE_B HOLD_A HOLD_B IBLEED peak_det_pair
+CWTAPA OUTP    0 10.6f
+CWTAPB OUTN    0 10.6f
+CWDRA  DRIVE_A 0 5.9f
+CWDRB  DRIVE_B 0 5.9f
+CWGTA  GATE_A  0 3.1f
+CWGTB  GATE_B  0 3.1f
 .ends die
 
 * One port driven and the other two at AC ground. The 1 F capacitors pass

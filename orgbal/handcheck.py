@@ -31,7 +31,7 @@ M1C = "@m.xdut.xcore.xm1c.msky130_fd_pr__nfet_01v8"
 M1R = "@m.xdut.xcore.xm1r.msky130_fd_pr__nfet_01v8"
 M2 = "@m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8"
 M2C = "@m.xdut.xcore.xm2c.msky130_fd_pr__nfet_01v8"
-SPICE = ["balun_core", "bias_mirror", "tap_amp", "cap_div", "peak_det", "sa_comp", "orgbal_selftest", "orgbal_afe"]
+SPICE = ["balun_core", "bias_mirror", "tap_amp_pair", "cap_div", "peak_det_pair", "sa_comp", "orgbal_selftest", "orgbal_afe"]
 FIXTURES = ["port", "choke", "quad", "iref"]
 
 

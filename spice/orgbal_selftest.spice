@@ -12,18 +12,24 @@ XbufA  ATT_A VSS VSS VDD VDD SWITCH_A sky130_fd_sc_hd__buf_2
 XbufB  ATT_B VSS VSS VDD VDD SWITCH_B sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* A path on the OUTP tap
+* A path on the OUTP tap, B path on the OUTN tap
 * ------------------------------------------------------------------------------
-XampA  VDD VSS TAPA DRIVE_A VTB VCS VCAS tap_amp
+Xamp   VDD VSS TAPA TAPB DRIVE_A DRIVE_B VTB VCS VCAS tap_amp_pair
 XdivA  VDD VSS DRIVE_A GATE_A SWITCH_A VBD cap_div
-XdetA  VDD VSS GATE_A CMP_INP IBLEED peak_det
+XdivB  VDD VSS DRIVE_B GATE_B SWITCH_B VBD cap_div
+Xdet   VDD VSS GATE_A GATE_B CMP_INP CMP_INN IBLEED peak_det_pair
 
 * ------------------------------------------------------------------------------
-* B path on the OUTN tap
+* Wiring between the blocks
 * ------------------------------------------------------------------------------
-XampB  VDD VSS TAPB DRIVE_B VTB VCS VCAS tap_amp
-XdivB  VDD VSS DRIVE_B GATE_B SWITCH_B VBD cap_div
-XdetB  VDD VSS GATE_B CMP_INN IBLEED peak_det
+* 0.4 um metal3 at 0.087 fF/um, with the lengths of the floorplan in the
+* design notes, equal on the two paths
+CwDrA  DRIVE_A VSS 5.9f
+CwDrB  DRIVE_B VSS 5.9f
+CwGtA  GATE_A  VSS 3.1f
+CwGtB  GATE_B  VSS 3.1f
+CwCmpP CMP_INP VSS 1.7f
+CwCmpN CMP_INN VSS 1.7f
 
 * ------------------------------------------------------------------------------
 * Comparator and its clock gate
