@@ -19,7 +19,7 @@ build: logic layout model
 MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-LAYOUTS    := balun_core bias_mirror
+LAYOUTS    := balun_core bias_mirror sa_comp
 
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 

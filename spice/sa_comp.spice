@@ -17,11 +17,13 @@ XMtail TAIL CLKB VDD  VDD sky130_fd_pr__pfet_01v8 w=64  l=0.15 nf=16 ad=9.28 as=
 * 600 um2 each, about 0.44 mV sigma of pair offset (standard pfet; the low
 * threshold pfet gives 0.66 mV at this area). At L = 0.5 um the wide pair
 * still draws enough current at ss_cold, where the detector outputs sit near
-* 0.37 V and leave about 0.13 V of overdrive.
+* 0.37 V and leave about 0.13 V of overdrive. Drawn as 60 two-finger units
+* each, interleaved in four rows, so every source stripe is shared by two
+* fingers.
 XMinp  XP   INP  TAIL VDD sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=120
-+      ad=174 as=176.9 pd=1234.8 ps=1255.4
++      ad=174 as=174 pd=1234.8 ps=1234.8
 XMinn  XN   INN  TAIL VDD sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=120
-+      ad=174 as=176.9 pd=1234.8 ps=1255.4
++      ad=174 as=174 pd=1234.8 ps=1234.8
 
 * ------------------------------------------------------------------------------
 * Regenerative latch
@@ -32,12 +34,15 @@ XMinn  XN   INN  TAIL VDD sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=120
 * 36 um2 each and low threshold, because standard pfet and nfet thresholds at
 * L = 0.5 um add up to more than 1.62 V at ss_cold and the latch then never
 * regenerates. The nfets (9 um2) move the input by only 0.11 mV per 10 mV.
+* Each pfet is drawn as two halves of four fingers and each nfet as two
+* single fingers, all between dummies, so the end stripes are shared with a
+* dummy.
 XMlpp  OUTN OUTP XP   VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 nf=8
-+      ad=10.44 as=13.05 pd=74.32 ps=92.9
++      ad=10.44 as=10.44 pd=74.32 ps=74.32
 XMlpn  OUTP OUTN XN   VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 nf=8
-+      ad=10.44 as=13.05 pd=74.32 ps=92.9
-XMlnp  OUTN OUTP VSS  VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-XMlnn  OUTP OUTN VSS  VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
++      ad=10.44 as=10.44 pd=74.32 ps=74.32
+XMlnp  OUTN OUTP VSS  VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMlnn  OUTP OUTN VSS  VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * ------------------------------------------------------------------------------
 * Reset to VSS while CLK is low
@@ -64,16 +69,5 @@ XMrn2  QB   Q    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 * ------------------------------------------------------------------------------
 XMop   OUT  QB   VDD  VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMon   OUT  QB   VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-
-* ------------------------------------------------------------------------------
-* Wiring
-* ------------------------------------------------------------------------------
-CwTail TAIL VSS 10f
-CwXp   XP   VSS 6f
-CwXn   XN   VSS 6f
-CwOutp OUTP VSS 3f
-CwOutn OUTN VSS 3f
-CwInp  INP  VSS 10f
-CwInn  INN  VSS 10f
 
 .ends sa_comp
