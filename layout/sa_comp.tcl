@@ -19,45 +19,56 @@ set tail_l     0.15
 set tail_nf    16
 
 # Lower comb rows, listed from the centre line outwards. Each latch pfet is
-# split in two halves of four fingers and each latch nfet in two single
-# fingers, placed A B | B A about the centre line. A stack is the two series
-# pfets of one side of the set-reset latch as one two-finger device (Msp1
-# and Msp2, Mrp2 and Mrp1), its gates listed from the left.
+# split in two halves of four fingers, placed A B | B A about the centre
+# line, and the two latch nfets stand A | B. Every end dummy has its gate
+# and outer stripe on the supply: a dummy whose source and drain are one
+# signal node gets that node's whole junction area in Magic's extraction.
+# A latch half takes its X node from the pair bands above, not from a
+# track. The set side of the set-reset latch stands left of the latch and
+# the reset side right of it, mirrored, with the clock inverter and the
+# output inverter beyond them. A pair is two one-finger
+# devices in one generated row of two, its gates listed from the left:
+# the series pfets of each side (Msp1 and Msp2, Mrp1 and Mrp2) and the
+# parallel nfets (Msn1 and Msn2, Mrn1 and Mrn2). Both output gates of each
+# pair are contacted below. The X node resets stand at the row ends, under
+# the X spines, at the same distance from the centre line.
 # name  generator  finger width  length  stripes  gate
 set pfets_right {
-    LpB2  pfet_01v8_lvt  9    0.5   {X:VXN VXN OUTP VXN OUTP VXN X:VXN}  OUTN
-    LpA2  pfet_01v8_lvt  9    0.5   {X:VXP VXP OUTN VXP OUTN VXP X:VXP}  OUTP
-    Mrp   stack          2    0.15  {QB SB R}                       {Q OUTP}
-    Mop   pfet_01v8      2    0.15  {OUT R}                         QB
+    LpB2  latch          9    0.5   {XR VXN OUTP VXN OUTP VXN XR}        OUTN
+    LpA2  latch          9    0.5   {XR VXP OUTN VXP OUTN VXP XR}        OUTP
+    Mrp   pfet_pair      4    0.15  {R SB QB}                            {OUTP Q}
+    Mop   pfet_01v8      4    0.15  {OUT R}                              QB
 }
 set pfets_left {
-    LpB1  pfet_01v8_lvt  9    0.5   {X:VXN VXN OUTP VXN OUTP VXN X:VXN}  OUTN
-    LpA1  pfet_01v8_lvt  9    0.5   {X:VXP VXP OUTN VXP OUTN VXP X:VXP}  OUTP
-    Msp   stack          2    0.15  {R SA Q}                        {OUTN QB}
-    Mckp  pfet_01v8      8    0.15  {R CLKB}                        CLK
+    LpB1  latch          9    0.5   {XR VXN OUTP VXN OUTP VXN XR}        OUTN
+    LpA1  latch          9    0.5   {XR VXP OUTN VXP OUTN VXP XR}        OUTP
+    Msp   pfet_pair      4    0.15  {R SA Q}                             {OUTN QB}
+    Mckp  pfet_01v8      8    0.15  {R CLKB}                             CLK
 }
 set nfets_right {
-    LnB2  nfet_01v8      9    0.5   {X:OUTP OUTP R XR}              OUTN
-    LnA2  nfet_01v8      9    0.5   {X:OUTN OUTN R XR}              OUTP
-    Mrxn  nfet_01v8      2    0.15  {VXN R}                          CLKB
-    Mron  nfet_01v8      2    0.15  {OUTN R}                        CLKB
-    Mrn1  nfet_01v8      0.5  0.15  {QB R}                          OUTP
-    Mrn2  nfet_01v8      0.5  0.15  {QB R}                          Q
-    Mon   nfet_01v8      1    0.15  {OUT R}                         QB
+    LnB   nfet_01v8      9    0.5   {XR R OUTP R XR}                     OUTN
+    Mron  nfet_01v8      2    0.15  {OUTN R}                             CLKB
+    Mrn   nfet_pair      1    0.15  {R QB R}                             {OUTP Q}
+    Mon   nfet_01v8      2    0.15  {OUT R}                              QB
+    Mrxn  nfet_01v8      2    0.15  {R VXN}                              CLKB
 }
 set nfets_left {
-    LnB1  nfet_01v8      9    0.5   {XR R OUTP X:OUTP}              OUTN
-    LnA1  nfet_01v8      9    0.5   {XR R OUTN X:OUTN}              OUTP
-    Mrxp  nfet_01v8      2    0.15  {R VXP}                          CLKB
-    Mrop  nfet_01v8      2    0.15  {R OUTP}                        CLKB
-    Msn1  nfet_01v8      0.5  0.15  {R Q}                           OUTN
-    Msn2  nfet_01v8      0.5  0.15  {R Q}                           QB
-    Mckn  nfet_01v8      4    0.15  {R CLKB}                        CLK
+    LnA   nfet_01v8      9    0.5   {XR R OUTN R XR}                     OUTP
+    Mrop  nfet_01v8      2    0.15  {R OUTP}                             CLKB
+    Msn   nfet_pair      1    0.15  {R Q R}                              {OUTN QB}
+    Mckn  nfet_01v8      4    0.15  {R CLKB}                             CLK
+    Mrxp  nfet_01v8      2    0.15  {VXP R}                              CLKB
 }
 
 # Channel tracks from the top. VXP and VXN are the schematic's XP and XN,
-# because the stripe lists keep names that begin with X for dummies.
-set nets {VXP VXN OUTP OUTN CLKB Q QB OUT CLK}
+# because the stripe lists keep names that begin with X for dummies. They
+# share the lowest track, XP left and XN right, where only the resets'
+# stubs reach them. OUTP and OUTN lie between Q and QB with an empty track
+# between them, and CLKB is kept two tracks away, so that both outputs see
+# the same neighbours and little of each other.
+# Each track spans only its stubs; OUTP and OUTN share one span, as do Q
+# and QB.
+set nets {Q OUTP GAP OUTN QB OUT CLKB CLK VX}
 
 # ------------------------------------------------------------------------------
 # Floorplan constants
@@ -69,7 +80,8 @@ set ch_tail    3.0
 set track_w    0.6
 set track_step 1.0
 set gap        1.2
-set centre_gap 1.0
+set centre_gap 2.0
+set x_reset    22.36
 
 load $top
 
@@ -103,10 +115,11 @@ set rows [list \
 set half_w [expr {$pair_w / 2.0}]
 set pad    0.205
 
-# Net of stripe k of a row
+# Net of stripe k of a row. The outer stripes of the end dummies are VDD.
 proc pair_stripe {units k} {
     set nf [expr {2 * [llength $units] + 2}]
-    if {$k % 2 || $k == 0 || $k == $nf} {return TAIL}
+    if {$k == 0 || $k == $nf} {return VDD}
+    if {$k % 2} {return TAIL}
     return [lindex $units [expr {($k - 2) / 2}]]
 }
 
@@ -133,17 +146,34 @@ set gate_straps_y {}
 set r 0
 foreach row $rows {
     lassign $row y units
-    place $top ${top}_pair$r sky130_fd_pr__pfet_01v8 \
-        [list w $pair_w l $pair_l nf $pair_nf guard 0] 0 $y
     set ylo [expr {$y - $half_w}]
     set yhi [expr {$y + $half_w}]
 
-    # stripes on metal2 over their whole length
+    # Each stripe carries metal1 and metal2 over the half of the row on its
+    # own channel's side only, so that no source and drain run side by side
+    # on metal. The generator's odd stripes are sources (TAIL), its even
+    # ones drains, and a sign anchors their contacts at the top (-) or the
+    # bottom (+). The VDD stripes of the dummies follow the drains and reach
+    # their taps on metal2.
+    set tail_up [expr {$r == 0 || $r == 2}]
+    lassign [expr {$tail_up ? {-50 +50} : {+50 -50}}] to_tail to_drain
+    place $top ${top}_pair$r sky130_fd_pr__pfet_01v8 \
+        [list w $pair_w l $pair_l nf $pair_nf guard 0 viasrc $to_tail viadrn $to_drain] 0 $y
     for {set k 0} {$k <= $pair_nf} {incr k} {
-        stripe_via 0 $pair_l $pair_nf $k [expr {$ylo + 0.06}] [expr {$yhi - 0.06}]
+        set up [expr {$k % 2 ? $tail_up : !$tail_up}]
+        if {$up} {
+            stripe_via 0 $pair_l $pair_nf $k [expr {$y + 0.1}] [expr {$yhi - 0.06}]
+        } else {
+            stripe_via 0 $pair_l $pair_nf $k [expr {$ylo + 0.06}] [expr {$y - 0.1}]
+        }
+        if {[pair_stripe $units $k] eq "VDD"} {
+            set sx [stripe_x 0 $pair_l $pair_nf $k]
+            rect m2 [expr {$sx - 0.14}] [expr {$ylo + 0.03}] [expr {$sx + 0.14}] [expr {$yhi - 0.03}]
+            stripe_via 0 $pair_l $pair_nf $k [expr {$yhi - 0.6}] [expr {$yhi - 0.06}]
+        }
     }
 
-    # end dummies tied to the tail stripes outside them
+    # end dummies tied to the VDD stripes outside them
     dummy_tie 0 $y $pair_w $pair_l $pair_nf 0 $pad
     dummy_tie 0 $y $pair_w $pair_l $pair_nf [expr {$pair_nf - 1}] $pad
 
@@ -167,6 +197,7 @@ foreach row $rows {
 for {set k 0} {$k <= $pair_nf} {incr k} {
     set sx [stripe_x 0 $pair_l $pair_nf $k]
     set net [pair_stripe $pair_units $k]
+    if {$net eq "VDD"} continue
     if {$net eq "TAIL"} {
         rect m2 [expr {$sx - 0.14}] [expr {$y_row2 + $half_w - 0.1}] [expr {$sx + 0.14}] [expr {$y_row1 - $half_w + 0.1}]
     } else {
@@ -200,6 +231,7 @@ for {set k 0} {$k <= $pair_nf} {incr k} {
     set x1 [expr {$sx - 0.14}]
     set x2 [expr {$sx + 0.14}]
     set upper [pair_stripe $pair_units $k]
+    if {$upper eq "VDD"} continue
     if {$upper eq "TAIL"} {
         via2 $x1 [expr {$y_row0 + 0.35}] $x2 [expr {$y_row0 + $half_w - 0.1}]
         band_via $x1 $x2 T1
@@ -290,6 +322,8 @@ foreach net $nets {
     dict set tracks $net [list [expr {$t1 - $track_w}] $t1]
     incr i
 }
+dict set tracks VXP [dict get $tracks VX]
+dict set tracks VXN [dict get $tracks VX]
 
 # Bottom tail band, over the lower half of row 3
 rect m3 [expr {-$tspine_x1}] [expr {$y_vdd + 1.6}] $tspine_x1 [expr {$y_row3 - 0.2}]
@@ -299,42 +333,54 @@ proc body_half {l roles} {
     return [expr {$nf * [mos_pitch $l $nf] / 2.0 + 0.14}]
 }
 
-# Two series pfets of one finger each as one generated device. The kit
-# contacts gate 0 below and gate 1 above, so each gate gets its own strap
-# and column, gate 0 on the left and gate 1 on the right. The middle stripe
-# is the inner node and has no stub.
-proc pfet_stack {cell x y w roles gates rail_y} {
-    global top tracks pad
+# Two one-finger devices in one generated row of two. The kit contacts
+# gate 0 below and gate 1 above, so each gate gets its own strap and
+# column, gate 0 on the left and gate 1 on the right. A stripe whose net
+# has no track (the inner node of a series pair) gets no stub.
+proc device_pair {cell generator x y w roles gates rail_y} {
+    global top tracks
     set l 0.15
-    place $top $cell sky130_fd_pr__pfet_01v8 [list w $w l $l nf 2 guard 0] $x $y
+    set pfet [string match *pfet* $generator]
+    set pad [expr {$pfet ? 0.205 : 0.16}]
+    place $top $cell $generator [list w $w l $l nf 2 guard 0] $x $y
     set ylo [expr {$y - $w / 2.0}]
     set yhi [expr {$y + $w / 2.0}]
     set xa  [expr {[stripe_x $x $l 2 0] - 0.14}]
     set xb  [expr {[stripe_x $x $l 2 2] + 0.14}]
     set yc0 [expr {$ylo - $pad - 0.71}]
+    set yc1 [expr {$yhi + $pad + 0.71}]
 
-    # outer stripes: the rail or a track
-    foreach k {0 2} {
+    for {set k 0} {$k <= 2} {incr k} {
         set net [lindex $roles $k]
+        if {$net ne "R" && ![dict exists $tracks $net]} continue
         set sx [stripe_x $x $l 2 $k]
         set x1 [expr {$sx - 0.14}]
         set x2 [expr {$sx + 0.14}]
         via1 [expr {$sx - 0.13}] [expr {$ylo + 0.06}] [expr {$sx + 0.13}] [expr {$yhi - 0.06}]
         if {$net eq "R"} {
-            rect m2 $x1 $ylo $x2 [expr {$rail_y + 0.4}]
-            via2 $x1 [expr {$rail_y + 0.05}] $x2 [expr {$rail_y + 0.35}]
+            if {$pfet} {
+                rect m2 $x1 $ylo $x2 [expr {$rail_y + 0.4}]
+                via2 $x1 [expr {$rail_y + 0.05}] $x2 [expr {$rail_y + 0.35}]
+            } else {
+                rect m2 $x1 [expr {$rail_y - 0.4}] $x2 $yhi
+                via2 $x1 [expr {$rail_y - 0.35}] $x2 [expr {$rail_y - 0.05}]
+            }
             continue
         }
         lassign [dict get $tracks $net] t0 t1
-        set v0 [expr {$ylo + 0.06}]
-        via2 $x1 $v0 $x2 [expr {$v0 + 0.3}]
-        via3 [expr {$sx - 0.16}] $v0 [expr {$sx + 0.16}] [expr {$v0 + 0.32}]
-        rect m3 [expr {$sx - 0.21}] [expr {$v0 - 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.6}]
-        rect m4 [expr {$sx - 0.21}] [expr {$t0 + 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.37}]
-        via3 [expr {$sx - 0.16}] [expr {$t0 + 0.1}] [expr {$sx + 0.16}] [expr {$t1 - 0.1}]
+        if {$pfet} {
+            set v0 [expr {$ylo + 0.06}]
+            via2 $x1 $v0 $x2 [expr {$v0 + 0.3}]
+            via3 [expr {$sx - 0.16}] $v0 [expr {$sx + 0.16}] [expr {$v0 + 0.32}]
+            rect m3 [expr {$sx - 0.21}] [expr {$v0 - 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.6}]
+            rect m4 [expr {$sx - 0.21}] [expr {$t0 + 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.37}]
+            via3 [expr {$sx - 0.16}] [expr {$t0 + 0.1}] [expr {$sx + 0.16}] [expr {$t1 - 0.1}]
+        } else {
+            rect m2 $x1 $ylo $x2 $t1
+            via2 $x1 [expr {$t0 + 0.1}] $x2 [expr {$t1 - 0.1}]
+        }
     }
 
-    # gate 0 below to the left column, gate 1 above to the right column
     foreach i {0 1} s {bottom top} side {left right} {
         set gx [gate_x $x $l 2 $i]
         lassign [strap_span $s $ylo $yhi $pad] p0 b0 b1
@@ -342,66 +388,132 @@ proc pfet_stack {cell x y w roles gates rail_y} {
         rect m1 [expr {$gx - 0.145}] [expr {min($p0, $b0)}] [expr {$gx + 0.145}] [expr {max($p0 + 0.23, $b1)}]
         rect m1 [expr {min($gx - 0.145, $cx1)}] $b0 [expr {max($gx + 0.145, $cx2)}] $b1
         via1 [expr {$cx1 + 0.03}] [expr {$b0 + 0.03}] [expr {$cx2 - 0.03}] [expr {$b1 - 0.03}]
-        rect m2 $cx1 $yc0 $cx2 [expr {max($b1, $yc0 + 0.45)}]
-        comb_gate_column 1 [dict get $tracks [lindex $gates $i]] $cx1 $cx2 $yc0 $b1
+        if {$pfet} {
+            rect m2 $cx1 $yc0 $cx2 [expr {max($b1, $yc0 + 0.45)}]
+        } else {
+            rect m2 $cx1 [expr {min($b0, $yc1 - 0.45)}] $cx2 $yc1
+        }
+        comb_gate_column $pfet [dict get $tracks [lindex $gates $i]] $cx1 $cx2 $yc0 $yc1
     }
 }
 
+# One half of a latch pfet: drains to their track from metal over the lower
+# half of the row, sources through via2 fields onto a metal3 strap over the
+# upper half, where the X
+# node arrives on metal4 from the pair's lower X band. The drops start on
+# either side of that band's split, so the XP and XN drops differ by the
+# split alone.
+proc latch_half {cell x y w roles gate side rail_y} {
+    global top tracks pad bands track_x
+    set l 0.5
+    set nf [expr {[llength $roles] - 1}]
+    place $top $cell sky130_fd_pr__pfet_01v8_lvt \
+        [list w $w l $l nf $nf guard 0 viasrc -50 viadrn +50] $x $y
+    set ylo [expr {$y - $w / 2.0}]
+    set yhi [expr {$y + $w / 2.0}]
+    set xa  [expr {[stripe_x $x $l $nf 0] - 0.14}]
+    set xb  [expr {[stripe_x $x $l $nf $nf] + 0.14}]
+    lassign [end_dummies $x $y $w $l $nf $roles $pad] first last
+    set source [lindex $roles 1]
+
+    set s0 [expr {$y + 0.4}]
+    set s1 [expr {$yhi - 0.1}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $roles $k]
+        set sx [stripe_x $x $l $nf $k]
+        if {$net eq $source} {
+            via1 [expr {$sx - 0.13}] [expr {$y + 0.1}] [expr {$sx + 0.13}] [expr {$yhi - 0.06}]
+        } else {
+            via1 [expr {$sx - 0.13}] [expr {$ylo + 0.06}] [expr {$sx + 0.13}] [expr {$y - 0.1}]
+        }
+        if {$net eq $source} {
+            via2 [expr {$sx - 0.14}] $s0 [expr {$sx + 0.14}] $s1
+            continue
+        }
+        if {$net eq "XR"} {
+            via1 [expr {$sx - 0.13}] [expr {$yhi - 0.6}] [expr {$sx + 0.13}] [expr {$yhi - 0.06}]
+            rect m2 [expr {$sx - 0.14}] $ylo [expr {$sx + 0.14}] [expr {$rail_y + 0.4}]
+            via2 [expr {$sx - 0.14}] [expr {$rail_y + 0.05}] [expr {$sx + 0.14}] [expr {$rail_y + 0.35}]
+            continue
+        }
+        lassign [dict get $tracks $net] t0 t1
+        set v0 [expr {$ylo + 0.06}]
+        via2 [expr {$sx - 0.14}] $v0 [expr {$sx + 0.14}] [expr {$v0 + 0.3}]
+        via3 [expr {$sx - 0.16}] $v0 [expr {$sx + 0.16}] [expr {$v0 + 0.32}]
+        rect m3 [expr {$sx - 0.21}] [expr {$v0 - 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.6}]
+        rect m4 [expr {$sx - 0.21}] [expr {$t0 + 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.37}]
+        via3 [expr {$sx - 0.16}] [expr {$t0 + 0.1}] [expr {$sx + 0.16}] [expr {$t1 - 0.1}]
+        dict lappend track_x $net $sx
+    }
+    lassign [gate_straps $x $y $w $l $nf $first $last $pad $xa $xb $side] cx1 cx2 yc0 yc1
+    comb_gate_column 1 [dict get $tracks $gate] $cx1 $cx2 $yc0 $yc1
+    dict lappend track_x $gate [expr {($cx1 + $cx2) / 2.0}]
+
+    # source strap and the drop from the X band
+    if {$source eq "VXP"} {
+        set y_from [expr {[lindex [dict get $bands XP1] 0] + 1.1}]
+    } else {
+        set y_from [expr {[lindex [dict get $bands XN1] 1] - 0.1}]
+    }
+    rect m3 [expr {$xa - 0.03}] [expr {$s0 - 0.05}] [expr {$xb + 0.03}] [expr {$s1 + 0.05}]
+    via3 [expr {$x - 0.6}] [expr {$s0 + 0.1}] [expr {$x + 0.6}] [expr {$s1 - 0.1}]
+    rect m4 [expr {$x - 0.7}] $s0 [expr {$x + 0.7}] [expr {$y_from + 0.1}]
+    via3 [expr {$x - 0.6}] [expr {$y_from - 1.0}] [expr {$x + 0.6}] $y_from
+}
+
 # Place one half of a comb row from the centre line outwards; sign is +1 for
-# the right half, whose gate columns are on the right, and -1 for the left
+# the right half, whose gate columns are on the right, and -1 for the left.
+# The x of every stub that reaches a track is kept in track_x.
 proc comb_half {devices sign y rail_y} {
-    global top gap centre_gap tracks centres
+    global top gap centre_gap tracks centres track_x
     set x $centre_gap
+    set side [expr {$sign > 0 ? "right" : "left"}]
     foreach {name type fw l roles gate} $devices {
         set hb [body_half $l $roles]
         set cell ${top}_[string tolower $name]
-        if {$type eq "stack"} {
+        set nf [expr {[llength $roles] - 1}]
+        if {[string match Mrx* $name]} {set x [expr {max($x, $::x_reset)}]}
+        if {[string match *_pair $type]} {
             set x [expr {$x + 1.0}]
             set xc [expr {$sign * ($x + $hb)}]
-            pfet_stack $cell $xc $y $fw $roles $gate $rail_y
+            device_pair $cell sky130_fd_pr__[regsub _pair $type _01v8] $xc $y $fw $roles $gate $rail_y
+            lassign [gate_column_x left [expr {$xc - $hb}] [expr {$xc + $hb}]] a b
+            dict lappend track_x [lindex $gate 0] [expr {($a + $b) / 2.0}]
+            lassign [gate_column_x right [expr {$xc - $hb}] [expr {$xc + $hb}]] a b
+            dict lappend track_x [lindex $gate 1] [expr {($a + $b) / 2.0}]
+        } elseif {$type eq "latch"} {
+            set col_side $side
+            if {[string match LpA* $name]} {
+                set x [expr {$x + 1.0}]
+                set col_side [expr {$sign > 0 ? "left" : "right"}]
+            }
+            set xc [expr {$sign * ($x + $hb)}]
+            latch_half $cell $xc $y $fw $roles $gate $col_side $rail_y
+            if {[string match LpA* $name]} {set x [expr {$x - 1.0}]}
         } else {
             set xc [expr {$sign * ($x + $hb)}]
-            set side [expr {$sign > 0 ? "right" : "left"}]
-            comb_row $top $cell sky130_fd_pr__$type \
-                $xc $y $fw $l $roles $gate $side $rail_y $tracks
+            set g [comb_row $top $cell sky130_fd_pr__$type \
+                $xc $y $fw $l $roles $gate $side $rail_y $tracks]
+            set cx [expr {$sign > 0 ? [dict get $g x1] - 0.3 : [dict get $g x0] + 0.3}]
+            dict lappend track_x $gate $cx
+        }
+        if {$type ne "latch"} {
+            for {set k 0} {$k <= $nf} {incr k} {
+                set net [regsub {^X:} [lindex $roles $k] ""]
+                if {$net in {R XR SA SB}} continue
+                dict lappend track_x $net [stripe_x $xc $l $nf $k]
+            }
         }
         dict set centres $name $xc
         set x [expr {$x + 2 * $hb + 1.0 + $gap}]
     }
 }
 set centres {}
+set track_x {}
 comb_half $pfets_right 1 $y_p $y_vdd
 comb_half $pfets_left -1 $y_p $y_vdd
 comb_half $nfets_right 1 $y_n $y_vss
 comb_half $nfets_left -1 $y_n $y_vss
-
-# Each latch pfet half takes its X node from the lower X band of the pair
-# straight down on metal4, onto a metal3 strap over its source stripes. The
-# drops start on either side of the band split, so the XP and XN drops are
-# equal in length.
-lassign [dict get $bands XP1] xp0 xp1
-lassign [dict get $bands XN1] xn0 xn1
-foreach {name net y_from} [list LpA1 VXP [expr {$xp0 + 1.2}] LpB1 VXN [expr {$xn1 - 0.1}] \
-        LpB2 VXN [expr {$xn1 - 0.1}] LpA2 VXP [expr {$xp0 + 1.2}]] {
-    set xc [dict get $centres $name]
-    set roles [concat X:$net $net [expr {$net eq "VXP" ? "OUTN" : "OUTP"}] $net \
-        [expr {$net eq "VXP" ? "OUTN" : "OUTP"}] $net X:$net]
-    set nf [expr {[llength $roles] - 1}]
-    set s0 [expr {$y_p + 0.4}]
-    set s1 [expr {$y_p + $wp / 2.0 - 0.1}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        if {[string match *$net [lindex $roles $k]]} {
-            set sx [stripe_x $xc 0.5 $nf $k]
-            via2 [expr {$sx - 0.14}] $s0 [expr {$sx + 0.14}] $s1
-        }
-    }
-    set xa [expr {[stripe_x $xc 0.5 $nf 0] - 0.17}]
-    set xb [expr {[stripe_x $xc 0.5 $nf $nf] + 0.17}]
-    rect m3 $xa [expr {$s0 - 0.05}] $xb [expr {$s1 + 0.05}]
-    via3 [expr {$xc - 0.6}] [expr {$s0 + 0.1}] [expr {$xc + 0.6}] [expr {$s1 - 0.1}]
-    rect m4 [expr {$xc - 0.7}] $s0 [expr {$xc + 0.7}] [expr {$y_from + 0.1}]
-    via3 [expr {$xc - 0.6}] [expr {$y_from - 1.0}] [expr {$xc + 0.6}] $y_from
-}
 
 # ------------------------------------------------------------------------------
 # Spines, tracks and rails
@@ -432,10 +544,22 @@ foreach {net s} {VXP -1 VXN 1} {
     via3 [expr {$x0 + 0.1}] [expr {$t0 + 0.1}] [expr {$x1 - 0.1}] [expr {$t1 - 0.1}]
 }
 
-# Tracks
-foreach net $nets {
+# Tracks, each from its outermost stubs, the X track in two pieces from
+# the spines to the X node resets
+dict lappend track_x CLKB 0.0
+dict lappend track_x VXP [expr {-($xspine_x0 + $xspine_x1) / 2.0}]
+dict lappend track_x VXN [expr {($xspine_x0 + $xspine_x1) / 2.0}]
+set spans {}
+foreach group {{Q QB} {OUTP OUTN}} {
+    set xs [lsort -real [concat {*}[lmap net $group {dict get $track_x $net}]]]
+    foreach net $group {dict set spans $net $xs}
+}
+dict for {net xs} $track_x {
+    if {$net eq "VX"} continue
     lassign [dict get $tracks $net] t0 t1
-    rect m3 [expr {-$xspine_x1}] $t0 $xspine_x1 $t1
+    if {[dict exists $spans $net]} {set xs [dict get $spans $net]}
+    set xs [lsort -real $xs]
+    rect m3 [expr {[lindex $xs 0] - 0.45}] $t0 [expr {[lindex $xs end] + 0.45}] $t1
 }
 
 # CLKB along the centre line from its track to the tail
@@ -455,6 +579,20 @@ set taps [list \
     $tap_lo3]
 foreach t $taps {
     ntap [expr {-$vdd_x1}] $t $vdd_x1 [expr {$t + 0.6}]
+}
+
+# Outer stripes of the pair's end dummies up or down to the nearest tap
+foreach k [list 0 $pair_nf] {
+    set sx [stripe_x 0 $pair_l $pair_nf $k]
+    set x1 [expr {$sx - 0.14}]
+    set x2 [expr {$sx + 0.14}]
+    lassign $taps ta tb tc
+    rect m2 $x1 [expr {$y_row0 + $half_w - 0.1}] $x2 [expr {$ta + 0.5}]
+    via1 [expr {$sx - 0.13}] [expr {$ta + 0.12}] [expr {$sx + 0.13}] [expr {$ta + 0.48}]
+    rect m2 $x1 [expr {$y_row2 + $half_w - 0.1}] $x2 [expr {$y_row1 - $half_w + 0.1}]
+    via1 [expr {$sx - 0.13}] [expr {$tb + 0.12}] [expr {$sx + 0.13}] [expr {$tb + 0.48}]
+    rect m2 $x1 [expr {$tc + 0.1}] $x2 [expr {$y_row3 - $half_w + 0.1}]
+    via1 [expr {$sx - 0.13}] [expr {$tc + 0.12}] [expr {$sx + 0.13}] [expr {$tc + 0.48}]
 }
 foreach s {-1 1} {
     set a [expr {$s * $vdd_x0}]
@@ -491,10 +629,11 @@ label_on INP m2 [expr {-$gcol_x1}] [expr {$y_row3 - 1.0}] [expr {-$gcol_x0}] [ex
 label_on INN m2 $gcol_x0 [expr {$y_row3 - 1.0}] $gcol_x1 [expr {$y_row3 + 1.0}]
 label_on VDD m3 -1.5 $vdd_top0 1.5 $vdd_top1
 label_on VSS m3 -1.5 [expr {$y_vss - 1.2}] 1.5 $y_vss
-lassign [dict get $tracks CLK] t0 t1
-label_on CLK m3 [expr {-$xspine_x1}] $t0 [expr {-$xspine_x1 + 1.0}] $t1
-lassign [dict get $tracks OUT] t0 t1
-label_on OUT m3 [expr {$xspine_x1 - 1.0}] $t0 $xspine_x1 $t1
+foreach net {CLK OUT} {
+    lassign [dict get $tracks $net] t0 t1
+    set x0 [lindex [lsort -real [dict get $track_x $net]] 0]
+    label_on $net m3 [expr {$x0 - 0.4}] $t0 [expr {$x0 + 0.4}] $t1
+}
 
 # ------------------------------------------------------------------------------
 # Output
