@@ -19,7 +19,7 @@ build: logic layout extracted model
 MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-LAYOUTS    := balun_core bias_mirror tap_amp_pair cap_div peak_det_pair
+LAYOUTS    := balun_core bias_mirror tap_amp_pair cap_div peak_det_pair sa_comp
 
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
@@ -44,7 +44,7 @@ layout-pictures: layout
 # triples the CPU time of the det and system transients.
 
 CORE_CELLS     := balun_core bias_mirror
-SELFTEST_CELLS := tap_amp_pair cap_div peak_det_pair
+SELFTEST_CELLS := tap_amp_pair cap_div peak_det_pair sa_comp
 
 extracted: layout
 	signoff extract signoff/orgbal_core.toml $(CORE_CELLS)

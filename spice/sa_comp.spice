@@ -17,11 +17,17 @@ XMtail TAIL CLKB VDD  VDD sky130_fd_pr__pfet_01v8 w=64  l=0.15 nf=16 ad=9.28 as=
 * 600 um2 each, about 0.44 mV sigma of pair offset (standard pfet; the low
 * threshold pfet gives 0.66 mV at this area). At L = 0.5 um the wide pair
 * still draws enough current at ss_cold, where the detector outputs sit near
-* 0.37 V and leave about 0.13 V of overdrive.
+* 0.37 V and leave about 0.13 V of overdrive. Drawn as 60 two-finger units
+* each, interleaved in four rows, so every source stripe is shared by two
+* fingers.
 XMinp  XP   INP  TAIL VDD sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=120
-+      ad=174 as=176.9 pd=1234.8 ps=1255.4
++      ad=174 as=174 pd=1234.8 ps=1234.8
 XMinn  XN   INN  TAIL VDD sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=120
-+      ad=174 as=176.9 pd=1234.8 ps=1255.4
++      ad=174 as=174 pd=1234.8 ps=1234.8
+* End dummies of the four rows, off with gate and outer stripe on VDD. A
+* dummy shorted to TAIL would carry the whole TAIL junction in the extraction.
+XMdpair TAIL VDD  VDD  VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8
++      ad=11.6 as=23.2 pd=82.32 ps=164.64
 
 * ------------------------------------------------------------------------------
 * Regenerative latch
@@ -32,12 +38,20 @@ XMinn  XN   INN  TAIL VDD sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=120
 * 36 um2 each and low threshold, because standard pfet and nfet thresholds at
 * L = 0.5 um add up to more than 1.62 V at ss_cold and the latch then never
 * regenerates. The nfets (9 um2) move the input by only 0.11 mV per 10 mV.
+* Each pfet is drawn as two halves of four fingers and each nfet as one
+* row of two, all between dummies, so the end stripes are shared with a
+* dummy.
 XMlpp  OUTN OUTP XP   VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 nf=8
-+      ad=10.44 as=13.05 pd=74.32 ps=92.9
++      ad=10.44 as=10.44 pd=74.32 ps=74.32
 XMlpn  OUTP OUTN XN   VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 nf=8
-+      ad=10.44 as=13.05 pd=74.32 ps=92.9
-XMlnp  OUTN OUTP VSS  VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-XMlnn  OUTP OUTN VSS  VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
++      ad=10.44 as=10.44 pd=74.32 ps=74.32
+* End dummies of the four pfet halves, off as in the pair
+XMdlpp XP   VDD  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=4
++      ad=5.22 as=10.44 pd=37.16 ps=74.32
+XMdlpn XN   VDD  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=4
++      ad=5.22 as=10.44 pd=37.16 ps=74.32
+XMlnp  OUTN OUTP VSS  VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMlnn  OUTP OUTN VSS  VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * ------------------------------------------------------------------------------
 * Reset to VSS while CLK is low
@@ -50,30 +64,24 @@ XMron  OUTN CLKB VSS  VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 p
 * ------------------------------------------------------------------------------
 * NOR set-reset latch
 * ------------------------------------------------------------------------------
-XMsp1  SA   OUTN VDD  VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMsp2  Q    QB   SA   VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMsn1  Q    OUTN VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMsn2  Q    QB   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMrp1  SB   OUTP VDD  VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMrp2  QB   Q    SB   VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMrn1  QB   OUTP VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMrn2  QB   Q    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Each side is drawn as a two-finger pfet row (SA or SB its middle stripe)
+* and a two-finger nfet row (Q or QB its middle stripe). Twice the first
+* widths, here and in the inverter: the drawn Q and QB (12 to 16 fF) slowed
+* the 1 mV decision at ss_cold by 0.65 ns, and the larger latch takes 0.4 ns
+* of it back for 0.4 fF more on each output.
+XMsp1  SA   OUTN VDD  VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=0.58 as=1.16 pd=4.29  ps=8.58
+XMsp2  Q    QB   SA   VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=0.58 pd=8.58  ps=4.29
+XMsn1  Q    OUTN VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.145 as=0.29 pd=1.29  ps=2.58
+XMsn2  Q    QB   VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.145 as=0.29 pd=1.29  ps=2.58
+XMrp1  SB   OUTP VDD  VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=0.58 as=1.16 pd=4.29  ps=8.58
+XMrp2  QB   Q    SB   VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=0.58 pd=8.58  ps=4.29
+XMrn1  QB   OUTP VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.145 as=0.29 pd=1.29  ps=2.58
+XMrn2  QB   Q    VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.145 as=0.29 pd=1.29  ps=2.58
 
 * ------------------------------------------------------------------------------
 * Output inverter
 * ------------------------------------------------------------------------------
-XMop   OUT  QB   VDD  VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMon   OUT  QB   VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-
-* ------------------------------------------------------------------------------
-* Wiring
-* ------------------------------------------------------------------------------
-CwTail TAIL VSS 10f
-CwXp   XP   VSS 6f
-CwXn   XN   VSS 6f
-CwOutp OUTP VSS 3f
-CwOutn OUTN VSS 3f
-CwInp  INP  VSS 10f
-CwInn  INN  VSS 10f
+XMop   OUT  QB   VDD  VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMon   OUT  QB   VSS  VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 .ends sa_comp
