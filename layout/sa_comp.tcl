@@ -7,11 +7,11 @@ source [file join [file dirname [info script]] draw.tcl]
 # ------------------------------------------------------------------------------
 # Sizes (equal to spice/sa_comp.spice)
 # ------------------------------------------------------------------------------
-# The input pair is four rows of 30 two-finger units, each unit a drain
+# The input pair is four rows of 30 two-finger units of 5 um, each unit a drain
 # stripe between two source stripes, with one dummy finger at each row end.
 # Rows 0 and 1 take the pattern below and rows 2 and 3 its reverse, so that
 # both devices share one centroid in x and y. A is INP (drain XP), B is INN.
-set pair_w     10
+set pair_w     5
 set pair_l     0.5
 set pair_units [concat [lrepeat 7 A B B A] A B]
 set tail_w     4

@@ -14,20 +14,21 @@ XMckn  CLKB CLK  VSS  VSS sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 p
 * Tail and input pair
 * ------------------------------------------------------------------------------
 XMtail TAIL CLKB VDD  VDD sky130_fd_pr__pfet_01v8 w=64  l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-* 600 um2 each, about 0.44 mV sigma of pair offset (standard pfet; the low
-* threshold pfet gives 0.66 mV at this area). At L = 0.5 um the wide pair
-* still draws enough current at ss_cold, where the detector outputs sit near
-* 0.37 V and leave about 0.13 V of overdrive. Drawn as 60 two-finger units
-* each, interleaved in four rows, so every source stripe is shared by two
-* fingers.
-XMinp  XP   INP  TAIL VDD sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=120
-+      ad=174 as=174 pd=1234.8 ps=1234.8
-XMinn  XN   INN  TAIL VDD sky130_fd_pr__pfet_01v8 w=1200 l=0.5 nf=120
-+      ad=174 as=174 pd=1234.8 ps=1234.8
+* 300 um2 each, about 0.62 mV sigma of pair offset (standard pfet). The
+* drawn pair's stripes load each X node with about half its own gate
+* capacitance, so 600 um2 made no decision within the clock's high phase at
+* ss_cold, and the detectors' 1.5 mV sets the offset anyway. At L = 0.5 um
+* the pair still draws enough current at ss_cold, where the detector outputs
+* sit near 0.37 V. Drawn as 60 two-finger units of 5 um each, interleaved in
+* four rows, so every source stripe is shared by two fingers.
+XMinp  XP   INP  TAIL VDD sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=120
++      ad=87 as=87 pd=634.8 ps=634.8
+XMinn  XN   INN  TAIL VDD sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=120
++      ad=87 as=87 pd=634.8 ps=634.8
 * End dummies of the four rows, off with gate and outer stripe on VDD. A
 * dummy shorted to TAIL would carry the whole TAIL junction in the extraction.
-XMdpair TAIL VDD  VDD  VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8
-+      ad=11.6 as=23.2 pd=82.32 ps=164.64
+XMdpair TAIL VDD  VDD  VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8
++      ad=5.8 as=11.6 pd=42.32 ps=84.64
 
 * ------------------------------------------------------------------------------
 * Regenerative latch
