@@ -105,7 +105,7 @@ flow-picture: $(FLOW_GDS)
 
 test: test-python test-logic test-reset
 
-test-python:
+test-python: layout
 	$(PYTHON) -m pytest -q tests
 
 test-logic: $(BUILD)/tb/orgbal_seq_tb.vvp
@@ -163,6 +163,8 @@ datasheet-runs: build
 	signoff sim signoff/orgbal.toml $(SCHEMATIC_BENCHES) --schematic --samples 0 -j 2 \
 	  --out $(DATASHEET)/schematic
 	signoff sim signoff/orgbal.toml model --schematic -j 2 --out $(DATASHEET)/schematic_model
+	signoff sim signoff/orgbal_selftest.toml tap_pair div_step det_conv cmp_time --schematic -j 2 \
+	  --out $(DATASHEET)/selftest_schematic
 	signoff sim signoff/orgbal.toml ac offset --schematic --samples 30 --corner tt -j 2 \
 	  --out $(DATASHEET)/schematic_mismatch
 	signoff sim signoff/orgbal.toml det --samples 0 --corner tt,ss_hot \

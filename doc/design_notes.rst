@@ -3567,3 +3567,1510 @@ Each failure met while drawing is listed with its cause and its fix.
 - The area doubled, mostly from the Mbd row, the capacitors and the channel.
   The channel could lose about two tracks to shared spans (SC and DETB on
   the IREF track), which was not done.
+
+13 Tap amplifier pair
+=====================
+
+Both tap amplifiers are drawn as one cell, ``tap_amp_pair``, so that their
+input devices, current sources and load resistors can share one centroid.
+``spice/tap_amp_pair.spice`` holds the devices of both amplifiers with the
+sizes of ``spice/tap_amp.spice`` and no wiring capacitors, and
+``layout/tap_amp_pair.tcl`` draws it from the kit's Magic generators and the
+helpers of ``layout/draw.tcl``. The ports are VDD, VSS, INA, INB, OUTA, OUTB,
+VTB, VCS and VCAS, in this order. ``spice/tap_amp.spice`` was removed when
+the levels took the pair.
+
+Every figure below names the run that made it. Extracted figures come from
+the capacitance-only extraction of ``signoff extract`` and ``signoff sim``, so
+no strap resistance is simulated. The strap resistances are computed by hand
+from the drawn geometry in section 13.4.
+
+13.1 Floorplan
+--------------
+
+The cell is drawn in rows, from the top: the gate bias resistors' VTB track,
+the VDD rail over the load resistors, channel 1 (OUT_A, VCAS, OUT_B), the
+cascodes, a p-tap strip, channel 2 (G_A, G_B, X_A, X_B), the input devices,
+channel 3 (S_A, S_B, VCS), the current sources, a p-tap strip under the VSS
+rail, and the two 5 pF source capacitors. Every source and drain plate of a
+row leaves as a metal2 stub or tongue to its net's metal3 track, and every
+gate column rises to its track. A is drawn left of the centre line and B
+right of it wherever the two are not interleaved: the coupling capacitors,
+the gate bias resistors, the cascodes, the source capacitors and the output
+ports.
+
+Cc stands beside the rows at the level of the input devices, A mirrored so
+that both bottom plate straps, which carry INA and INB, face outward. Its top
+plate reaches the end of the G track on metal4. Rg rises from the G track end
+beside the rows to the VTB track over the VDD rail. Cs hangs under the VSS
+rail with its bottom plate joined to it, and its top plate rises on a metal4
+strap over the current sources to the S track, so that the source node's
+path is about 17 um of a 4.7 to 4.9 um wide strap.
+
+13.2 Matching
+-------------
+
+The table gives the arrangement of each device. Every MOS part keeps the
+schematic's finger width, because the kit bins its models by finger width,
+and every part of a row is the same translated cell, so that A and B parts
+differ only in their position.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Device
+     - Drawn
+     - Arrangement
+   * - Min
+     - 2 parts of 6 x 4 um, L = 0.15 um, each with a dummy finger at both
+       ends
+     - A B B A about the centre line, gate columns on the outer side of each
+       part. The centroids of A and B coincide at x = 0.
+   * - Mcs
+     - 2 parts of 18 x 10 um, L = 0.5 um, each with a dummy finger at both
+       ends
+     - A B B A under the input devices, with the same centre line
+   * - RL
+     - 2 bars of 2.85 x 14 um in parallel for each amplifier, one
+       generator array of six bars
+     - D A B B A D, the dummy bars tied to VDD at both heads
+   * - Mc
+     - 6 x 4 um in one row with end dummies
+     - A left and B right, mirrored about the centre line. Split cascodes
+       would add a drain stripe (about 1.2 fF) to each output, and the
+       cascode's mismatch moves only its source node.
+   * - Cc, Rg, Cs
+     - as the schematic
+     - mirrored about the centre line
+
+RL was one 5.73 um bar. Two 2.85 um bars in parallel have the same area, and
+so the same mismatch, and the kit's model gives them 0.5% more resistance
+(the head resistance per um of width is the same, the width bias is
+doubled). With the split, the schematic bench gives 3.372 and 2.614 of gain
+at tt and ss_hot against 3.368 and 2.6125 with one 5.73 um bar (``signoff
+sim signoff/orgbal_selftest.toml tap_pair --corner C --schematic``, the second
+pair of figures with a scratch copy of the schematic holding one bar).
+
+The tracks of A and B have the same length and layer: each A track is the
+mirror image of its B track (G, OUT) or both span the same width (X, S).
+The output tracks carry VCAS between them, so that each has the same
+neighbour. The load stubs of A cross one more track than those of B, and the
+cascode stubs of B cross one more than those of A, so both outputs carry
+two crossed stubs each. The extraction gives OUTA 13.8 fF and OUTB 12.8 fF of
+wiring. Most of the difference (0.6 fF) is the coupling of the A bars' heads
+to the dummy bars beside them, which are at VDD.
+
+13.3 Area
+---------
+
+The cell is 105.3 by 113.7 um, 11973 um2 (``signoff run
+signoff/orgbal_selftest.toml --only drc,lvs,pex``). The two source capacitors
+take 105.3 by 50.4 um, 44% of it. The rows above them are 70.5 um wide.
+
+13.4 Drawn resistance
+---------------------
+
+The extraction is capacitance only, so the resistance of the paths that
+carry signal current was computed from the drawn geometry with the kit's
+Magic extraction values (metal1 and metal2 0.125 ohm/sq, metal3 and metal4
+0.047 ohm/sq, via1 4.5 ohm, via2 and via3 3.41 ohm per cut). The cut counts
+were taken from ``build/layout/tap_amp_pair.gds``. The table gives each path
+with its budget and reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 18 18
+
+   * - Path
+     - Part
+     - A (ohm)
+     - B (ohm)
+   * - Min source to the Cs top plate. Budget 1.0 ohm, 1% of 1/gm, which
+       costs under 0.1 dB of gain
+     - source stripes, 4 x 5 via1 per part
+     - 0.23 per part
+     - 0.23 per part
+   * -
+     - source plate and tongue (metal2, 4.1 um wide)
+     - 0.09 per part
+     - 0.09 per part
+   * -
+     - via2 onto the S track, 30 per part
+     - 0.11 per part
+     - 0.11 per part
+   * -
+     - S track (metal3, 1.5 um) to the strap, near and far part
+     - 0.15 and 0.37
+     - 0.14 and 0.30
+   * -
+     - via3 field (33 and 30 cuts) and metal4 strap to the plate
+     - 0.27
+     - 0.27
+   * -
+     - total, both parts in parallel
+     - 0.61
+     - 0.59
+   * - Mcs source to the VSS port. Budget 0.5 ohm, 0.5 mV at 0.9 mA, about
+       0.4% of the stage current
+     - 10 x 15 via1 and 429 via2 per part, source band to the rail
+     - 0.05 per part
+     - 0.05 per part
+   * -
+     - rail and Cs bottom plate to the port at the centre
+     - 0.05
+     - 0.03
+   * -
+     - total
+     - 0.08
+     - 0.06
+   * - VDD port to OUT through RL. Budget 8.6 ohm, 1% of RL
+     - VDD rail (metal3, 1.9 um) to the bar, via2 (24) and via1 (35) on the
+       top head
+     - 0.38 per bar
+     - 0.30 per bar
+   * -
+     - bottom head via1 (35), stub (metal2, 0.4 um) and one via2 onto the
+       OUT track
+     - 4.9 per bar
+     - 4.0 per bar
+   * -
+     - total, two bars in parallel
+     - 2.65
+     - 2.14
+   * - Cascode drain to the OUT port. Budget 8.6 ohm, 1% of RL
+     - drain stripes, 3 x 5 via1
+     - 0.3
+     - 0.3
+   * -
+     - two stubs (metal2, 0.4 um) with one via2 each, in parallel
+     - 2.0
+     - 2.5
+   * -
+     - OUT track (metal3, 0.5 um) to the port
+     - 0.5
+     - 0.5
+   * -
+     - total
+     - 2.8
+     - 3.3
+
+Every path holds its budget. The load paths differ between A and B by
+0.5 ohm, 0.06% of RL, which moves the ratio by 0.005 dB. The single via2 of
+each output stub sets most of the output path, and a second cut in each
+would halve it.
+
+13.5 Pair bench
+---------------
+
+``benches/tap_pair.sp`` holds two copies of the pair, one biased in test mode
+(DET_EN high) and one in normal mode (DET_EN low), each from its own
+``bias_mirror`` schematic and 50 uA reference. Each tap is driven through the
+balun's output impedance (170 ohm on INA, 57 ohm on INB) and carries the
+mixer quad fixture. Each output is loaded with 80.0 fF, the input of cap_div
+with its detector in the through state at tt (a hand-run AC at 2.5 GHz of
+the two schematics with their bias). A plain capacitor was chosen over the
+divider's capacitors, because it keeps the load the same in every view and
+at every corner, so that the bench judges the pair alone. An AC run at
+2.5 GHz prints the gains from each tap to its output, ratio_db (A over B in
+test mode), the tap input capacitance of each amplifier in both modes with
+cin_ff the largest, and shift_db (the change of the tap ratio on entering
+test mode).
+
+One run takes 2.3 to 3.7 s of user time in ngspice (the run's own command,
+three times), most of it the kit's model library, and 3.6 s through
+``signoff sim`` with the extraction. The configuration of the self-test
+blocks holds the row tap_pair_ratio on the bench (tap_pair.ratio_db, at
+least -0.1 and at most 0.1 dB, at every corner). The tap load of at most
+65 fF at tt is a target of the plan, not a row, and its miss stands in
+signoff/pending (section 13.9).
+
+13.6 Extracted against schematic
+--------------------------------
+
+The table gives the bench at the four corners, extracted (``signoff sim
+signoff/orgbal_selftest.toml tap_pair --corner
+tt,ss_hot,ss_cold,ff_cold -j 2``) and as schematic (the same with
+``--schematic``, one corner at a time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - View
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ratio_db
+     - extracted
+     - -0.024
+     - -0.021
+     - -0.030
+     - -0.010
+   * -
+     - schematic
+     - +0.009
+     - +0.008
+     - +0.007
+     - +0.013
+   * - gain_a
+     - extracted
+     - 2.972
+     - 2.305
+     - 3.277
+     - 3.091
+   * -
+     - schematic
+     - 3.372
+     - 2.614
+     - 3.743
+     - 3.433
+   * - gain_b
+     - extracted
+     - 2.980
+     - 2.311
+     - 3.288
+     - 3.095
+   * -
+     - schematic
+     - 3.368
+     - 2.612
+     - 3.740
+     - 3.428
+   * - cin_ff (fF)
+     - extracted
+     - 74.71
+     - 71.83
+     - 77.00
+     - 72.61
+   * -
+     - schematic
+     - 58.73
+     - 56.38
+     - 60.67
+     - 56.98
+   * - shift_db
+     - extracted
+     - -0.016
+     - -0.014
+     - -0.023
+     - +0.005
+   * -
+     - schematic
+     - +0.009
+     - +0.011
+     - +0.004
+     - +0.026
+
+The ratio and the shift hold at every corner. The extracted gain is 12% under
+the schematic's, and 2.31 at ss_hot against the target of about 2.5. The tap
+input is 74.7 fF at tt against the limit of 65 fF, so tap_input_cap is
+missed (section 13.8).
+
+The extraction adds about 13 fF of wiring to each output and 14 fF to each
+gate side. The table splits the tap input at tt, from the capacitors of
+``build/extracted/tap_amp_pair.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Share
+     - Wiring (fF)
+     - At the tap (fF)
+   * - Schematic, test mode
+     -
+     - 58.7
+   * - Cc bottom plate and IN strap to the substrate
+     - 4.05
+     - 4.05
+   * - IN to the S track under Cc
+     - 0.75
+     - 0.75
+   * - Gate side: Min parts alone (gate to VSS, source and drain)
+     - about 7.3, 1.7 of it to X
+     - about 5
+   * - Gate side: tracks, columns, Rg head and Cc strap
+     - about 7.0, 1.2 of it to the other gate
+     - about 5
+   * - Cc top plate strap over its bottom plate (metal4 over metal3)
+     - 13.2
+     - about 0.6
+   * - Extracted, test mode
+     -
+     - 74.7
+
+The share of the Min parts comes from one 6-finger part extracted alone in
+Magic (gate to VSS 1.65 fF, to source 1.14 fF, to drain 0.87 fF per part), so
+it is fixed by the device and its finger count. Magic counts the metal4 of a
+MIM top plate against the metal3 under it, although the capacitor plate lies
+between them (13.2 fF on each Cc, 4.6%, and about 200 fF on the balun's Cc). The
+gate-drain and gate-gate shares count about twice, because X and the other
+gate swing against the gate.
+
+13.7 Verification
+-----------------
+
+``signoff run signoff/orgbal_selftest.toml --only drc,lvs,pex`` passes every
+item of tap_amp_pair: DRC clean in KLayout and Magic, LVS matched (16 devices
+and 9 ports), and 886.5 fF of wiring. The items of the other three cells fail
+because their layouts are not in this branch. The extraction holds 140
+devices: 128 nfet fingers (108 live, 20 dummies), 6 res_high_po_2p85 bars, 2
+res_high_po_0p35 and 4 MIM capacitors. ``signoff extract
+signoff/orgbal_selftest.toml tap_amp_pair`` runs the match in about 2 s.
+
+13.8 Failures
+-------------
+
+Each failure met while drawing is listed with its cause and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS: the Cc top plates on nets of their own
+     - The via3 onto the G track was 0.3 um square, too small for a cut
+       inside Magic's border, and it overlapped the Rg via2, which clips it
+     - via3 areas of 0.4 um, clear of every via2
+   * - capm.2b (KLayout) and capm.11 (Magic) between the two Cs
+     - Their bottom plates were 1.0 um apart
+     - 1.6 um between the plates
+   * - ratio_db -0.093 dB at tt on the first extraction
+     - OUT_A lay beside VCAS and OUT_B did not (OUTA 14.7 fF against 12.9 fF)
+     - Channel order OUT_A, VCAS, OUT_B: -0.028 dB
+   * - m3.2 and met3.2 between the VTB track and the VDD rail
+     - Wider gate track spacing lifted the rails but not Rg
+     - Rg placed from the VDD rail
+   * - Tap load target of 65 fF missed, three attempts at tt
+     - See section 13.6
+     - First draw 76.06 fF. Upper p-tap moved off the gate tracks and the
+       gate tracks 1.2 um apart: 75.02 fF. Gate tracks 2.0 um apart:
+       74.69 fF (74.71 fF in the final cell). Still missed.
+
+13.9 Open points
+----------------
+
+- The tap load is 74.7 fF at tt against 65 fF, and the gain at ss_hot is
+  2.31 against about 2.5. The schematic's wiring estimates (3 fF at IN, 3 fF
+  at the gate, 5 fF at the output) are under the drawn 4.8, about 14 and
+  13 to 14 fF. The Min parts and the cascode's stripes (OUT to X 5.8 fF) set
+  about half of it, so a layout alone will not close it. A smaller input
+  device or Cc, weighed against the gain, is for the schematic.
+- A cross-quad of the input device (A B over B A) would shorten each gate
+  track from about 25 um to about 10 um, worth perhaps 3 fF at the gate.
+- With the pair in the self-test level and the core, IIP3 and model
+  benches, the channel sees the extracted loads above, which lower the
+  deciding voltage (section 17).
+
+14 Divider layout
+=================
+
+Each path has its own ``cap_div``, drawn by ``layout/cap_div.tcl``. The
+series and shunt capacitors are equal MIM units of 2.37 um, so that the step
+rests on unit counts: Ca is 12 units (153 fF), Cb 4 and Ccomp 2. Every
+figure below comes from an extracted netlist unless it says schematic.
+
+14.1 Array
+----------
+
+The units stand in nine generated columns of two, each column carrying its
+top plate strap over the capacitors and its bottom plate strap on its right.
+The columns read C A A A B B A A A from the left: Ca's two halves of six
+units flank Cb, so that Ca and Cb share one centroid in x and y, and Ccomp
+stands at the end. Top plates of Ca and Cb rise past the capacitors to a
+metal5 bus, because a via4 may not land on a plate's contacts. Ca and Ccomp
+bottom plates drop to the IN bus under the array, which carries the IN
+port. Cb's bottom plate straps rise to an SW bus over the array, and
+Ccomp's top plate turns left just above its capacitor, so that SW and SWC
+both come down the left edge to their channel tracks.
+
+Under the array lie the switch row (Msw, Mswc, the inverter's nfet), a
+channel of six metal3 tracks, the inverter's pfet and the VDD rail, and
+beside them the resistor column. Rsw and Rswc are each folded into two
+bodies of 21 um in series, joined at their bottom heads, with the second
+body's top head on the VSS rail; Rb is one body. Each channel track runs
+only between its own connections.
+
+14.2 Area
+---------
+
+The cell is 56.5 by 49.8 um, 2813 um2 (``signoff run
+signoff/orgbal_selftest.toml``, figure cap_div.area_um2). The array with
+its buses takes 55 by 17 um; the folded resistors set the height.
+
+14.3 Drawn resistance
+---------------------
+
+The shunt switch carries Cb's signal current to VSS in the attenuated state.
+Its on-resistance at ss_hot is about 105 ohm (w/l 53 at 1.0 V of overdrive),
+and Cb's reactance at 2.5 GHz is 1.25 kohm, so a series resistance R lowers
+Cb's effective value by (R + 105)^2 / 1250^2. The budget is 20 ohm of strap,
+which moves the step by under 0.01 dB. The table gives the drawn path from
+the Cb bottom plates to the switch's drain, with 0.047 ohm/sq for metal3 and
+metal4, 0.125 ohm/sq for metal2, 3.41 ohm for a via2 or via3 cut and 4.5 ohm
+for a via1 cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Geometry
+     - Ohm
+   * - Cb bottom plate straps, two columns in parallel
+     - 0.52 um metal4, about 6 um each
+     - 0.3
+   * - SW bus to the left edge
+     - 0.6 um metal4, 28 um
+     - 2.2
+   * - Riser down to the SW track
+     - 0.6 um metal4, 23.5 um, one via3 cut
+     - 1.8 + 3.4
+   * - SW track to the switch
+     - 0.6 um metal3, 4.5 um
+     - 0.4
+   * - Stub to the drain stripe
+     - one via2 cut, 0.28 um metal2 over 2.1 um, about 8 via1 cuts
+     - 3.4 + 0.9 + 0.6
+   * - Total
+     -
+     - 13.0
+
+Mswc's path from the Ccomp plates is shorter and holds the same budget. The
+single cuts of the riser and the stub are most of the total; a second cut
+each would halve them.
+
+14.4 Step and load balance
+--------------------------
+
+The bench ``benches/div_step.sp`` drives the divider from an ideal source and
+loads its output with 57 fF, the schematic rectifier's gate at tt (54.8 to
+59.0 fF over the corners). A second divider with nothing on its output gives
+the step of the units alone. The table gives ``signoff sim
+signoff/orgbal_selftest.toml div_step --corner C`` on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step (dB)
+     - Through ratio
+     - Units alone (dB)
+     - Input through / attenuated (fF)
+   * - tt
+     - -1.415
+     - 0.672
+     - -1.790
+     - 92.5 / 92.8
+   * - ss_hot
+     - -1.280
+     - 0.633
+     - -1.676
+     - 84.7 / 84.3
+   * - ss_cold
+     - -1.508
+     - 0.705
+     - -1.851
+     - 100.9 / 102.3
+   * - ff_cold
+     - -1.335
+     - 0.636
+     - -1.748
+     - 84.4 / 84.0
+
+The step follows the MIM corner against the gate, which does not scale with
+it, and also through the extracted wiring: 15 fF from IN to OUT (most of it
+Magic's count of each top plate strap against the bottom plate under it)
+adds to Ca, and 9 fF from OUT to SW adds to Cb. Even the units alone spread
+by 0.18 dB, because those wiring capacitances do not follow the MIM corner.
+The step is 0.08 dB under 1.5 dB at tt. The tap amplifier compresses the
+larger tone more, which widens the PASS window (section 10.6), and the
+smaller step narrows it by about as much.
+
+The divider's input capacitance in its two states differs by at most
+1.5 fF at any corner, where one fF of difference on the tap amplifier's
+output moves the step at the gate by about 0.05 dB. Ccomp needed two units
+once the SW and SWC tracks were short; the first array, with long tracks,
+needed four (section 14.6).
+
+14.5 Rows
+---------
+
+signoff/orgbal_selftest.toml holds two rows on the divider alone:
+divider_step (the step at tt within 0.05 dB of -1.42 dB) and
+divider_load_balance (the input capacitance attenuated minus through within
+3 fF at every corner). A unit left unconnected moves the step by 0.3 dB or
+more, and an SWC or SW track run beside IN unbalances the load by several
+fF.
+
+14.6 Failures
+-------------
+
+The table gives each failure met while drawing, with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS: every Ca bottom plate and every top plate on a net of its own
+     - Via3 areas of 0.3 um and via4 areas of 0.8 um leave Magic no room for
+       a cut, and a via4 on a top plate lands on the plate contacts
+     - Via3 areas of 0.32 um and more, via4 areas of 1.2 um placed past the
+       capacitor on a metal4 rise
+   * - LVS: IN shorted to OUT
+     - The top plate rises of the top row crossed the IN bus
+     - IN bus moved over the rises
+   * - DRC m4.2: 120 notches
+     - The via4 landing was wider than the top plate rise under it
+     - Rise as wide as the landing
+   * - Input capacitance 120 fF with four Ccomp units, 14 fF apart in the
+       two states with two (first array: 4 x 5 units in rows, tracks beside
+       every column)
+     - IN and SW column tracks side by side over the whole array (11 to
+       20 fF), a 50 um SWC track and riser (11 fF to VSS)
+     - Generated columns with the straps of each column on one net, SW and
+       SWC brought down the left edge: 92.5 fF, 0.3 fF apart at tt, with
+       two Ccomp units
+   * - Deciding voltage per dB at ss_hot 3.64 against 5.95 with the first
+       array (det bench, other self-test blocks schematic)
+     - The 120 fF input on the tap amplifier's output
+     - The columns above; 4.66 mV/dB in the same run with them
+
+15 Detector pair layout
+=======================
+
+Both peak detectors are drawn in one cell, ``peak_det_pair``, so that the two
+rectifiers and the two bleed sinks can be matched side by side.
+``spice/peak_det_pair.spice`` holds the devices of both detectors with the
+sizes of ``spice/peak_det.spice``, and ``layout/peak_det_pair.tcl`` draws them
+from the kit's Magic generators with the helpers of ``layout/draw.tcl``. No
+device size was changed, and every device keeps the schematic's finger width
+(6 um for the rectifiers, 8 um for the bleed sinks). ``make layout`` writes
+``build/layout/peak_det_pair.gds`` and ``make layout-pictures`` writes
+``doc/peak_det_pair.png``. The schematic has no Cw capacitors, because the
+extraction now gives the wiring. ``spice/peak_det.spice`` was removed when
+the levels took the pair.
+
+The cell's ports are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Port
+     - Layer
+     - Function
+   * - VDD
+     - metal3
+     - Rectifier drains, deep n-well and its ring
+   * - VSS
+     - metal3
+     - Bleed sink sources, substrate taps, capacitor bottom plates
+   * - INA, INB
+     - metal2
+     - Rectifier gates, one short stub above the well ring each
+   * - OUTA, OUTB
+     - metal4
+     - Low-pass outputs to the comparator inputs
+   * - IBLEED
+     - metal3
+     - Gates of both bleed sinks
+
+HOLD_A and HOLD_B are labelled on their metal3 tracks as nets, not ports, so
+that benches can probe them under a layout fault.
+
+15.1 Floorplan and matching
+---------------------------
+
+The cell is mirror symmetric about its vertical centre line, with the A
+detector on the left. From the top, the rows are:
+
+- the two rectifiers in one deep n-well at the centre, with the hold
+  capacitors left and right of it and the low-pass resistors between them;
+- the HOLD_A and HOLD_B tracks on metal3, HOLD_A nearest the well;
+- the bleed row, with the IBLEED track, the p-tap and the VSS rail under it;
+- the two output capacitors, their bottom plates merged into the VSS rail.
+
+Each rectifier is one row of six 6 um fingers at L = 0.5 um in a p-well
+pocket of its own, stripes in the order XS S D S D S XS. The two end fingers
+are dummies whose gates are tied to the outer stripe, which is the source, so
+LVS drops them as shorted. The drains are the two inner stripes, and the
+schematic's junction areas follow them (ad = 3.48, as = 5.22 um2). The B
+pocket is the mirror image of the A pocket, and each sees the same n-well
+distance on both sides.
+
+Each rectifier was first split into halves in four pockets in the order
+A B B A. The wiring that joins the halves put 8.0 fF on each gate (extracted),
+2.6 fF of it between INA and INB, which counts twice because A and B are
+driven in antiphase. At the bench's first source amplitude (225 mV) the
+det_conv bench gave 136 mV at each gate where the schematic gave 146 mV
+(``signoff sim signoff/orgbal_selftest.toml det_conv --corner tt`` with and
+without ``--schematic``). The extracted cell without its wiring gave 146 mV
+and with an ideal 8 fF on each gate 137 mV, so each fF on a gate costs about
+0.75% of its tone. A linear threshold gradient would have to reach 15 mV/mm
+across the 6.8 um pocket pitch to make 0.1 mV of offset, against about
+1.4 mV of random sigma for the pair, so the common centroid bought little for
+that loss. Each gate now leaves on one metal2 stub of 2.7 um and carries
+4.4 fF (2.0 fF to VDD, 2.4 fF to its own HOLD, 0.03 fF to the other gate).
+
+The two bleed sinks share one row of ten 8 um fingers at L = 8 um, in the
+order dummy, A A B B B B A A, dummy, so that the two share one centroid. The
+dummies are tied to the source, which is VSS. Source stripes shared between
+A and B count half to each, so A has three source stripes and B two
+(as = 6.96 and 4.64 um2). The sources are VSS and the body, so the difference
+carries no signal. The drains rise to the HOLD tracks on metal2 stubs. The
+gates are strapped under the row onto the IBLEED track, which keeps IBLEED
+away from both HOLD tracks.
+
+The hold and output capacitors of B are the mirror images of A's (the
+generated MIM is flipped, so its bottom plate strap faces the centre on both
+sides). Each hold capacitor's top plate is strapped on metal4 to its HOLD
+track, and each low-pass resistor stands between its hold capacitor and the
+well, HOLD head down to its track and OUT head up and over on metal4 to its
+output capacitor.
+
+15.2 Wells
+----------
+
+One deep n-well lies under both pockets. An n-well ring on VDD surrounds it,
+0.4 um outside and 1.5 um inside its edge, with an n-tap all the way round,
+and a 1.0 um bar of n-well separates the two pockets, so HOLD_A and HOLD_B
+are two separate p-wells. Each pocket has a p-tap strip under its rectifier
+on its HOLD, which is the rectifier's body. VSS is the only net that taps the
+substrate. Drawn without the bar, the extraction joins the two p-wells and
+LVS finds HOLD_A shorted to HOLD_B, so the match guards the bar.
+
+The p-well to deep n-well junction, which CwWell (25 fF) stood for in
+``spice/peak_det.spice``, is extracted by Magic only as an area capacitance
+of 0.12 fF/um2 between HOLD and VDD, over the p-well that Magic forms around
+the diffusion and the p-tap (about 41 um2, 5 fF), with no sidewall and no
+bias dependence. The kit's pw2dn junction model gives about 20 fF for each
+drawn pocket (49 um2 and 28.5 um of edge at 1.5 V of reverse bias, tt). About
+15 fF from HOLD to VDD is therefore not simulated, 1.5% of the hold
+capacitor, against AC ground on both sides. It moves the conversion by well
+under 0.1% and the settling by about 0.3%.
+
+15.3 Area
+---------
+
+The cell is 87.1 by 72.7 um, 6332 um2 (``signoff run
+signoff/orgbal_selftest.toml --only drc,lvs,pex``, extracted layout). The
+largest parts are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size (um)
+     - Area (um2)
+   * - Output capacitors, 2 pF each
+     - 2 x 33.5 x 32.0
+     - 2140
+   * - Hold capacitors, 1 pF each
+     - 2 x 24.3 x 22.8
+     - 1110
+   * - Bleed row with its ten fingers
+     - 83.4 x 8.9
+     - 740
+   * - Rectifier well with its ring
+     - 16.4 x 12.3
+     - 200
+
+The width is set by the bleed row, and about 30 by 11 um above the rectifier
+well is empty.
+
+15.4 Drawn resistance
+---------------------
+
+The extraction is capacitance only, so the resistance of the paths that carry
+signal current was computed from the drawn geometry with the kit's Magic
+extraction values (metal1 and metal2 0.125 ohm/sq, metal3 and metal4
+0.047 ohm/sq, via1 4.5 ohm, via2 and via3 3.41 ohm per cut) and the cut
+counts of ``build/layout/peak_det_pair.gds``. A metal1 stripe fed from vias on
+one half is counted as a third of that half's resistance at half the stripe's
+current. The licon and mcon contacts inside the generated devices are not
+counted, as in sections 6.4 and 11.7. Each budget and its reason are given
+with the path.
+
+- The drain of a rectifier sits 1.4 V above its source, so its resistance
+  only lowers the drain voltage. 10 ohm at a peak current of 0.1 mA takes
+  1 mV from it, which moves HOLD by microvolts.
+- The source path carries the rectifier's charging pulses into the hold
+  capacitor, whose reactance at 2.5 GHz is 64 ohm. 2 ohm is 3% of it, so the
+  tone copy on HOLD, which costs about 10% of the conversion (section 9.2),
+  grows by under 3% of itself.
+- The bleed sink's source drop lowers its current by gm/Id (about 20 /V)
+  times the drop. 5 ohm at 8 uA lowers it by 0.08%, which moves HOLD by
+  about 0.03 mV, less for the difference of A and B.
+
+The figures are the same for A and B except where both are given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 46 20
+
+   * - Path
+     - Part
+     - Resistance (ohm)
+   * - VDD port to a rectifier's drain stripes
+     - metal3 band, port to the pocket's via2 field (1.3 sq)
+     - 0.060
+   * -
+     - via2 field, 72 cuts
+     - 0.047
+   * -
+     - via1 on the two drain stripes, 16 cuts
+     - 0.281
+   * -
+     - metal1 stripes, lower half fed along the stripe
+     - 0.120
+   * -
+     - total (budget 10)
+     - 0.51
+   * - Rectifier source to the hold capacitor's top plate
+     - metal1 stripes, upper half fed along the stripe (three stripes)
+     - 0.080
+   * -
+     - via1 on the three source stripes, 24 cuts
+     - 0.188
+   * -
+     - metal2 source plate, 5 um wide, 6.4 um (A) and 8.8 um (B) to the track
+     - 0.160, 0.220
+   * -
+     - via2 onto the HOLD track, 36 cuts
+     - 0.095
+   * -
+     - metal3 HOLD track, 17.7 um of 1.6 um
+     - 0.521
+   * -
+     - via3 onto the metal4 strap, 21 cuts
+     - 0.162
+   * -
+     - metal4 strap, 3 um wide, 2.7 um (A) and 5.1 um (B)
+     - 0.042, 0.080
+   * -
+     - total (budget 2)
+     - 1.25, 1.35
+   * - HOLD track to a bleed sink's drain stripes
+     - two stubs, each 3 via2 cuts, metal2 of 0.28 um (7.1 um for A, 4.7 um for B) and 11 via1 cuts
+     - 2.36, 1.83
+   * - Bleed sink's source stripes to the VSS rail
+     - per stripe: 11 via1 cuts (0.409), 3.8 um of 2 um metal2 (0.237), 5 to 6 via2 cuts into the rail through the p-tap strap (0.620)
+     - 1.27 per stripe
+   * -
+     - total, three stripes for A and two for B (budget 5)
+     - 0.42, 0.63
+   * -
+     - VSS rail to the port (the rail is merged with the output capacitors' bottom plates)
+     - under 0.05
+
+The drain side of a bleed sink has no budget, because the sink is a current
+source there. The source paths of the two sinks differ by 0.21 ohm, 1.7 uV at
+8 uA, so their currents differ by under 0.01% from it. The B source path is
+0.10 ohm longer than A's, because its plate and strap cross the HOLD_A track,
+which changes the in-phase part of the hold node's impedance by 0.15%. The
+bleed sinks mirror Mbd in bias_mirror, so the VSS drop between the two blocks
+enters both sinks alike and is set by the level above.
+
+15.5 Bench
+----------
+
+``benches/det_conv.sp`` drives the pair alone. IBLEED and VBD come from the
+bias_mirror schematic with DET_EN high and the 50 uA reference fixture. Each
+gate is fed from VBD through the divider's bias resistor (res_high_po 0.35 x
+15.4 um, 15 kohm) and driven through the divider's series capacitor Ca (MIM
+8.6 um square, 148 fF) from a source with the tap amplifier's output
+resistance at tt (774 ohm, section 10.2). The divider's shunt capacitor and
+its compensating branch are left out. In the through state the shunt switch
+is open, so Cb adds only its series combination with the switch's drain. The
+two tones are equal and in antiphase, as on OUTP and OUTN. Each output
+carries a 3 pF MIM for the comparator's input (section 9.5), which draws no
+DC current and sets only the settling.
+
+The source amplitude (216 mV) puts 135 mV on each gate at tt on the extracted
+cell. That is the gate amplitude of the det bench at its 0 dB pair at tt
+(135.3 mV on GATE_B with the divider in its through state, 112.8 mV on the
+attenuated GATE_A), taken from a scratch copy of the det bench that probes
+the gates, run through a scratch copy of ``signoff/orgbal.toml`` at tt with
+no mismatch. The source is fixed, so the gate amplitude follows the corner
+and the view.
+
+The bench prints the conversion (conv_mv, the rise of each output over its
+idle value, and the lesser of the two), the pair difference (diff_mv, OUTA
+minus OUTB), the idle output (idle_mv, the higher of the two) and the gate
+amplitudes. The outputs approach their final value with a time constant near
+65 ns at tt, so the run lasts 400 ns and reads the last 10 ns. drift_pct, the
+change over the last 40 ns, is at most 0.34% of the conversion (ss_cold),
+which leaves the outputs within about 0.4% of their final value. One run
+takes 10.7 s of CPU in ngspice on the extracted cell and 7.5 s on the
+schematic, and 12.7 s through ``signoff sim`` with the extraction.
+
+15.6 Extracted against schematic
+--------------------------------
+
+The table gives the bench at the four corners. The extracted figures are from
+``signoff sim signoff/orgbal_selftest.toml det_conv --corner C`` at each
+corner, and the schematic figures from ``signoff sim
+signoff/orgbal_selftest.toml det_conv --schematic --corner
+tt,ss_hot,ss_cold,ff_cold -j 2``. Neither has mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - View
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Conversion, lesser (mV)
+     - extracted
+     - 61.10
+     - 53.17
+     - 69.26
+     - 61.95
+   * -
+     - schematic
+     - 64.30
+     - 56.07
+     - 72.66
+     - 65.27
+   * - Pair difference OUTA - OUTB (mV)
+     - extracted
+     - +0.002
+     - +0.023
+     - -0.002
+     - -0.003
+   * -
+     - schematic
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Idle output (mV)
+     - extracted
+     - 218.82
+     - 187.72
+     - 223.70
+     - 189.84
+   * -
+     - schematic
+     - 218.82
+     - 188.22
+     - 224.21
+     - 189.34
+   * - Gate amplitude (mV)
+     - extracted
+     - 135.0
+     - 130.2
+     - 139.6
+     - 130.4
+   * -
+     - schematic
+     - 139.8
+     - 134.8
+     - 144.5
+     - 135.2
+
+The extracted cell converts 4.7 to 5.2% less than the schematic, and nearly
+all of it is the gate wiring, which lowers the gate amplitude by 3.4% (the
+conversion grows faster than the amplitude). The schematic of the pair has
+no wiring at all, while ``spice/peak_det.spice`` counted 2 fF on each gate
+(CwIn), so against the detector that the det bench simulates today the drawn
+pair gives about 1.8% less gate amplitude and about 3% less conversion
+(estimated from the 0.75% per fF above). The idle outputs agree within
+0.5 mV, probably because the extraction writes each finger as a device of
+its own, as section 12.5.2 found for bias_mirror. That was not checked here.
+With the tones on, the comparator input common mode in this bench is at most
+293 mV (ss_cold, extracted), under the 0.37 V limit,
+and the idle HOLD lies between 0.19 and 0.22 V, where the bleed sink stays
+above 0.15 V.
+
+The rows below are on the det_conv bench in ``signoff/orgbal_selftest.toml``.
+Both hold at every corner on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Row
+     - Limit
+     - Reason
+   * - detector_conversion
+     - at least 47 mV
+     - The det bench's deciding voltage per dB scales with the conversion.
+       It is 5.96 mV/dB at ss_hot with the schematic detector, whose
+       conversion in this bench is 56.1 mV, so 47 mV is where it would reach
+       its 5 mV/dB target. The least corner is ss_hot (53.17 mV).
+   * - detector_pair_difference
+     - within 0.1 mV
+     - A systematic difference adds to the mean offset of the self-test.
+       0.1 mV is 7% of the 1.5 mV offset sigma budget and under 2% of the
+       6 mV row. The largest is +0.023 mV (ss_hot).
+
+15.7 Verification
+-----------------
+
+``signoff run signoff/orgbal_selftest.toml --only drc,lvs,pex`` passes the
+cell: no DRC violation in KLayout or Magic, LVS matched (10 devices and
+7 ports after the parallel fingers are merged and the shorted dummies
+dropped), and 423.6 fF of wiring. The extraction holds 28 devices: twelve
+rectifier fingers (four of them dummies), ten bleed fingers (two dummies),
+four MIM capacitors and two resistors.
+
+``tests/faults/det_input_on_hold.patch``, written by
+``tests/faults/make_det_input_on_hold.sh``, starts each rectifier's gate strap
+at the end dummy instead of the first live finger, an off-by-one in the
+finger index. The dummy's gate is tied to the source, so each input lands on
+its own hold node. Planted with ``build = "make layout"``, LVS catches it
+(7 nets in the layout against 9, ``signoff run signoff/orgbal_selftest.toml
+--only faults``).
+
+15.8 Failures
+-------------
+
+Each failure met while the pair was drawn and benched is listed with its
+cause and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Magic reported 11 problems when it wrote the GDS, and via1 cuts were
+       missing on the p-taps
+     - The p-taps were 0.5 um tall, which left 0.2 um for via1, under one
+       cut
+     - p-taps 0.6 um tall
+   * - met3.3c, met3.3d (Magic) and m3.3cd (KLayout) at the VSS rail
+     - The IBLEED track was 0.3 um from the rail, which is wider than 3 um
+       and needs 0.4 um
+     - 0.6 um
+   * - Gate amplitude 7% under the schematic's with the A B B A pockets
+     - 8.0 fF of wiring on each gate, 2.6 fF of it between the antiphase
+       gates (section 15.1)
+     - Each rectifier whole in one pocket, a single gate stub; 4.4 fF and
+       3.4%
+   * - Bleed sink source path about 5.6 ohm per stripe in the first cut
+       (computed)
+     - Each source stub, 0.28 um wide, reached the rail through one via2
+       cut (3.41 ohm)
+     - Stubs 2 um wide on a metal2 strap along the p-tap with 207 via2 cuts
+   * - HOLD_B carried 12.7 fF to IBLEED and HOLD_A 4.4 fF (extracted)
+     - The IBLEED track ran next to the HOLD_B track over the bleed row
+     - IBLEED strapped under the row and the row moved 2 um down; 2.4 fF
+       remain from the HOLD_B track's edge over the row's gate contacts
+   * - First bench run read a settling window as 0
+     - A measure was named like a circuit node (outa)
+     - Measures renamed (lasta, lastb)
+   * - Outputs still moving 2% per 40 ns at 300 ns
+     - A fully inverted comparator input device (5 pF) on each output
+     - 3 pF MIM for the comparator's input between firings, 400 ns run
+
+15.9 Open points
+----------------
+
+- About 15 fF of the p-well to deep n-well junction on each HOLD is not
+  extracted (section 15.2).
+- The drawn gate wiring (4.4 fF against the 2 fF of the schematic detector)
+  should lower the det bench's deciding voltages by about 3% once the levels
+  above use the pair. At ss_hot that is about 5.8 mV/dB against the 5 mV/dB
+  target. It was not run.
+- The cell's width is set by the bleed row (83 um). Two rows of four fingers
+  in cross-coupled order would narrow it to about the output capacitors'
+  68 um, at the cost of a second row.
+- VBD's replica diode in bias_mirror uses 10 um fingers, where the rectifiers
+  use 6 um fingers, which the kit models in another bin, so the idle HOLD
+  follows the drop across Roff only as far as the two bins agree. It lies
+  between 188 and 224 mV over the corners here.
+
+16 Comparator layout
+====================
+
+``layout/sa_comp.tcl`` draws the schematic ``spice/sa_comp.spice`` from the
+kit's Magic generators and the helpers of ``layout/draw.tcl``. Every finger
+keeps the schematic's finger width. The schematic lost its Cw capacitors,
+gained the off end dummies of section 16.1.2, and its junction areas and
+perimeters follow the drawn stripes: each stripe is shared equally by the
+fingers that touch it. The set-reset latch and the output inverter are
+twice their first widths (section 16.3.3). The pair was then drawn again in
+fingers of 5 um (section 16.3.6), which halved its area to 300 um2 per device,
+because the first draw in 10 um fingers made no decision within the clock's
+high phase at ss_cold. Sections 1 to 3.5 describe the first draw; its
+floorplan, matching and wiring are kept in the second.
+
+Every figure names the run that made it. Extracted figures come from the
+capacitance-only extraction of ``signoff extract`` and ``signoff sim``, so
+strap resistance is not simulated. It is computed by hand in section 2.
+
+16.1 Layout
+-----------
+
+16.1.1 Floorplan
+~~~~~~~~~~~~~~~~
+
+The input pair fills the top of the cell in four rows of 62 fingers
+(10 um, L = 0.5 um), with the tail row above them. Below the pair lie the
+comb rows: the latch pfets and the pfets of the set-reset latch in a row
+under a VDD rail, a channel of metal3 tracks, and the nfets in a row over the
+VSS rail. The cell is mirrored about its vertical centre line: XP and INP
+leave on the left, XN and INN on the right.
+
+The pair rows alternate their channels. The drain channels between rows 0
+and 1 and between rows 2 and 3 hold the gate straps of both rows, and the
+tail channels above row 0, between rows 1 and 2 and below row 3 hold the
+gate straps and an n-tap each. A stripe that meets the same net in the
+next row across its channel runs through on metal2, so the drains of rows
+0 and 1 (and 2 and 3) and the tail stripes of rows 1 and 2 form continuous
+columns. Metal3 bands cover the rows: a tail band over the half of each row
+beside a tail channel, and an XP and an XN band over the halves beside a
+drain channel. Every drain column runs under both X bands of its channel
+and drops into its own through a via2 field, so the two X nodes see the
+same overlaps. The INP gates are contacted on top of every row and the INN
+gates below, each set strapped on metal1 to a metal2 column at its own edge.
+
+Metal4 spines join the bands at both edges: the three tail bands on both
+sides, the XP bands on the left and the XN bands on the right. Each latch
+pfet half takes its X node straight down on metal4 from the lower X band of
+the pair onto a metal3 strap over its source stripes. The clock reaches the
+tail on a metal4 line along the centre line, which crosses each X band and
+each input strap once.
+
+Each stripe of the pair and of the latch pfets carries metal1 and metal2
+over the half of the row on its own channel's side only (the generator's
+source and drain contacts anchored at opposite ends, ``viasrc`` and
+``viadrn`` of 50%), so no source and drain run side by side on metal. This
+cut the wiring between each X node and TAIL from 258 fF to 90 fF.
+
+The comb channel holds nine tracks, from the top: Q, OUTP, an empty track,
+OUTN, QB, OUT, CLKB, CLK and the X track. OUTP and OUTN lie between Q and QB
+with a track between them, and two tracks lie between OUTN and CLKB, so both
+outputs have the same neighbours. The X track is split, XP from the left spine to its
+reset switch and XN from the right spine to its own, both at 22.9 um from the
+centre line, and it is the lowest track, so no other stub crosses it. Each
+track spans only its stubs. OUTP and OUTN share one span, as do Q and QB.
+
+16.1.2 Matching
+~~~~~~~~~~~~~~~
+
+The table gives the arrangement of each matched group.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Group
+     - Arrangement
+   * - Input pair
+     - 60 two-finger units each (a drain stripe between two tail stripes),
+       30 a row. Rows 0 and 1 take the pattern (ABBA) x 7 AB, rows 2 and 3
+       its reverse, so that both devices share one centroid in x and y
+       (point symmetry about the array centre). One dummy finger ends each
+       row.
+   * - Latch pfets
+     - Two halves of four fingers each (9 um), placed A B | B A about the
+       centre line, each half between two dummies. The gate columns of the
+       A halves face the centre, so the two columns between each A and B
+       half carry OUTN and OUTP side by side.
+   * - Latch nfets
+     - One row of two fingers each between dummies, A left and B right of
+       the centre line.
+   * - Reset switches
+     - Mrop and Mron mirrored about the centre line next to the latch
+       nfets, Mrxp and Mrxn mirrored at the row ends under the X spines.
+   * - Set-reset latch
+     - Set side left, reset side right, mirrored. Each side is a two-finger
+       pfet row (the series pfets, their middle stripe SA or SB) and a
+       two-finger nfet row (the parallel nfets), with the output gate
+       contacted below on both.
+
+Every end dummy has its gate and outer stripe on VDD (pfets) or VSS
+(nfets), so each pfet dummy is an off device on its inner stripe's net.
+These eight pair dummies and eight latch pfet dummies are in the schematic
+(XMdpair, XMdlpp, XMdlpn), because LVS drops only shorted dummies. A dummy
+shorted to a signal node would have put that node's whole junction area on
+the dummy (section 16.5).
+
+The extracted coupling capacitances of the two halves agree within 0.1 fF
+for the pair and the X bands, and within 0.9 fF for every other pair of
+mirrored couplings (``signoff extract signoff/orgbal_selftest.toml
+sa_comp``). The largest are CLKB to XN (3.87 fF against 3.01 fF to XP),
+OUTN to Q (1.98 fF against 1.44 fF from OUTP to QB) and OUTP to Q (4.73 fF
+against 4.29 fF from OUTN to QB).
+
+16.1.3 Area
+~~~~~~~~~~~
+
+The cell is 62.0 by 93.9 um, 5828 um2 (``signoff run
+signoff/orgbal_selftest.toml --only drc,lvs,pex``), with 1481 fF of wiring
+capacitance. The table gives the largest parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size (um)
+     - Area (um2)
+   * - Pair rows with their channels
+     - 49.3 x 47.4
+     - 2340
+   * - Tail, top channel and VDD rail
+     - 62.0 x 8.7
+     - 540
+   * - Comb rows, channel and rails
+     - 62.0 x 37.8
+     - 2340
+   * - Columns, spines and edge rails beside the pair
+     - 2 x 6.4 x 47.4
+     - 600
+
+16.2 Drawn resistance
+---------------------
+
+The resistances were computed from the drawn geometry with the kit's Magic
+extraction values: metal1 and metal2 0.125 ohm/sq, metal3 and metal4
+0.047 ohm/sq, local interconnect 12.8 ohm/sq, mcon 9.3 ohm, via1 4.5 ohm,
+via2 and via3 3.41 ohm per cut. The cuts were counted in
+``build/layout/sa_comp.gds``. The currents are from the schematic at tt: the
+supply current peaks at 3.7 mA when the tail turns on and averages 0.7 mA
+while the X nodes rise (0.23 mA at ss_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Path
+     - Part
+     - Resistance (ohm)
+   * - Tail: VDD port to the pair sources. Budget 1.5 ohm to the farthest
+       row, a drop of 5.5 mV at the 3.7 mA peak, under 2% of the 0.3 V
+       overdrive at ss_cold. Every row holds equal A and B units, so the
+       spread between rows gives no offset.
+     - VDD rail from the port over the tail
+     - 0.05
+   * -
+     - tail sources: 36 via2 and 108 via1 cuts
+     - 0.14
+   * -
+     - tail drains: 96 via1 and 32 via2 cuts
+     - 0.15
+   * -
+     - row 0: top band, 341 via2 and 465 via1 cuts
+     - 0.02
+   * -
+     - rows 1 and 2: 44 via3 cuts, two spines of 21 um, 124 via3 cuts,
+       band and cuts
+     - 0.57
+   * -
+     - row 3: the spines on to the bottom band (42.6 um), 44 via3 cuts
+     - 0.99
+   * -
+     - total to row 0, rows 1 and 2, row 3 (budget 1.5)
+     - 0.36, 0.93, 1.35
+   * - Pair drains to the latch pfet sources. Budget 0.5 ohm between XP
+       and XN, 0.05 mV at the input at 1 mA through the latch pfets'
+       0.093 mV per mV, and 5 ohm in all (2 ps with the X node).
+     - rows 0 and 1: 450 via1 and 195 via2 cuts into the upper band,
+       26 via3 cuts, 25.4 um spine, 26 via3 cuts
+     - 1.34
+   * -
+     - lower band to each half: 6 via3 cuts, 17 um drop of 1.4 um, 27 via3
+       and 30 via2 cuts onto the strap, 36 via1 cuts; two halves in
+       parallel
+     - 0.75
+   * -
+     - total from rows 0 and 1, from rows 2 and 3 (budget 5)
+     - 2.1, 0.8
+   * -
+     - XP less XN: the XP drops are 1.5 um longer (budget 0.5)
+     - 0.03
+   * - Latch: X strap through the pfet, OUT track and nfet to VSS. Budget
+       25 ohm, which takes under 5% from the latch nfet's gm of about
+       2 mS in regeneration, and 2 ohm between the sides, 0.6 mV at 0.3 mA,
+       under 0.01 mV at the input.
+     - pfet sources: strap via2 and via1 of two halves
+     - 0.12
+   * -
+     - pfet drains: four stubs of one via2, one via3 and one via3 cut at the
+       track each, 6 um of metal4
+     - 2.7
+   * -
+     - OUT track from the pfet halves to the nfet, 9 to 16 um of 0.6 um
+       metal3
+     - 1.0
+   * -
+     - nfet drain: 7.7 um of metal2 and one via2 cut (OUTN), 9.7 um (OUTP)
+     - 7.0, 7.9
+   * -
+     - nfet sources: two stubs of metal2 and one via2 cut each
+     - 2.3
+   * -
+     - total A side, B side (budget 25, difference 2)
+     - 13.1, 14.0
+
+The metal1 over each pair stripe covers the half on its channel's side, so
+the far half of each finger reaches metal through 5 um of local
+interconnect. For the sources this acts as about 0.25 ohm of common source
+resistance, the same for A and B. The nfet drain stubs, one via2 cut each,
+are the weakest part of the latch path. Two cuts would take 1.7 ohm off
+each side.
+
+16.3 Extracted against schematic
+--------------------------------
+
+16.3.1 Decision time and kickback
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/cmp_time.sp`` clocks two comparators at 80 MHz through the kit's
+clock gate, one at +1 mV and one at -1 mV about 0.37 V, each input fed from
+a DC level through a 5 kohm and 2 pF stand-in of the detector's output
+filter. Each set-reset latch starts holding the other decision, so the first
+firing must flip OUT. The bench prints the decision time (clock to OUT at
+half the supply, the larger of the two signs), both decisions, and the
+change of each input difference from just before the first firing to just
+before the next one, 50 ns later.
+
+The table gives the runs ``signoff sim signoff/orgbal_selftest.toml cmp_time
+--corner C`` (extracted) and the same with ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - decide_ns, extracted
+     - decide_ns, schematic
+     - kick_mv, extracted
+     - kick_mv, schematic
+   * - tt
+     - 2.08
+     - 1.50
+     - 0.140
+     - 0.092
+   * - ss_hot
+     - 3.12
+     - 2.24
+     - 0.199
+     - 0.144
+   * - ss_cold
+     - no decision within the 6.15 ns high phase
+     - 4.74
+     - 0.055
+     - 0.148
+   * - ff_cold
+     - 1.41
+     - 1.02
+     - 0.096
+     - 0.058
+
+Both decisions have the right sign at every corner in both views, except the
+extracted ss_cold run, where neither comparator flips OUT before the clock
+falls. With the clock held high for 10 ns (a copy of that run's deck outside
+the project), the extracted comparator decides in 6.69 ns at +1 mV and
+6.98 ns at -1 mV, against the 6.0 ns of the row comparator_decision. The
+kickback stays under the 0.3 mV target at every corner. At ss_cold it is
+small only because no decision is made.
+
+16.3.2 Where the time goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_cold the X nodes rise at 0.3 V/ns in the extraction against 0.55 V/ns
+in the schematic, and the latch starts to regenerate 1.8 ns later. The
+wiring was removed from copies of the extracted deck one group at a time
+(outside the project, 10 ns clock, ss_cold). Without any wiring the
+extraction decides in 4.70 ns, as the schematic does. The table gives the
+time with the wiring of one group of nets alone, in the layout before the
+set-reset latch was widened.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring kept
+     - Decision at ss_cold (ns)
+   * - none
+     - 4.70
+   * - XP and XN
+     - 5.96
+   * - OUTP and OUTN
+     - 5.52
+   * - INP and INN
+     - 5.49
+   * - Q and QB
+     - 5.68
+   * - TAIL
+     - 5.15
+   * - CLK and CLKB
+     - 4.92
+   * - all
+     - 7.56
+
+Most of the X node wiring is the coupling of the pair's own stripes and
+gates: 280 fF of wiring on each X node (90 fF to TAIL, 53 fF to its own
+gate, 72 fF between XP and XN), against the 6 fF that the schematic carried.
+
+16.3.3 Set-reset latch
+~~~~~~~~~~~~~~~~~~~~~~
+
+With Q and QB drawn (13 to 22 fF), the set-reset latch of 2 um pfets and
+0.5 um nfets slowed the decision at ss_cold by 0.65 ns. At twice those
+widths (and twice the output inverter) the extraction decided 0.4 ns sooner
+(7.42 to 7.02 ns, a copy of the extracted deck with the widths scaled), for
+0.4 fF more on each output. In the schematic it moved the decision at
+ss_cold from 4.81 to 4.74 ns.
+
+16.3.4 Offset
+~~~~~~~~~~~~~
+
+The systematic offset was bisected on the comparator alone, with ideal DC
+inputs at 0.37 V and the set-reset latch started in each state, in a deck
+outside the project on the extracted netlist at tt. It is -0.10 mV with
+either state, against +0.001 mV in the schematic. A first cut with CLKB on
+the track next to OUTN and XN next to OUTP decided +1 mV and -1 mV alike in
+the bench (section 16.5).
+
+16.3.5 CPU time
+~~~~~~~~~~~~~~~
+
+One cmp_time run on the extracted netlist (312 devices, one a finger) takes
+18.5 s of user time in ngspice at tt, and 1.6 s on the schematic.
+
+16.3.6 Pair in 5 um fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The X nodes carry the pair's drains, so their wiring scales with the pair's
+stripe length, while the detector pair sets most of the channel's offset
+(1.46 mV sigma of the detector difference against 0.37 mV from the
+comparator, offset bench at tt with the schematic comparator). The pair's
+fingers were therefore cut from 10 to 5 um in the same four rows of 30
+two-finger units (w = 600, nf = 120 per device), which leaves every column,
+spine and track where it was. The pair's own sigma rises from 0.44 to about
+0.62 mV. The table gives ``signoff sim signoff/orgbal_selftest.toml
+cmp_time --corner C`` on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - decide_ns
+     - kick_mv
+   * - tt
+     - 1.64
+     - 0.046
+   * - ss_hot
+     - 2.46
+     - 0.071
+   * - ss_cold
+     - 4.87
+     - 0.137
+   * - ff_cold
+     - 1.11
+     - 0.030
+
+Both signs are decided correctly at every corner, and comparator_decision
+holds with 1.13 ns to spare at ss_cold. Each X node carries 172 fF of wiring
+against 280 fF, XP and XN within 0.3 fF of each other; CLKB still couples
+0.65 fF more to XN. The cell is 4588 um2 with 1050 fF of wiring
+(``signoff run signoff/orgbal_selftest.toml``). The systematic offset lies
+between 0.3 and 0.6 mV at tt: the bench decides -0.6 mV correctly and
+-0.3 mV wrongly (copies of the tt run's deck with the step at 0.15, 0.3 and
+0.6 mV).
+
+A first attempt kept the 10 um fingers and cut each row to 16 units
+(320 um2). The pair then no longer reached the columns that the latch rows
+under it set, and with the columns held apart the metal3 bands crossed the
+n-taps beside the pair, which put 3.4 fF more from XP than from XN to VDD
+and about 1.5 mV of offset at tt. The 5 um fingers keep the pair's width.
+
+The drawn resistance of section 2 changes where the pair's stripes and
+rows are involved. Each stripe has half its via1 cuts and each row is 5 um
+shorter, so the spines shorten by 5 to 15 um. Scaled from the counts of the
+first draw (not recounted), the tail path to the farthest row falls from
+1.35 to about 1.2 ohm and the drains of rows 0 and 1 from 1.34 to about
+1.1 ohm. The latch path is unchanged.
+
+16.4 Verification
+-----------------
+
+``signoff run signoff/orgbal_selftest.toml --only drc,lvs,pex`` passes for
+sa_comp: no violation in KLayout or Magic, 26 devices and 6 ports matched,
+1481 fF of wiring. The other three cells of that configuration are not
+drawn in this branch. For the first draw the row comparator_decision (max
+6.0 ns, every corner) held at tt, ss_hot and ff_cold and failed at ss_cold;
+the second draw holds it at every corner (section 16.3.6).
+
+16.5 Failures
+-------------
+
+Each failure met while drawing is listed with its cause and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Tcl error in end_dummies for the X node resets
+     - The stripe lists read a name that begins with X as a dummy, and the
+       X nodes are XP and XN
+     - The script names them VXP and VXN
+   * - LVS: XP and XN each on 60 INP and 60 INN fingers
+     - The via2 fields of rows 2 and 3 followed the pattern of rows 0 and 1
+     - Each drain channel takes its own rows' pattern
+   * - LVS: the tail gate apart from CLKB
+     - A via3 of 0.28 um gets no cut in Magic
+     - 0.32 um
+   * - m3.3cd and met3.3d between bands; met3.6 at the CLKB drop
+     - Bands over 3 um wide need 0.4 um spacing; the drop's metal3 was
+       under 0.24 um2
+     - 0.4 um between bands, a 0.6 um metal3 pad with 0.4 um round it
+   * - m3.2 and m4.2 at the set-reset pfets
+     - Single-finger pfets 0.44 um apart each sent a metal3 pad and a
+       metal4 stub down
+     - The series pfets of each side drawn as one two-finger row, its
+       middle stripe without a stub
+   * - Both signs decided alike at tt, the -1 mV one wrong
+     - CLKB ran beside OUTN (7.9 fF) and XN beside OUTP
+     - Track order with OUTP and OUTN between Q and QB, CLKB two tracks
+       away, the X track split and moved to the bottom
+   * - Extracted decision 2.8 ns at tt against 1.5 ns, none at ss_cold
+     - Every dummy shorted to a signal node carried that node's whole
+       junction area in the extraction (393 um2 on TAIL, 200 um2 on each X)
+     - Dummies off on the supplies, listed in the schematic
+   * - Still no decision at ss_cold
+     - Stripe-to-stripe coupling of the pair (258 fF from each X node to
+       TAIL) and long Q and QB tracks
+     - Metal on half of each stripe (90 fF), set-reset latch at twice its
+       widths; 6.98 ns remains
+   * - -0.5 mV of offset after the set-reset latch was moved right of the
+       latch to shorten Q and QB
+     - The two outputs then had different neighbours
+     - Set and reset sides mirrored again, -0.10 mV
+   * - 6.98 ns at ss_cold with the 10 um pair, after the fixes above
+     - 280 fF of the pair's own wiring on each X node
+     - Pair in 5 um fingers at 300 um2 each, 4.87 ns (section 16.3.6)
+   * - About 1.5 mV of offset at tt with a 16-unit pair of 10 um fingers
+     - The narrower pair left the bands to cross the n-taps beside it,
+       3.4 fF more from XP to VDD than from XN
+     - The 5 um fingers, which keep the pair's width
+
+16.6 Open points
+----------------
+
+- The input common mode rises from 0.37 V to 0.50 V during a firing at
+  ss_cold, which takes 0.13 V from the pair's overdrive. More output
+  capacitance at the detectors would hold it lower.
+- CLKB couples 0.65 fF more to XN than to XP and 0.4 fF more to OUTN than to
+  OUTP. The B halves of the latch pfets flank the centre line that CLKB
+  runs up.
+- ``make layout-pictures`` writes a PNG of 440 kB, because the 250 fingers of
+  the pair leave little for the compression at 1200 pixels.
+- Magic's extraction puts the whole junction area of a node on any device
+  whose source and drain are that node. Shorted dummies on signal nodes in
+  other blocks (bias_mirror's Mrin, Mric and Mrc) carry it too.

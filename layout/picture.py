@@ -13,7 +13,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 1200
+WIDTH = 800
 
 
 def main(argv):

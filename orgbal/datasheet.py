@@ -23,6 +23,7 @@ from orgbal.crossings import CONFIG, LIMITS, ROOT, printed_figures
 from orgbal.measure import ac_curves, noise_figure_db
 from orgbal.readout import MeasureError, read_wrdata
 
+SELFTEST = ROOT / "signoff/orgbal_selftest.toml"
 TEMPLATE = ROOT / "doc/datasheet.rst.in"
 OUTPUT   = ROOT / "doc/datasheet.rst"
 PENDING  = ROOT / "signoff/pending"
@@ -317,28 +318,56 @@ def deciding_table(system, det):
     return table(header, lines)
 
 
-def core_table(core_run):
-    report = Path(core_run) / "report.json"
+def drawn_report(run):
+    report = Path(run) / "report.json"
     if not report.is_file():
         raise DatasheetError(f"{report}: missing")
-    data = json.loads(report.read_text())
-    figures = data.get("figures", {})
-    checks = data.get("checks", {})
-    values = read_values(core_run)
+    return report, json.loads(report.read_text())
+
+
+def layout_table(core_run, selftest_run):
+    """Area, wiring and checks of every drawn block, from the two analog runs."""
     header = ["Block", "Area (um2)", "Extracted wiring (fF)", "DRC", "LVS"]
     lines = []
-    for cell in ("balun_core", "bias_mirror"):
-        try:
-            lines.append([cell, f"{figures[cell + '.area_um2']:.0f}",
-                          f"{figures[cell + '.wiring_fF']:.0f}",
-                          checks["drc"]["status"], checks["lvs"]["status"]])
-        except KeyError as missing:
-            raise DatasheetError(f"{report}: no {missing.args[0]}") from None
+    verdicts = []
+    for run, cells in ((core_run, ("balun_core", "bias_mirror")),
+                       (selftest_run, ("tap_amp_pair", "cap_div", "peak_det_pair", "sa_comp"))):
+        report, data = drawn_report(run)
+        figures = data.get("figures", {})
+        checks = data.get("checks", {})
+        verdicts.append(data.get("verdict", ""))
+        for cell in cells:
+            try:
+                lines.append([cell, f"{figures[cell + '.area_um2']:.0f}",
+                              f"{figures[cell + '.wiring_fF']:.0f}",
+                              checks["drc"]["status"], checks["lvs"]["status"]])
+            except KeyError as missing:
+                raise DatasheetError(f"{report}: no {missing.args[0]}") from None
+    values = read_values(core_run)
     gains = [corner_value(values, "core_gain", corner) for corner in CORNERS]
     if None in gains:
         raise DatasheetError(f"{core_run}: core_gain is missing at a corner")
     gain_line = ", ".join(f"{gain:.2f} dB at {corner}" for gain, corner in zip(gains, CORNERS))
-    return table(header, lines), gain_line, data.get("verdict", "")
+    return table(header, lines), gain_line, verdicts
+
+
+def selftest_table(rows, selftest_run, schematic_run):
+    """Rows of the drawn self-test blocks alone, extracted and schematic."""
+    extracted = read_values(selftest_run)
+    schematic = read_values(schematic_run)
+    header = ["Row", "Limit", *CORNERS]
+    lines = []
+    for row in rows:
+        cells = []
+        for corner in CORNERS:
+            ext = corner_value(extracted, row["name"], corner)
+            sch = corner_value(schematic, row["name"], corner)
+            if ext is None and sch is None:
+                cells.append("")
+                continue
+            cells.append(" / ".join("-" if value is None else f"{value:.3g}" for value in (ext, sch)))
+        lines.append([row["name"], limit_text(row), *cells])
+    return table(header, lines)
 
 
 def logic_table(rows, extracted):
@@ -531,6 +560,8 @@ def main(argv=None):
                         help="sign-off run folder; give it again for runs of single benches, "
                              "which then take precedence (default build/signoff/orgbal)")
     parser.add_argument("--core", default="build/signoff/orgbal_core")
+    parser.add_argument("--selftest", default="build/signoff/orgbal_selftest")
+    parser.add_argument("--selftest-schematic", default="build/datasheet/selftest_schematic")
     parser.add_argument("--schematic", default="build/datasheet/schematic")
     parser.add_argument("--schematic-model", default="build/datasheet/schematic_model")
     parser.add_argument("--schematic-mismatch", default="build/datasheet/schematic_mismatch")
@@ -557,7 +588,8 @@ def main(argv=None):
         det = {corner: run_figures(bench_folder(runs, "det", f"{corner}_delta_db_0"))
                for corner in CORNERS}
         flow_log = bench_folder(runs, "flow", "tt") / "command.log"
-        core, core_gain, core_verdict = core_table(options.core)
+        layout, core_gain, verdicts = layout_table(options.core, options.selftest)
+        selftest = selftest_table(rows_of(SELFTEST), options.selftest, options.selftest_schematic)
 
         written = []
         sweep = sweep_points(options.sweep)
@@ -570,9 +602,11 @@ def main(argv=None):
             "model":      model_table(model),
             "deciding":   deciding_table(system, det),
             "sweep":      sweep_table(sweep),
-            "layout":     core,
+            "layout":     layout,
+            "selftest":   selftest,
             "core_gain":  core_gain,
-            "core_verdict": core_verdict,
+            "core_verdict": verdicts[0],
+            "selftest_verdict": verdicts[1],
             "logic":      logic_table(rows, extracted),
             "flow":       flow_table(flow_log),
             "linearity":  linearity_text(bench_folder(runs, "iip3", "tt")),

@@ -31,7 +31,7 @@ PLACEMENT = {
     "cap_div_a":     (-3.0,  30.6, True,  True),
     "cap_div_b":     ( 3.0,  30.6, False, True),
     "peak_det_pair": ( 0.0, -17.1, False, False),
-    "sa_comp":       ( 0.0, -90.0, False, False),
+    "sa_comp":       ( 0.0, -86.9, False, False),
 }
 CELL = {"cap_div_a": "cap_div", "cap_div_b": "cap_div"}
 

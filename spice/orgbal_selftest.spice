@@ -28,8 +28,8 @@ CwDrA  DRIVE_A VSS 5.9f
 CwDrB  DRIVE_B VSS 5.9f
 CwGtA  GATE_A  VSS 3.1f
 CwGtB  GATE_B  VSS 3.1f
-CwCmpP CMP_INP VSS 1.7f
-CwCmpN CMP_INN VSS 1.7f
+CwCmpP CMP_INP VSS 6.9f
+CwCmpN CMP_INN VSS 6.9f
 
 * ------------------------------------------------------------------------------
 * Comparator and its clock gate
