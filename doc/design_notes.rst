@@ -4088,7 +4088,11 @@ adds to Ca, and 9 fF from OUT to SW adds to Cb. Even the units alone spread
 by 0.18 dB, because those wiring capacitances do not follow the MIM corner.
 The step is 0.08 dB under 1.5 dB at tt. The tap amplifier compresses the
 larger tone more, which widens the PASS window (section 10.6), and the
-smaller step narrows it by about as much.
+smaller step narrows it again: with the whole self-test drawn the window's
+edges at tt lie at +1.54 and -1.38 dB with 63 mV taps, against +1.79 and
+-1.70 dB before (``make edges``, doc/edges.rst). Over the corners they follow
+the step, from +1.36 and -1.29 dB at ff_cold to +1.75 and -1.53 dB at
+ss_cold.
 
 The divider's input capacitance in its two states differs by at most
 1.5 fF at any corner, where one fF of difference on the tap amplifier's
@@ -5074,3 +5078,261 @@ Each failure met while drawing is listed with its cause and its fix.
 - Magic's extraction puts the whole junction area of a node on any device
   whose source and drain are that node. Shorted dummies on signal nodes in
   other blocks (bias_mirror's Mrin, Mric and Mrc) carry it too.
+
+17 Drawn self-test joined
+=========================
+
+With the four self-test blocks drawn, every analog block of orgbal is
+simulated from its layout in ``signoff/orgbal.toml``. The wiring between the
+blocks is not drawn: the level netlists carry it as capacitance from a
+floorplan. Every figure in this section comes from the sign-off run ``signoff
+run signoff/orgbal.toml`` (SIGNOFF PASS, spec 30 of 30, faults 3 of 3) unless
+it names another run.
+
+17.1 Extracted netlists for the long runs
+-----------------------------------------
+
+Magic writes one device for every finger, and the det bench's CPU time grows
+with the device count. A scratch copy of the self-test schematics with every
+multi-finger device split into its fingers (440 devices more) took 265 s per
+det run at tt against 88 s, which would have put CI over an hour. Merging the
+fingers of bias_mirror's extraction alone (132 fingers into 48 devices) cut
+a det run from 88 to 59 s with the same decisions to 0.1 uV.
+
+``make extracted`` therefore runs ``signoff extract`` on the two analog
+configurations and ``python3 -m orgbal.fingers`` on each netlist: fingers
+with the same model, length, finger width, gate, bulk and source-drain pair
+become one device with nf fingers and the summed width and junctions.
+Capacitors, resistors and wiring capacitance stay as extracted. The kit
+scales MOS mismatch with the total width (vth0 slope over sqrt(l*w*mult)),
+so a merged device draws the spread of its fingers together. Each drawn cell
+of ``signoff/orgbal.toml`` names its merged netlist under ``extracted``, and
+signoff checks it against the schematic and against its own extraction's
+capacitance. The configurations of kind analog (orgbal_core, orgbal_selftest)
+simulate Magic's netlist unmerged. The r1_eq13 fault rebuilds the merged
+netlists (``make extracted``).
+
+The table gives the fingers and devices of each block.
+
+=============  =======  =======
+Block          Fingers  Devices
+=============  =======  =======
+balun_core     138      8
+bias_mirror    132      48
+tap_amp_pair   128      11
+cap_div        6        4
+peak_det_pair  22       7
+sa_comp        312      27
+=============  =======  =======
+
+17.2 Floorplan and wiring between the blocks
+--------------------------------------------
+
+``python3 -m orgbal.floorplan`` places the drawn cells from their GDS
+bounding boxes and port labels, measures each wire between two ports as a
+Manhattan path, gives A and B the longer of their two lengths, and prints
+the capacitance at 0.087 fF/um, the figure of a 100 um line of 0.4 um
+metal3 over the substrate in Magic's extraction (0.077 fF/um on metal4).
+From the top, the balun core stands with its outputs facing down, the tap
+amplifier pair under it with its outputs facing down, the two dividers side
+by side with their outputs at the centre line, the detector pair and the
+comparator. ``tests/test_floorplan.py`` checks that the level netlists and
+the benches that join the core to the self-test carry these figures.
+
+.. image:: floorplan.png
+
+The table gives the wires.
+
+=====================================  ===========  ==========  ==========================
+Wire                                   Length (um)  Each (fF)   Netlist
+=====================================  ===========  ==========  ==========================
+Balun output to tap amplifier input    122.0        10.6        orgbal_afe (CwTapA, CwTapB)
+Tap amplifier output to divider input  68.2         5.9         orgbal_selftest (CwDr)
+Divider output to rectifier gate       36.2         3.1         orgbal_selftest (CwGt)
+Detector output to comparator input    79.5         6.9         orgbal_selftest (CwCmp)
+=====================================  ===========  ==========  ==========================
+
+The tap wires are long because both the core's outputs and the pair's inputs
+lie inside their cells (24 um and 75 um from the facing edges). Each fF on
+the gate costs about 0.75% of the gate tone and each fF on a tap amplifier's
+output about 0.9% of its output, so the floorplan keeps those two short; the
+comparator's inputs carry 2 pF each, where 7 fF is nothing. A figure over
+the substrate is the least that a wire over other metal can carry.
+
+17.3 Self-test on the extracted blocks
+--------------------------------------
+
+The table restates the margin figures of the tap amplifier revision on the
+drawn self-test, beside the figures of that revision (self-test schematics
+with estimated wiring).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Tap amplifier revision
+     - Drawn self-test
+     - Target
+   * - Tap load per output, tt (tap_pair bench, test and normal mode)
+     - 64.1 fF
+     - 74.7 fF
+     - 65 fF
+   * - Tap ratio shift on entering test mode, every corner (system)
+     - 0.017 dB
+     - 0.023 dB
+     - 0.05 dB
+   * - Deciding voltage per dB, det at the 0 dB pair, tt and ss_hot
+     - 10.80 and 5.95 mV/dB
+     - 6.10 and 3.20 mV/dB
+     - 6 and 5 mV/dB
+   * - Offset sigma, 30 samples at tt (offset)
+     - 1.50 mV
+     - 1.66 mV (detectors 1.46, comparator 0.57)
+     - 1.5 mV
+   * - Least decision over offset sigma, tt and ss_hot (det, no mismatch)
+     - 6.0 and 4.0
+     - 4.6 and 2.8
+     - 5 and 4
+   * - Comparator input common mode, every corner (det and system)
+     - 348 mV
+     - 305 mV
+     - 370 mV
+   * - Whole circuit at -20 dBm, least decision over the corners (system)
+     - 11.97 mV
+     - 5.61 mV (ss_hot)
+     - 8 mV
+   * - Kickback between firings of one decision (det)
+     - 1.87 mV
+     - 0.76 mV
+     - 0.3 mV
+
+Every locked row holds at every corner. The det mismatch rows return the
+right code in all 30 samples: the least decision is 4.67 mV (Decide 2 of
+the 0 dB pair) and -4.85 mV (Decide 2 of the -3 dB pair), with means of
+8.62 and -8.22 mV and sigmas of 1.68 and 1.78 mV. system_pass_mismatch
+returns PASS in all 16 samples, its least decision 3.11 mV at ss_hot. The
+offset row reads -4.83 to +5.15 mV at 3 sigma against 6 mV. The whole
+circuit decides by 5.6 to 18.7 mV at the corners and the det pairs by 4.7
+to 12.3 mV, and the detector settles within 287 ns of DET_EN (350 ns
+allowed) and 181 ns of the attenuator change (200 ns allowed).
+
+The margin at ss_hot is where the drawn loads show. The tap amplifier's gain
+falls by 12% (2.31 against 2.61 at ss_hot, tap_pair bench) with 13 to 14 fF
+of output wiring and the cascode's own stripes, the divider's input is
+92.5 fF at tt against about 80 fF estimated, and the gate wiring and the
+rectifier pocket's wiring take another 3 to 5% of the gate tone. Together
+they cut the deciding voltage per dB by 44% at tt and 46% at ss_hot. The
+comparator's larger offset (0.57 mV against 0.37 mV) comes from its pair at
+half the area (section 16.3.6). None of the locked rows is near its limit,
+but the targets at ss_hot are missed and stand in ``signoff/pending``.
+
+17.4 Balun with the drawn taps
+------------------------------
+
+The tap load rose from 64 to 75 fF and each tap wire adds 10.6 fF, with
+Cbal unchanged. The least gain over 2.3 to 2.7 GHz is 16.19, 14.64, 16.83 and
+17.56 dB (tt, ss_hot, ss_cold, ff_cold), 0.16 dB under the tap amplifier
+revision at tt. The imbalance lies within -0.23 to +0.02 dB, the phase error
+within -3.18 to -1.03 degrees (-1.32 to +1.08 before), S11 is -11.45 dB at
+worst and the noise figure 3.45 dB at tt and 4.35 dB at ss_hot. With the
+choke's loss in parallel the imbalance is +0.29 dB at ff_cold, inside the
+0.3 dB target.
+
+17.5 CPU time
+-------------
+
+The table gives the CPU time of one run of each bench at tt on the drawn
+blocks (user time of ``signoff sim signoff/orgbal.toml BENCH --corner tt
+--samples 0 -j 1``; det at its 0 dB pair, det, system and offset two or three
+at a time on an otherwise idle machine), beside the tap amplifier revision,
+and the number of runs that the sign-off run makes of it.
+
+=========  ======================  =====================  ==========================================
+Bench      Tap amplifier revision  Drawn self-test (s)    Runs in the sign-off run
+=========  ======================  =====================  ==========================================
+ac         5.5                     7.7                    34 (4 corners, 30 samples)
+noise      6.5                     7.6                    4
+idd        23.0                    13.5                   1
+idd_test   37.4                    21.3                   1
+stab       5.3                     8.0                    4
+main       18.7                    14.0                   4
+ac_pchoke  5.3                     7.6                    4
+model      8.9                     6.3                    4
+offset     75.9                    44.8                   34 (4 corners, 30 samples)
+det        91.4                    70.6                   102 (12 at the corners, 90 samples)
+system     142.9                   75.3                   20 (4 corners, 16 samples)
+=========  ======================  =====================  ==========================================
+
+The sign-off run of signoff/orgbal.toml took 21.4 minutes on 8 cores and
+161 minutes of CPU, its spec check 1269 s, against 36.5 minutes and 276
+minutes of CPU for the tap amplifier revision. The merged netlists of
+section 17.1 make the det and system runs faster than with the self-test
+schematics, because balun_core's and bias_mirror's fingers are merged as
+well: the bias mirror alone had 132 devices in every det and system run.
+signoff/orgbal_selftest.toml takes about 41 s on 8 cores (2.2 minutes of
+CPU) and signoff/orgbal_core.toml about 20 s.
+
+17.6 View labels
+----------------
+
+signoff names the view of a row from the cells that its bench holds. With
+every block drawn, the sign-off run notes the kit's standard cells alone as
+simulated from their SPICE netlists (the control buffers, the clock buffers
+and the comparator's clock gate), prints "met on the schematic" for the rows
+whose benches hold them, and writes "schematic" in spec/values.csv for them.
+The label is true of those kit cells, and every block of orgbal in those
+benches is its extracted netlist, so the pending row that called the label
+wrong while balun_core and bias_mirror alone were drawn was removed. The
+README and the datasheet name each figure's view from the configuration.
+
+17.7 Failures
+-------------
+
+The table gives each failure met while joining the drawn blocks, with its
+cause and fix. The failures met inside each block are in sections 13 to 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - det runs at 265 s against 88 s in a scratch copy with every finger a
+       device
+     - Magic's extraction writes a device for every finger
+     - Merged fingers (section 17.1), 66 s per det run at tt
+   * - The extracted comparator made no decision within the clock's high
+       phase at ss_cold (cmp_time), which det and system at ss_cold would
+       have read as a wrong code
+     - 280 fF of the 600 um2 pair's own wiring on each X node
+     - Pair of 300 um2 in 5 um fingers (section 16.3.6), 4.87 ns
+   * - A first sign-off run of the joined blocks simulated sa_comp as a
+       schematic
+     - sa_comp was in the cell list but had no layout key
+     - Its ``[[cell]]`` entry with layout and merged netlist
+   * - Deciding voltage per dB at ss_hot 3.64 against 5.95 with only the first
+       divider array drawn
+     - 120 fF on each tap amplifier's output
+     - The divider redrawn in columns (section 14.6), 92.5 fF
+
+17.8 Open points
+----------------
+
+- The self-test's margin targets at ss_hot are missed (section 17.3). The
+  drawn loads on the tap amplifier's output and the rectifier's gate are the
+  cause. The levers are the amplifier's output wiring and its cascode's
+  stripes, the divider's input, which the unit array and its buses set, and
+  a gate wire as short as the floorplan allows; all of them are in the
+  layout. Attenuation ahead of the amplifiers (section 10.6) would also
+  remove the compression that widens the window.
+- The tap load is 74.7 fF at tt against 65 fF (section 13.8).
+- Magic counts the metal4 of each MIM top plate against the metal3 bottom
+  plate under it, about 4.6% of each capacitor: 13 fF in parallel with each
+  tap amplifier's Cc, about 15 fF from IN to OUT in each divider and about
+  200 fF on the balun's Cc. The extracted figures carry it.
+- The p-well junction of each rectifier pocket is extracted as 5 fF of area
+  capacitance, about 15 fF under the kit's junction model (section 15.2).
+- Magic puts a node's whole junction area on a dummy whose source and drain
+  are that node. sa_comp's dummies are off on the supplies; bias_mirror's
+  Mrin, Mric and Mrc dummies still sit on VTB, SR, VCAS and XRES, which are
+  bias nodes with their own capacitors.

@@ -578,3 +578,84 @@ and worked through by hand. The table keeps each fault with its fix.
        ss_cold).
      - cm_mv of the det and system benches at every corner, and at the
        crossings.
+
+10 Review of the drawn self-test
+================================
+
+Drawing the four self-test blocks and joining them to the drawn core turned
+up the faults below. Each is kept with its fix or the reason for none, and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DS-1
+     - The comparator's 600 um2 pair puts 280 fF of its own wiring on each X
+       node against the schematic's 6 fF, and the extracted comparator makes
+       no decision within the clock's 6.15 ns high phase at ss_cold, so det
+       and system would read wrong codes there.
+     - high
+     - Pair of 300 um2 in 5 um fingers, which keeps the layout's width and
+       centroid: 172 fF on each X node, 4.87 ns at ss_cold. Its offset
+       sigma rises from 0.37 to 0.57 mV, against 1.46 mV from the
+       detectors.
+     - comparator_decision in signoff/orgbal_selftest.toml at every corner;
+       det and system rows at ss_cold.
+   * - DS-2
+     - With the blocks drawn, the self-test's margin at ss_hot falls under
+       its targets: 3.20 mV per dB (target 5), least decision 2.8 offset
+       sigma (target 4), whole circuit 5.61 mV (target 8). The schematic's
+       wiring estimates were a third to a half of the drawn figures on the
+       tap amplifier's output and the rectifier's gate, and the divider's
+       input is 92.5 fF against about 80 fF.
+     - high
+     - None in this revision; every locked row holds (det mismatch rows at
+       4.6 sigma of mean at tt). The levers are in the layout of the
+       amplifier's output, the divider and the gate wire (design notes,
+       section 17.7).
+     - det mv_per_db and decisions at every corner; system_pass_mismatch at
+       tt and ss_hot; signoff/pending.
+   * - DS-3
+     - Magic's extraction writes a device for every finger. With the
+       self-test drawn the det bench takes about three times the CPU of its
+       schematic (265 s against 88 s a run), so CI would take over an hour.
+     - high
+     - ``make extracted`` merges parallel fingers into devices with nf,
+       which the kit's mismatch model takes as one device of the total
+       width; signoff/orgbal.toml simulates the merged netlists, which
+       signoff checks against the schematic and its own extraction.
+     - tests/test_fingers.py; the CPU times in the design notes,
+       section 17.5; the CI time.
+   * - DS-4
+     - The divider's first array, 4 x 5 units with IN and SW tracks beside
+       every column and a 50 um SWC route, loaded the tap amplifier with
+       120 fF and needed four Ccomp units to balance, which cut the
+       deciding voltage per dB at ss_hot to 3.64.
+     - medium
+     - Generated columns with each column's straps on one net and SW and
+       SWC brought down one edge: 92.5 fF, the two states within 1.5 fF.
+     - divider_load_balance and divider_step in
+       signoff/orgbal_selftest.toml.
+   * - DS-5
+     - Magic counts each MIM top plate's metal4 against its metal3 bottom
+       plate (about 4.6% of every MIM), and extracts the rectifier's p-well
+       junction as 5 fF where the kit's junction model gives about 20 fF.
+     - low
+     - None: the first raises Cc's coupling and is part of the divider's
+       drawn step, and the second is 1.5% of the 1 pF hold capacitor.
+     - Design notes, section 17.7.
+   * - DS-6
+     - Magic puts a node's whole junction area on a dummy whose source and
+       drain are that node: 393 um2 on the comparator's TAIL and 200 um2 on
+       each X node in its first draw.
+     - medium
+     - sa_comp's dummies are off on the supplies and listed in its
+       schematic. bias_mirror's shorted dummies sit on bias nodes with
+       their own capacitors, where the added junction changes no row.
+     - cmp_time at every corner.
