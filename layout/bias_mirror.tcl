@@ -139,13 +139,7 @@ lassign $mbd name type mbd_w mbd_l
 set y_mbd [expr {$pt0 - 0.3 - 0.87 - $mbd_w / 2.0}]
 set y_low [expr {$y_mbd - $mbd_w / 2.0 - 0.5}]
 
-set tracks {}
-set i 0
-foreach net $nets {
-    set t1 [expr {$y_ch1 - $i * $track_step - ($track_step - $track_w) / 2.0}]
-    dict set tracks $net [list [expr {$t1 - $track_w}] $t1]
-    incr i
-}
+set tracks [channel_tracks $nets $y_ch1 $track_step $track_w]
 set tracks_low {}
 set i 0
 foreach net $nets_low {

@@ -89,13 +89,7 @@ set y_ch1 [expr {$y_ch0 + [llength $nets] * $track_step}]
 set y_p   [expr {$y_ch1 + 1.5 + $wp / 2.0 + 0.92}]
 set y_vdd [expr {$y_p + $wp / 2.0 + 1.3}]
 
-set tracks {}
-set i 0
-foreach net $nets {
-    set t1 [expr {$y_ch1 - $i * $track_step - ($track_step - $track_w) / 2.0}]
-    dict set tracks $net [list [expr {$t1 - $track_w}] $t1]
-    incr i
-}
+set tracks [channel_tracks $nets $y_ch1 $track_step $track_w]
 
 # ------------------------------------------------------------------------------
 # Switches and inverter

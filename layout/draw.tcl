@@ -68,6 +68,22 @@ proc ntap {x1 y1 x2 y2} {
 }
 
 # ------------------------------------------------------------------------------
+# Channel tracks
+# ------------------------------------------------------------------------------
+# Metal3 tracks of a channel, one a net from the top at y_top, each width
+# high and centred in its step. Returns a dict of net to its y span.
+proc channel_tracks {nets y_top step width} {
+    set tracks {}
+    set i 0
+    foreach net $nets {
+        set t1 [expr {$y_top - $i * $step - ($step - $width) / 2.0}]
+        dict set tracks $net [list [expr {$t1 - $width}] $t1]
+        incr i
+    }
+    return $tracks
+}
+
+# ------------------------------------------------------------------------------
 # Gate strap geometry
 # ------------------------------------------------------------------------------
 # x span of the metal2 gate column beside a row, on the given side
@@ -309,10 +325,11 @@ proc mos_row_both_ends {top cell x y w l roles side split} {
 # Stubs and gate column of a comb row
 # ------------------------------------------------------------------------------
 # Each stripe leaves as a vertical stub to the rail at rail_y (R, XR) or to
-# its net's track; see comb_row.
+# its net's track; see comb_row. A stripe marked - gets no stub.
 proc comb_stubs {x l nf roles pfet ylo yhi rail_y tracks} {
     for {set k 0} {$k <= $nf} {incr k} {
         set role [lindex $roles $k]
+        if {$role eq "-"} continue
         set sx [stripe_x $x $l $nf $k]
         set x1 [expr {$sx - 0.14}]
         set x2 [expr {$sx + 0.14}]

@@ -315,13 +315,7 @@ set y_ch0    [expr {$y_ch1 - [llength $nets] * $track_step}]
 set y_n      [expr {$y_ch0 - 1.9 - $wn / 2.0}]
 set y_vss    [expr {$y_n - $wn / 2.0 - 1.3}]
 
-set tracks {}
-set i 0
-foreach net $nets {
-    set t1 [expr {$y_ch1 - $i * $track_step - ($track_step - $track_w) / 2.0}]
-    dict set tracks $net [list [expr {$t1 - $track_w}] $t1]
-    incr i
-}
+set tracks [channel_tracks $nets $y_ch1 $track_step $track_w]
 dict set tracks VXP [dict get $tracks VX]
 dict set tracks VXN [dict get $tracks VX]
 
@@ -350,36 +344,9 @@ proc device_pair {cell generator x y w roles gates rail_y} {
     set yc0 [expr {$ylo - $pad - 0.71}]
     set yc1 [expr {$yhi + $pad + 0.71}]
 
-    for {set k 0} {$k <= 2} {incr k} {
-        set net [lindex $roles $k]
-        if {$net ne "R" && ![dict exists $tracks $net]} continue
-        set sx [stripe_x $x $l 2 $k]
-        set x1 [expr {$sx - 0.14}]
-        set x2 [expr {$sx + 0.14}]
-        via1 [expr {$sx - 0.13}] [expr {$ylo + 0.06}] [expr {$sx + 0.13}] [expr {$yhi - 0.06}]
-        if {$net eq "R"} {
-            if {$pfet} {
-                rect m2 $x1 $ylo $x2 [expr {$rail_y + 0.4}]
-                via2 $x1 [expr {$rail_y + 0.05}] $x2 [expr {$rail_y + 0.35}]
-            } else {
-                rect m2 $x1 [expr {$rail_y - 0.4}] $x2 $yhi
-                via2 $x1 [expr {$rail_y - 0.35}] $x2 [expr {$rail_y - 0.05}]
-            }
-            continue
-        }
-        lassign [dict get $tracks $net] t0 t1
-        if {$pfet} {
-            set v0 [expr {$ylo + 0.06}]
-            via2 $x1 $v0 $x2 [expr {$v0 + 0.3}]
-            via3 [expr {$sx - 0.16}] $v0 [expr {$sx + 0.16}] [expr {$v0 + 0.32}]
-            rect m3 [expr {$sx - 0.21}] [expr {$v0 - 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.6}]
-            rect m4 [expr {$sx - 0.21}] [expr {$t0 + 0.05}] [expr {$sx + 0.21}] [expr {$v0 + 0.37}]
-            via3 [expr {$sx - 0.16}] [expr {$t0 + 0.1}] [expr {$sx + 0.16}] [expr {$t1 - 0.1}]
-        } else {
-            rect m2 $x1 $ylo $x2 $t1
-            via2 $x1 [expr {$t0 + 0.1}] $x2 [expr {$t1 - 0.1}]
-        }
-    }
+    # a middle stripe with no track (SA, SB) joins only the series pair
+    set stubs [lmap net $roles {expr {$net eq "R" || [dict exists $tracks $net] ? $net : "-"}}]
+    comb_stubs $x $l 2 $stubs $pfet $ylo $yhi $rail_y $tracks
 
     foreach i {0 1} s {bottom top} side {left right} {
         set gx [gate_x $x $l 2 $i]

@@ -60,6 +60,19 @@ proc abba_x {l n} {
     return [list [expr {-$a}] [expr {-$b}] $b $a]
 }
 
+# The four parts A1 B1 B2 A2 of a device pair in one row at y, gate columns
+# on the outer side of each half. Returns the geometry of each part.
+proc abba_row {device y w l nf} {
+    global top
+    set xs [abba_x $l $nf]
+    set parts {}
+    foreach name {A1 B1 B2 A2} x $xs side {left left right right} {
+        lappend parts [mos_row $top ${top}_${device}[string tolower $name] sky130_fd_pr__nfet_01v8 \
+            $x $y $w $l [row_roles $nf] $side 0]
+    }
+    return $parts
+}
+
 # A horizontal metal3 track from x1 to x2 at y0 (bottom edge)
 proc htrack {x1 x2 y0 {w 0.5}} {
     rect m3 $x1 $y0 $x2 [expr {$y0 + $w}]
@@ -83,13 +96,7 @@ proc stub_to {x w y1 t} {
 set y_min 0.0
 set min_x [abba_x $min_l $min_nf]
 set names {A1 B1 B2 A2}
-set min_g {}
-for {set i 0} {$i < 4} {incr i} {
-    set side [expr {$i < 2 ? "left" : "right"}]
-    set g [mos_row $top ${top}_min[string tolower [lindex $names $i]] sky130_fd_pr__nfet_01v8 \
-        [lindex $min_x $i] $y_min $min_w $min_l [row_roles $min_nf] $side 0]
-    lappend min_g $g
-}
+set min_g [abba_row min $y_min $min_w $min_l $min_nf]
 set min_yc1 [dict get [lindex $min_g 0] yc1]
 set min_yc0 [dict get [lindex $min_g 0] yc0]
 set min_xl [expr {[dict get [lindex $min_g 0] cx1]}]
@@ -311,13 +318,7 @@ for {set i 0} {$i < 4} {incr i} {
 set mcs_pad [expr {$mcs_w / 2.0 + 0.16 + 0.71}]
 set y_mcs [expr {[lindex $t_vcs 0] - 0.45 - $mcs_pad}]
 set mcs_x [abba_x $mcs_l $mcs_nf]
-set mcs_g {}
-for {set i 0} {$i < 4} {incr i} {
-    set side [expr {$i < 2 ? "left" : "right"}]
-    set g [mos_row $top ${top}_mcs[string tolower [lindex $names $i]] sky130_fd_pr__nfet_01v8 \
-        [lindex $mcs_x $i] $y_mcs $mcs_w $mcs_l [row_roles $mcs_nf] $side 0]
-    lappend mcs_g $g
-}
+set mcs_g [abba_row mcs $y_mcs $mcs_w $mcs_l $mcs_nf]
 
 # Drain tongues up to S, gate columns up to VCS. The via2 fields stay at the
 # outer ends, which leaves the inner S_B track free for the Cs strap.
