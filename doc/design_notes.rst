@@ -5270,7 +5270,12 @@ section 17.1 make the det and system runs faster than with the self-test
 schematics, because balun_core's and bias_mirror's fingers are merged as
 well: the bias mirror alone had 132 devices in every det and system run.
 signoff/orgbal_selftest.toml takes about 41 s on 8 cores (2.2 minutes of
-CPU) and signoff/orgbal_core.toml about 20 s.
+CPU) and signoff/orgbal_core.toml about 20 s. The whole CI run (``.ci/run``
+on a clean clone of main with an empty HOME, 8 cores, before the layout
+helpers were shared, which leaves every GDS identical) took 23.1 minutes and
+165 minutes of CPU, the spec check of signoff/orgbal.toml 1289 s, and ended
+SIGNOFF PASS for all three configurations, inside the 30 minutes that CI
+aims at.
 
 17.6 View labels
 ----------------
