@@ -3914,8 +3914,9 @@ gate swing against the gate.
 
 ``signoff run signoff/orgbal_selftest.toml --only drc,lvs,pex`` passes every
 item of tap_amp_pair: DRC clean in KLayout and Magic, LVS matched (16 devices
-and 9 ports), and 886.5 fF of wiring. The items of the other three cells fail
-because their layouts are not in this branch. The extraction holds 140
+and 9 ports), and 886.5 fF of wiring; ``signoff run
+signoff/orgbal_selftest.toml`` ends SIGNOFF PASS with all four self-test
+cells. The extraction holds 140
 devices: 128 nfet fingers (108 live, 20 dummies), 6 res_high_po_2p85 bars, 2
 res_high_po_0p35 and 4 MIM capacitors. ``signoff extract
 signoff/orgbal_selftest.toml tap_amp_pair`` runs the match in about 2 s.
@@ -4106,9 +4107,10 @@ needed four (section 14.6).
 signoff/orgbal_selftest.toml holds two rows on the divider alone:
 divider_step (the step at tt within 0.05 dB of -1.42 dB) and
 divider_load_balance (the input capacitance attenuated minus through within
-3 fF at every corner). A unit left unconnected moves the step by 0.3 dB or
-more, and an SWC or SW track run beside IN unbalances the load by several
-fF.
+3 fF at every corner). One Ca unit left off moves the step by -0.09 dB and
+one Cb unit by +0.42 dB (div_step on copies of the schematic with the unit
+removed, tt), both outside divider_step, and an SWC or SW track run beside
+IN unbalances the load by several fF.
 
 14.6 Failures
 -------------
@@ -5001,12 +5003,12 @@ first draw (not recounted), the tail path to the farthest row falls from
 16.4 Verification
 -----------------
 
-``signoff run signoff/orgbal_selftest.toml --only drc,lvs,pex`` passes for
-sa_comp: no violation in KLayout or Magic, 26 devices and 6 ports matched,
-1481 fF of wiring. The other three cells of that configuration are not
-drawn in this branch. For the first draw the row comparator_decision (max
-6.0 ns, every corner) held at tt, ss_hot and ff_cold and failed at ss_cold;
-the second draw holds it at every corner (section 16.3.6).
+``signoff run signoff/orgbal_selftest.toml`` passes for sa_comp: no
+violation in KLayout or Magic, 26 devices and 6 ports matched, 1050 fF of
+wiring in the second draw (1481 fF in the first). For the first draw the row
+comparator_decision (max 6.0 ns, every corner) held at tt, ss_hot and
+ff_cold and failed at ss_cold; the second draw holds it at every corner
+(section 16.3.6).
 
 16.5 Failures
 -------------
