@@ -5317,6 +5317,11 @@ cause and fix. The failures met inside each block are in sections 13 to 16.
        schematic
      - sa_comp was in the cell list but had no layout key
      - Its ``[[cell]]`` entry with layout and merged netlist
+   * - ``make datasheet-runs`` stopped at the self-test schematic run
+     - divider_step is set on the drawn divider's parasitics, so the
+       schematic misses it (-1.64 dB), and a missed row ends signoff sim with
+       an error
+     - The record run keeps that run's values, as it does for the idd runs
    * - Deciding voltage per dB at ss_hot 3.64 against 5.95 with only the first
        divider array drawn
      - 120 fF on each tap amplifier's output

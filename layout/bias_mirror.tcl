@@ -330,12 +330,7 @@ foreach net $nets_low {
 rect m3 -0.5 $y_vdd $xp [expr {$y_vdd + 1.2}]
 rect m4 -0.5 $y_vdd $xp [expr {$y_vdd + 1.2}]
 via3 -0.3 [expr {$y_vdd + 0.15}] [expr {$xp - 0.2}] [expr {$y_vdd + 1.05}]
-set nt0 [expr {$y_vdd + 1.5}]
-set nt1 [expr {$nt0 + 0.5}]
-ntap -1.2 $nt0 [expr {$xp - 0.5}] $nt1
-via1 0.3 [expr {$nt0 + 0.12}] [expr {$xp - 0.8}] [expr {$nt1 - 0.12}]
-rect m2 0.3 [expr {$y_vdd + 0.75}] [expr {$xp - 0.8}] [expr {$nt1 - 0.09}]
-via2 0.3 [expr {$y_vdd + 0.8}] [expr {$xp - 0.8}] [expr {$y_vdd + 1.1}]
+set nt1 [rail_ntap -1.2 $xp $y_vdd]
 
 # A second n-tap under the pfets, tied up the left edge
 set nd1 [expr {$y_p - $wp / 2.0 - 1.2}]

@@ -241,12 +241,7 @@ dict for {net span} $tracks {
 
 # VDD rail over the pfet, n-tap above it
 rect m3 -0.5 $y_vdd $xp [expr {$y_vdd + 1.2}]
-set nt0 [expr {$y_vdd + 1.5}]
-set nt1 [expr {$nt0 + 0.5}]
-ntap -0.3 $nt0 [expr {$xp - 0.5}] $nt1
-via1 0.3 [expr {$nt0 + 0.12}] [expr {$xp - 0.8}] [expr {$nt1 - 0.12}]
-rect m2 0.3 [expr {$y_vdd + 0.75}] [expr {$xp - 0.8}] [expr {$nt1 - 0.09}]
-via2 0.3 [expr {$y_vdd + 0.8}] [expr {$xp - 0.8}] [expr {$y_vdd + 1.1}]
+set nt1 [rail_ntap -0.3 $xp $y_vdd]
 rect nwell -0.7 [expr {$y_p - $wp / 2.0 - 1.0}] [expr {$xp + 0.3}] [expr {$nt1 + 0.4}]
 
 # VSS rail under the nfets and across the resistor column, p-tap under it

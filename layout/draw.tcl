@@ -67,6 +67,18 @@ proc ntap {x1 y1 x2 y2} {
     rect m1 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
 }
 
+# n-tap over a VDD rail at y_vdd, strapped down onto the rail on metal2 from
+# x = 0.3 to x_end - 0.8. Returns the tap's top edge.
+proc rail_ntap {tap_x0 x_end y_vdd} {
+    set nt0 [expr {$y_vdd + 1.5}]
+    set nt1 [expr {$nt0 + 0.5}]
+    ntap $tap_x0 $nt0 [expr {$x_end - 0.5}] $nt1
+    via1 0.3 [expr {$nt0 + 0.12}] [expr {$x_end - 0.8}] [expr {$nt1 - 0.12}]
+    rect m2 0.3 [expr {$y_vdd + 0.75}] [expr {$x_end - 0.8}] [expr {$nt1 - 0.09}]
+    via2 0.3 [expr {$y_vdd + 0.8}] [expr {$x_end - 0.8}] [expr {$y_vdd + 1.1}]
+    return $nt1
+}
+
 # ------------------------------------------------------------------------------
 # Channel tracks
 # ------------------------------------------------------------------------------
