@@ -659,3 +659,9 @@ the test or run that covers it.
        schematic. bias_mirror's shorted dummies sit on bias nodes with
        their own capacitors, where the added junction changes no row.
      - cmp_time at every corner.
+   * - DS-7
+     - Datasheet read PASS as balance within ±1.5 dB; the 3-sigma offset
+       moves both edges about 0.8 dB at tt and 1.6 dB at ss_hot.
+     - low
+     - Datasheet section 5 and README state the shift.
+     - offset and det mv_per_db rows.

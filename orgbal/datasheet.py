@@ -269,6 +269,32 @@ def sample_summary(row, samples):
     return f"{min(values):+.2f} to {max(values):+.2f}"
 
 
+def three_sigma_values(values, row):
+    """Figures of a row's 3-sigma spread over the samples; empty where not run."""
+    found = [value for (name, where), value in values.items()
+             if name == row and "3sigma" in where]
+    return found[0] if found else []
+
+
+def edge_shift(values, det):
+    """dB by which the 3-sigma offset moves both window edges at tt and ss_hot.
+
+    The offset adds to both decisions with the same sign, so each edge moves
+    by the offset over the deciding voltage per dB of the det bench.
+    """
+    spread = three_sigma_values(values, "offset")
+    if not spread:
+        raise DatasheetError("the sign-off run gives no 3-sigma offset")
+    offset = max(abs(value) for value in spread)
+    shift = {}
+    for corner in ("tt", "ss_hot"):
+        slope = det[corner]["mv_per_db"]
+        if not slope > 0:
+            raise DatasheetError(f"det mv_per_db at {corner} is {slope}, not above zero")
+        shift[corner] = offset / slope
+    return shift
+
+
 def mismatch_table(rows, extracted, schematic):
     header = ["Row", "Limit", "Samples", "Extracted core", "Schematic"]
     lines = []
@@ -277,11 +303,10 @@ def mismatch_table(rows, extracted, schematic):
             continue
         if row.get("statistic") == "3sigma":
             def spread(values):
-                found = [value for (name, where), value in values.items()
-                         if name == row["name"] and "3sigma" in where]
+                found = three_sigma_values(values, row["name"])
                 if not found:
                     return "not run"
-                low, high = min(found[0]), max(found[0])
+                low, high = min(found), max(found)
                 return f"{low:+.2f} to {high:+.2f} at 3 sigma"
             lines.append([row["name"], limit_text(row), str(row["samples"]),
                           spread(extracted), spread(schematic)])
@@ -591,6 +616,8 @@ def main(argv=None):
         layout, core_gain, verdicts = layout_table(options.core, options.selftest)
         selftest = selftest_table(rows_of(SELFTEST), options.selftest, options.selftest_schematic)
 
+        shift = edge_shift(extracted, det)
+
         written = []
         sweep = sweep_points(options.sweep)
         if options.plots:
@@ -611,8 +638,10 @@ def main(argv=None):
             "flow":       flow_table(flow_log),
             "linearity":  linearity_text(bench_folder(runs, "iip3", "tt")),
             "pending":    pending_list(),
-            "mv_per_db_tt":     f"{det['tt']['mv_per_db']:.2f}",
-            "mv_per_db_ss_hot": f"{det['ss_hot']['mv_per_db']:.2f}",
+            "mv_per_db_tt":      f"{det['tt']['mv_per_db']:.2f}",
+            "mv_per_db_ss_hot":  f"{det['ss_hot']['mv_per_db']:.2f}",
+            "edge_shift_tt":     f"{shift['tt']:.1f}",
+            "edge_shift_ss_hot": f"{shift['ss_hot']:.1f}",
         }
         text = TEMPLATE.read_text()
         if not text.startswith(TEMPLATE_HEAD):

@@ -87,3 +87,25 @@ def test_supply_current_record_run_needs_every_corner(tmp_path):
                                  "supply_current,ff_cold,13.726,mA,x\n")
     with pytest.raises(DatasheetError, match="ss_hot, ss_cold"):
         datasheet.every_corner(run, "idd", datasheet.read_values(run), [SUPPLY])
+
+
+MV_PER_DB = {"tt": {"mv_per_db": 6.10}, "ss_hot": {"mv_per_db": 3.20}}
+
+
+def test_edge_shift_is_the_larger_3sigma_offset_over_mv_per_db(tmp_path):
+    run = write_values(tmp_path, "offset,tt 3sigma,-4.83,mV,x\n"
+                                 "offset,tt 3sigma,5.15,mV,x\n"
+                                 "offset,tt sample 1,9.0,mV,x\n")
+    shift = datasheet.edge_shift(datasheet.read_values(run), MV_PER_DB)
+    assert shift["tt"] == pytest.approx(5.15 / 6.10)
+    assert shift["ss_hot"] == pytest.approx(5.15 / 3.20)
+
+
+def test_edge_shift_needs_the_offset_and_a_slope(tmp_path):
+    run = write_values(tmp_path, "offset,tt sample 1,1.2,mV,x\n")
+    with pytest.raises(DatasheetError, match="no 3-sigma offset"):
+        datasheet.edge_shift(datasheet.read_values(run), MV_PER_DB)
+    values = {("offset", "tt 3sigma"): [-4.83, 5.15]}
+    flat = {"tt": {"mv_per_db": 6.10}, "ss_hot": {"mv_per_db": 0.0}}
+    with pytest.raises(DatasheetError, match="ss_hot"):
+        datasheet.edge_shift(values, flat)

@@ -131,7 +131,7 @@ the tap amplifier's output and the rectifier's gate take 44 to 46% of the
 deciding voltage against the schematics (design notes, section 17.3). The
 OUTP to OUTN ratio at the taps moves by 0.023 dB at most when test mode
 starts, and the comparator's input common mode is at most 305 mV at the
-corners and 340 mV at the crossings. Without mismatch the PASS window's edges lie at +1.36 to +1.75 dB and -1.24 to -1.53 dB with 63 mV taps, and at +1.57 to beyond +2.07 dB and -1.37 to -1.77 dB with 100 mV taps (doc/edges.rst, `make edges`): the divider's step follows the MIM corner, and the tap amplifier of the larger tap compresses more. The stretch noise figure is met
+corners and 340 mV at the crossings. Without mismatch the PASS window's edges lie at +1.36 to +1.75 dB and -1.24 to -1.53 dB with 63 mV taps, and at +1.57 to beyond +2.07 dB and -1.37 to -1.77 dB with 100 mV taps (doc/edges.rst, `make edges`): the divider's step follows the MIM corner, and the tap amplifier of the larger tap compresses more. Under mismatch the offset of the detector pair and comparator moves both edges the same way, by the offset over the deciding voltage per dB: at the 3-sigma offset of datasheet section 4 (5.15 mV over 6.10 and 3.20 mV/dB, extracted blocks, sign-off run) about 0.8 dB at tt and 1.6 dB at ss_hot. The stretch noise figure is met
 at tt (3.45 dB against 4.5 dB). With the estimated resistance of the drawn
 gate fingers, which the kit's models leave out, it was 3.71 dB at tt and
 4.54 dB at ss_hot in the tap amplifier revision (design notes, section
